@@ -7,7 +7,7 @@
 * far above the stages' V_OL (level budget, DR4). Ports: en out vdd vss.
 .include ratioed_n.sp
 .subckt ro_n en out vdd vss
-* Footer: 4 um at minimum length carries the 2 to 3 low stages (about 140 uA) with about 10 mV
+* Footer: 4 um at minimum length carries the 2 to 3 low stages (about 160 uA) with about 10 mV
 * of drop on vgn; off, it leaves the stages floating high through rppd with no static current.
 XMF vgn en vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 X1 a0 a1 vdd vgn vss ratioed_n

@@ -1,0 +1,9 @@
+* ro_pair: both rings side by side, the matched core of the monitor and the block that gets a
+* layout (hand-written). Each ring has its own enable; only the selected one runs.
+* Ports: en_n en_p out_n out_p vdd vss.
+.include ro_n.sp
+.include ro_p.sp
+.subckt ro_pair en_n en_p out_n out_p vdd vss
+XN en_n out_n vdd vss ro_n
+XP en_p out_p vdd vss ro_p
+.ends ro_pair
