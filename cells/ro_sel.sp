@@ -13,8 +13,8 @@ XP2 in_n sel x vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 $ passes the high level
 XN3 in_p sel x vss sg13_lv_nmos w=0.64u l=0.13u ng=1 $ same as the N side: matched delay
 XP3 in_p selb x vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 $ same as the N side: matched delay
 * restoring buffer, two inverters, polarity kept
-XN4 y x vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 $ fanout ~3.3 into the output stage; light tap load
-XP4 y x vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1 $ ~1.7x N for near-equal edges
-XN5 out y vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 $ icg clk (~4 fF) + 5 fF wire: <= 100 ps at ss
-XP5 out y vdd vdd sg13_lv_pmos w=1.68u l=0.13u ng=2 $ 2x N: the rise is the slower edge
+XN4 y x vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 $ fanout ~2.2 into the output stage; light tap load
+XP4 y x vdd vdd sg13_lv_pmos w=0.94u l=0.13u ng=1 $ ~1.7x N for near-equal edges
+XN5 out y vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ icg clk (~4 fF) + 5 fF wire: 90 ps at ss, 1.08 V, 125 C, the slowest crossing
+XP5 out y vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ 2x N: the rise is the slower edge
 .ends ro_sel

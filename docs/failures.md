@@ -1,0 +1,89 @@
+# Design failures
+
+Each failure met while building the monitor: what was seen, why, and what mended it. Runs are
+named by the command that showed them.
+
+## Rings
+
+**N stage low level over budget at the slow, hot, low-supply crossing.** Seen: a ratioed_n stage
+of one 0.5/0.3 um NMOS against 20.8 kohm held a static V_OL of 0.24 V at ss, 1.08 V, 125 C with
+rppd at bcs (block run of a stage with its input high), over the 0.2 V level budget (DR4).
+Cause: at L = 0.3 um the NMOS is too weak for that ratio, and a longer rppd slows the ring
+below 0.7 GHz. Fix: two repeated minimum-length instances (0.3/0.13 um each) against 19.8 kohm:
+V_OL 0.145 V there, 0.087 V at tt, and the ring's NMOS sensitivity rose from 6.5 % to 7.6 % a
+corner.
+
+**P stage high level collapsed.** Seen: one 1/0.3 um PMOS against 14.6 kohm gave a static V_OH of
+0.85 V at tt and 0.58 V at ss, 1.08 V, 125 C, rppd bcs. Cause: the PMOS gives about 3.6 times
+less current than an NMOS of the same size, so at L = 0.3 um the ratio R/Ron was near 2.4.
+Fix: two repeated 1/0.13 um instances against 20.8 kohm: V_OH 1.13 V at tt and 0.98 V (vdd less
+0.10 V) at that crossing, the ring at 0.71 GHz.
+
+**Other-device delay swamped the N ring's selectivity.** Seen: in the first N ring (reshaper
+inverter PMOS 3 um, NAND PMOS 3 um, 1.8 GHz) selectivity_n was 1.5 and the PMOS moved the
+frequency by about 4 % a half-skewed corner (scratch corner sweep at 27 C, 1.2 V). Cause: the
+reshaper's two PMOS edges and its threshold were a large share of a short period. Fix: ring
+slowed to 0.7 to 0.8 GHz, reshaper inverter PMOS 12 um against 2 um, loop NAND PMOS 4 um, tap
+moved from the reshaper to the inside of the ratioed chain; the PMOS then moves the N ring by
+-1.9 % to +1.3 % from ff to ss (scripts/ring_analysis.py).
+
+## Counter
+
+**First flip-flop missed toggles at ss, -40 C, 2.6 GHz** (16 of 32 at 35 % duty, none at 65 %;
+benches/blocks/cnt12.sp). Cause: a transmission-gate master-slave with a 5-stage loop and two
+clock inverters; the slave closed before qb settled. Fix: clocked-inverter master-slave with a
+3-stage loop and one local inverted clock.
+
+**Second flip-flop still short at ss** (22 and 28 toggles of 32). Cause: a NAND in the loop, and
+a master keeper fed through a slow NOR, so the keepers fought their own late inputs. Fix: loop
+of two clocked inverters and one inverter; the preset moved into the keepers, so that no
+preset device sits in the loop.
+
+**Clock gate never opened at ss, 2.6 GHz, 65 % duty.** Cause: the latch's input stage (0.3/0.42
+um) could not flip its node in a 110 ps low phase before the keeper engaged. Fix: latch input
+stage 1.0/0.64 um, enable inverter 1.0/0.64 um.
+
+**Counter read 351 for 400 edges at ss, 2.6 GHz.** Cause: gclk left the clock gate only 38 %
+high (the NAND's stacked pull-down was slower than its other edge), starving the first
+flip-flop's master. Fix: NAND pull-down 1.4 + 1.4 um and output PMOS 1.4 um; gclk near 50 %,
+count error 0 at tt, ss and ff.
+
+**Selector edge near its limit.** Seen: ro_sel's output rise 82 ps at tt, heading past 100 ps at
+ss (benches/blocks/ro_sel.sp). Cause: an output buffer too small for the clock gate's input and
+5 fF of wire. Fix: buffer 0.72/0.42 um then 1.68/0.84 um: 98.4 ps at ss, -40 C, 1.08 V.
+
+## Benches and tools
+
+**Co-simulated controller stalled the whole-circuit run.** Seen: "XSPICE time is behind vtime"
+and "Error: time reversal in Icarus Shim VPI" in the conversion bench at tt, and ngspice then
+ran on without output. Cause: with a 10 ps output delay on d_cosim, every controller output
+lands in the past of the accepted analog step, so ngspice cuts steps at each output change; the
+fast ring makes rejected steps frequent, and Icarus cannot step back. Fix: d_cosim output delay
+200 ps (a flop and its output cell), which leaves the outputs within the step.
+
+**The controller never loaded from a path with capitals.** Seen: the co-simulated outputs stayed
+at 0 and the measures failed. Cause: ngspice lowers the case of the whole .model line, the
+sim_args path included. Fix: benches name the compiled controller under $ROOT, which signoff
+links into each run's folder by a lower-case name; scripts/run_block.sh users run from a
+lower-case path.
+
+**Equal times in the waveform file.** Seen: the waveform reader refused files whose time column
+did not increase. Cause: wrdata prints 8 significant digits by default, so above 1 us two points
+closer than 10 fs print alike. Fix: every bench sets numdgt = 12 before wrdata.
+
+**The code bench's frequency depended on the step limit.** Seen: one tt code run gave code_n 504,
+500, 499 for a maximum step of 10, 25 and 50 ps (5 ps: 503), and took 287, 139 and 100 s. Cause:
+the ring's edges are under-sampled at 25 ps and more. Fix: 15 ps (code_n 502, f_n 0.18 % from the
+5 ps run, 206 s).
+
+**Whole-circuit run exceeded signoff's 30-minute limit.** Seen: the conversion bench at tt had not
+finished after 30 minutes. Cause: about 700 transistors at every one of about 65,000 time points
+(20 ms a point: 400 ns of that run took 332 s). Fix: the code pins' bridges drive the pins'
+routes and SoC inputs directly (the pins feed the SoC, not the macro), the relative tolerance is
+3e-3 in the whole-circuit benches (their figures compare a run's waveforms with each other),
+and the bench's time limit is 60 minutes.
+
+**Selector edge over budget at the slow, hot, low-supply crossing.** Seen: ro_sel's output rise
+110.6 ps at ss, 1.08 V, 125 C (make crossings; 98.4 ps at ss, -40 C). Cause: the output buffer
+was sized at the cold slow corner, and hot slow devices are weaker. Fix: buffer 0.94/0.55 um then
+2.2/1.1 um: 90.3 ps there, 62 ps at tt.
