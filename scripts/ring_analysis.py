@@ -10,8 +10,8 @@ Figures, each from those runs:
   other_ps        period change, ps, when the other device moves from its ss to its ff corner
                   with the own device at tt (the other-device delay that varies)
   edge_ps         the reshaper's two other-polarity edges, 50 % to 50 % delays summed, ps
-  r_share         rppd share of the period: -d ln f / d ln R from a run with every ratioed
-                  stage's rppd 5 % longer
+  r_share         rppd share of the period at each corner: -d ln f / d ln R from a run with
+                  every ratioed stage's rppd 5 % longer (it also counts R's part in the fall)
   sel, sep_pct    selectivity and the smallest skewed-corner separation from these f values
 Usage: scripts/ring_analysis.py [--jobs N]   (writes build/analysis/, prints a table)
 """
@@ -111,15 +111,18 @@ def main():
         for c in ("ss", "ff"):
             work.append((ring, c, "tt") if own_n else (ring, "tt", c))   # own device alone
             work.append((ring, "tt", c) if own_n else (ring, c, "tt"))   # other device alone
-        work.append((ring, "tt", "tt", 1.05))
+        for c in ("tt", "ss", "ff", "sf", "fs"):
+            work.append((ring, c, c, 1.05))                                # rppd 5 % longer
+    # code*: f x 640 ns, whole periods; the code bench counts the real gate's edges.
     with cf.ThreadPoolExecutor(jobs) as pool:
         results = dict(pool.map(lambda w: run(*w), work))
-    print("ring  corner  f_GHz    code   edge_ps")
+    print("ring  corner  f_GHz    code*  edge_ps  r_share")
     for ring in ("ro_n", "ro_p"):
         f = {c: results[f"{ring}_n{c}_p{c}_r1"]["f"] for c in ("tt", "ss", "ff", "sf", "fs")}
         for c in f:
             r = results[f"{ring}_n{c}_p{c}_r1"]
-            print(f"{ring}  {c:6s}  {f[c] / 1e9:.4f}  {int(f[c] * 640e-9):5d}  {r.get('edge_ps', float('nan')):7.1f}")
+            share = -(results[f"{ring}_n{c}_p{c}_r1.05"]["f"] / f[c] - 1) / 0.05
+            print(f"{ring}  {c:6s}  {f[c] / 1e9:.4f}  {int(f[c] * 640e-9):5d}  {r.get('edge_ps', float('nan')):7.1f}  {share:.2f}")
         own = "n" if ring == "ro_n" else "p"
         oth = "p" if own == "n" else "n"
         key = lambda side, c: f"{ring}_n{c if side == 'n' else 'tt'}_p{c if side == 'p' else 'tt'}_r1"
@@ -127,14 +130,12 @@ def main():
         f_oth_ss, f_oth_ff = results[key(oth, "ss")]["f"], results[key(oth, "ff")]["f"]
         s_over_f = (f["tt"] - f_own_ss) / (f_own_ff - f["tt"])
         other_ps = (1 / f_oth_ss - 1 / f_oth_ff) * 1e12
-        f_r = results[f"{ring}_ntt_ptt_r1.05"]["f"]
-        r_share = -(f_r / f["tt"] - 1) / 0.05
         if ring == "ro_n":
             sel = (f["ff"] - f["sf"]) / abs(f["ff"] - f["fs"])
         else:
             sel = (f["ff"] - f["fs"]) / abs(f["ff"] - f["sf"])
         sep = 100 * min(abs(f[c] - f["tt"]) for c in ("ss", "ff", "sf", "fs")) / f["tt"]
-        print(f"{ring}: S/F {s_over_f:.2f}, r_share {r_share:.2f}, other_ps {other_ps:+.1f} "
+        print(f"{ring}: S/F {s_over_f:.2f}, other_ps {other_ps:+.1f} "
               f"(other ss {100 * (f_oth_ss / f['tt'] - 1):+.2f} %, ff {100 * (f_oth_ff / f['tt'] - 1):+.2f} %), "
               f"own ss {100 * (f_own_ss / f['tt'] - 1):+.2f} %, ff {100 * (f_own_ff / f['tt'] - 1):+.2f} %, "
               f"sel {sel:.2f}, sep_pct {sep:.2f}")

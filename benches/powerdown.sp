@@ -1,0 +1,49 @@
+* powerdown: supply current of the macro with both rings off and the counter holding a code
+* The whole transistor top (codmon_ana). Bench sources, through 100 ohm with 200 ps edges, run
+* one short N measurement (ring on at 10 ns, preset released at 60 ns, gate 80 ns to 180 ns), so
+* the counter holds a non-zero code; then every control input rests low (rings off, gate
+* closed, preset off, test mode off). The code pins are loaded by kit cell inputs on their own
+* supply. i_off_ua: the macro's own supply current, averaged over 300 ns to 400 ns, after the
+* nodes have settled.
+.include $ROOT/cells/codmon_ana.sp
+vana vdd 0 {vdd}
+vio vio 0 {vdd}
+ven_n en_n_s 0 pwl(0 0 10n 0 10.2n {vdd} 200n {vdd} 200.2n 0)
+ren_n en_n_s en_n 100
+ven_p en_p_s 0 0
+ren_p en_p_s en_p 100
+vsel sel_s 0 0
+rsel sel_s sel_o 100
+vgate gate_s 0 pwl(0 0 80n 0 80.2n {vdd} 180n {vdd} 180.2n 0)
+rgate gate_s gate 100
+vrst rst_s 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
+rrst rst_s rst 100
+vtm tm_s 0 0
+rtm tm_s tm 100
+Xana en_n en_p sel_o gate rst tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 tout vdd 0 codmon_ana
+* Loads: each code bit drives one kit cell input (the controller's capture flop stands behind
+* it); the test pin drives the pad's 0.5 pF.
+Xl0 l0 q0 vio 0 sg13g2_buf_1
+Xl1 l1 q1 vio 0 sg13g2_buf_1
+Xl2 l2 q2 vio 0 sg13g2_buf_1
+Xl3 l3 q3 vio 0 sg13g2_buf_1
+Xl4 l4 q4 vio 0 sg13g2_buf_1
+Xl5 l5 q5 vio 0 sg13g2_buf_1
+Xl6 l6 q6 vio 0 sg13g2_buf_1
+Xl7 l7 q7 vio 0 sg13g2_buf_1
+Xl8 l8 q8 vio 0 sg13g2_buf_1
+Xl9 l9 q9 vio 0 sg13g2_buf_1
+Xl10 l10 q10 vio 0 sg13g2_buf_1
+Xl11 l11 q11 vio 0 sg13g2_buf_1
+Cpad tout 0 0.5p
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vana)
+.tran 10p 400n
+.control
+run
+meas tran iavg avg i(vana) from=300n to=400n
+let i_off_ua = -iavg*1e6
+print i_off_ua
+meas tran q0_held find v(q0) at=399n
+meas tran q6_held find v(q6) at=399n
+.endc
+.end

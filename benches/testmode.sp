@@ -1,0 +1,134 @@
+* testmode: the whole circuit in test mode; the N ring, then the P ring with test_mode held high
+* The controller's RTL runs in Icarus through d_cosim, as in the conversion bench (same pins,
+* bridges, kit output buffers and loads). test_out drives the pad's core-side input (0.5 pF).
+* clk_ref: 50 MHz. rst_n low until 45 ns; test_mode rises at 60 ns (sel = 0, N ring) and stays
+* high; sel rises at 800 ns: in test mode the selected-ring flop follows the synchronised sel,
+* and the entry sequence (ring switch, preset, release, gate) runs again for the P ring. The
+* run ends at 1700 ns.
+* Figures (benches/testmode_post.py, from waves.txt), once for N and once for P: err_pct =
+* |64 f_pin - f_osc|/f_osc over four test_out periods, and the falling edges at the clock
+* gate's output in each of those periods (64 each when no edge is lost).
+.include $ROOT/cells/codmon_ana.sp
+
+vana vdd 0 {vdd}
+vio vio 0 {vdd}
+
+* Pins: sources through 100 ohm, 200 ps edges
+vclk  clk_s   0 pulse(0 {vdd} 9.9n 200p 200p 9.8n 20n)
+vrst  rst_s   0 pwl(0 0 45n 0 45.2n {vdd})
+vstart start_s 0 0
+vsel  sel_s   0 pwl(0 0 800n 0 800.2n {vdd})
+vtm   tm_s    0 pwl(0 0 60n 0 60.2n {vdd})
+rclk  clk_s   clk_ref   100
+rrst  rst_s   rst_n     100
+rstart start_s start    100
+rsel  sel_s   sel       100
+rtm   tm_s    test_mode 100
+
+* The macro
+Xana en_n en_p sel_o gate cnt_rst tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 test_out vdd 0 codmon_ana
+Cpad test_out 0 0.5p
+
+* q pins: each loaded by one kit cell input (the controller's input cell), then bridged
+Xlq0  lq0  q0  vio 0 sg13g2_buf_1
+Xlq1  lq1  q1  vio 0 sg13g2_buf_1
+Xlq2  lq2  q2  vio 0 sg13g2_buf_1
+Xlq3  lq3  q3  vio 0 sg13g2_buf_1
+Xlq4  lq4  q4  vio 0 sg13g2_buf_1
+Xlq5  lq5  q5  vio 0 sg13g2_buf_1
+Xlq6  lq6  q6  vio 0 sg13g2_buf_1
+Xlq7  lq7  q7  vio 0 sg13g2_buf_1
+Xlq8  lq8  q8  vio 0 sg13g2_buf_1
+Xlq9  lq9  q9  vio 0 sg13g2_buf_1
+Xlq10 lq10 q10 vio 0 sg13g2_buf_1
+Xlq11 lq11 q11 vio 0 sg13g2_buf_1
+
+* Analog to digital: one threshold at vdd/2 (an unknown band would make a clock edge two
+* posedges in Verilog), 10 ps delay
+.model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+Ain [clk_ref rst_n start sel test_mode q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
++   [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
++    d_q1 d_q0] adc_in
+
+* The controller: d_cosim maps the module's ports in declaration order, inputs to the first
+* vector and outputs to the second, each bus MSB first. Output delay 200 ps (a flop and
+* its output cell; a shorter one makes ngspice cut steps at every output change).
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/codmon_ctrl.vvp"] delay=200p
+Actrl [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
++      d_q1 d_q0]
++     [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
++      d_c3 d_c2 d_c1 d_c0 d_csel d_valid d_done] ctrl
+
+* Digital to analog: 50 ps ramps
+.model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-12
++ t_rise=50p t_fall=50p)
+Aout [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
++     d_c3 d_c2 d_c1 d_c0 d_csel d_valid d_done]
++    [b_en_n b_en_p b_sel_o b_gate b_crst b_tmo code11 code10 code9 code8 code7 code6 code5 code4
++     code3 code2 code1 code0 code_sel valid done] dac_out
+
+* The controller's outputs into the macro: kit buffers at transistor level (port order X A VDD
+* VSS). code, code_sel, valid and done go to the SoC, not to the macro: their bridges drive the
+* pins' routes and SoC inputs below.
+Xen_n  en_n     b_en_n  vio 0 sg13g2_buf_2
+Xen_p  en_p     b_en_p  vio 0 sg13g2_buf_2
+Xsel_o sel_o    b_sel_o vio 0 sg13g2_buf_2
+Xgate  gate     b_gate  vio 0 sg13g2_buf_2
+Xcrst  cnt_rst  b_crst  vio 0 sg13g2_buf_2
+Xtm    tm       b_tmo   vio 0 sg13g2_buf_2
+* Estimated wires from the controller's cells to the macro's inputs (about 50 um each)
+XWen_n en_n 0 cparasitic c=8f
+XWen_p en_p 0 cparasitic c=8f
+XWsel sel_o 0 cparasitic c=8f
+XWgate gate 0 cparasitic c=8f
+XWrst cnt_rst 0 cparasitic c=8f
+XWtm tm 0 cparasitic c=8f
+
+* Code pins: an estimated route (20 fF) and a SoC input (a kit cell) each
+Xs0 s0 code0 vio 0 sg13g2_buf_1
+Xs1 s1 code1 vio 0 sg13g2_buf_1
+Xs2 s2 code2 vio 0 sg13g2_buf_1
+Xs3 s3 code3 vio 0 sg13g2_buf_1
+Xs4 s4 code4 vio 0 sg13g2_buf_1
+Xs5 s5 code5 vio 0 sg13g2_buf_1
+Xs6 s6 code6 vio 0 sg13g2_buf_1
+Xs7 s7 code7 vio 0 sg13g2_buf_1
+Xs8 s8 code8 vio 0 sg13g2_buf_1
+Xs9 s9 code9 vio 0 sg13g2_buf_1
+Xs10 s10 code10 vio 0 sg13g2_buf_1
+Xs11 s11 code11 vio 0 sg13g2_buf_1
+Xssel ssel code_sel vio 0 sg13g2_buf_1
+Xsval sval valid vio 0 sg13g2_buf_1
+Xsdone sdone done vio 0 sg13g2_buf_1
+XW0 code0 0 cparasitic c=20f
+XW1 code1 0 cparasitic c=20f
+XW2 code2 0 cparasitic c=20f
+XW3 code3 0 cparasitic c=20f
+XW4 code4 0 cparasitic c=20f
+XW5 code5 0 cparasitic c=20f
+XW6 code6 0 cparasitic c=20f
+XW7 code7 0 cparasitic c=20f
+XW8 code8 0 cparasitic c=20f
+XW9 code9 0 cparasitic c=20f
+XW10 code10 0 cparasitic c=20f
+XW11 code11 0 cparasitic c=20f
+XWsel2 code_sel 0 cparasitic c=20f
+XWval valid 0 cparasitic c=20f
+XWdone done 0 cparasitic c=20f
+
+.save v(xana.xc.gclk) v(xana.rclk) v(test_out) v(sel) v(test_mode)
+* Relative tolerance 3e-3: every figure compares this run's waveforms with each other (the code
+* with the ring that it counted), which a looser tolerance moves together; it cuts the run by a third.
+.option reltol=3e-3
+.tran 50p 1700n
+.control
+set numdgt=12
+run
+let gclk = v(xana.xc.gclk)
+let ring = v(xana.rclk)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata waves.txt v(test_out) gclk ring v(sel) v(test_mode)
+.endc
+.end

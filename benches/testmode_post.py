@@ -1,0 +1,57 @@
+"""Test-mode bench figures: test_out against the ring, before and after sel moves.
+
+Reads $SIGNOFF_DIR/waves.txt (time, v(test_out), gclk, ring, v(sel), v(test_mode)).
+test_out is counter bit 5, so it runs at the ring frequency / 64. The first phase starts when
+test_mode rises, the second when sel moves.
+"""
+import sys
+
+import numpy as np
+
+from measure import MeasureError, edges, frequency, supply, waves
+
+# Skipped after each phase starts: the controller opens the gate on the 9th clk_ref edge after
+# test_mode or sel moves at the pin (at most 240 ns with the synchroniser); before that the
+# preset itself raises q5, which is no counted edge.
+T_SETTLE = 250e-9
+DIVIDE = 64         # ring periods per test_out period
+
+
+def phase(w, lo, hi, t0, t1, name):
+    """err_pct and gclk edges in each of four test_out periods of phase [t0, t1)."""
+    t = w["time"]
+    r = edges(t, w["v(test_out)"], "rise", lo, hi, t0 + T_SETTLE, t1)
+    r = r[r < t1][:5]
+    if len(r) < 5:
+        raise MeasureError(f"{name} phase has {len(r)} rising edges of test_out, need 5")
+    f_pin = 4 / (r[4] - r[0])
+    f_osc = frequency(t, w["ring"], lo, hi, r[0], r[4])
+    g = edges(t, w["gclk"], "fall", lo, hi)
+    # falling edges at gclk in each pin period [r_k, r_k+1)
+    per = [int(np.count_nonzero((g >= a) & (g < b))) for a, b in zip(r[:-1], r[1:])]
+    return ([f"err_pct = {100 * abs(DIVIDE * f_pin - f_osc) / f_osc:.4f}"]
+            + [f"edges_per_period = {n}" for n in per])
+
+
+def main():
+    vdd = supply()
+    lo, hi = 0.3 * vdd, 0.7 * vdd
+    w = waves(["v(test_out)", "gclk", "ring", "v(sel)", "v(test_mode)"])
+    t = w["time"]
+    entry = edges(t, w["v(test_mode)"], "rise", lo, hi)
+    if len(entry) == 0:
+        raise MeasureError("test_mode never rises: no test mode")
+    moves = np.sort(np.concatenate([edges(t, w["v(sel)"], kind, lo, hi, entry[0])
+                                    for kind in ("rise", "fall")]))
+    if len(moves) == 0:
+        raise MeasureError("sel never moves in test mode: no second phase")
+    return (phase(w, lo, hi, entry[0], moves[0], "first")
+            + phase(w, lo, hi, moves[0], np.inf, "second"))
+
+
+if __name__ == "__main__":
+    try:
+        lines = main()
+    except MeasureError as e:
+        sys.exit(f"testmode_post: {e}")
+    print("\n".join(lines))
