@@ -10,6 +10,10 @@
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/codmon.toml
+# signoff starts its runs in the order of the rows: the corner map's 45 short code runs come
+# first and the ten whole-circuit runs (about 20 minutes each) last. Twelve at once lets those
+# ten share the cores together instead of waiting for one another (one ngspice thread a run).
+JOBS ?= 12
 VVP := build/rtl/codmon_ctrl.vvp
 
 .PHONY: all demo test check blocks crossings analysis clean
@@ -28,7 +32,7 @@ test:
 	python3 -m pytest -q tests
 
 check: all test
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 blocks: all
 	for deck in benches/blocks/*.sp; do scripts/run_block.sh $$deck tt 1.2 27; done

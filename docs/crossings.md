@@ -11,7 +11,7 @@ named. Every run completed; "ok" means ngspice finished and printed its figures.
 | ff, 1.08 V, 125 C | 3.01 ns; 0.113 V; 0.073 V | 75.5 / 77.4 | 0.54 / 0.62 | 99 / 399 |
 | ff, 1.32 V, -40 C, rppd bcs (fastest ring and counter) | 2.49 ns; 0.090 V; 0.068 V | 51.3 / 48.3 | 0.37 / 0.38 | 99 / 399 |
 | ss, 1.08 V, -40 C, rppd bcs | 3.81 ns; 0.133 V; 0.110 V | 98.4 / 90.8 | 0.81 / 0.81 | 99 / 399 |
-| ss, 1.08 V, -40 C, rppd wcs | 4.28 ns; 0.106 V; 0.090 V | 79.1 / 73.1 | 0.81 / 0.81 | see below |
+| ss, 1.08 V, -40 C, rppd wcs | 4.28 ns; 0.106 V; 0.090 V | 79.1 / 73.1 | 0.81 / 0.81 | 99 / 399 |
 | ff, 1.32 V, 125 C, rppd bcs | 2.48 ns; 0.120 V; 0.081 V | 49.9 / 49.7 | 0.42 / 0.47 | 99 / 399 |
 | ff, 1.32 V, 125 C, rppd wcs | 2.85 ns; 0.099 V; 0.067 V | 49.9 / 49.7 | 0.42 / 0.47 | 99 / 399 |
 
