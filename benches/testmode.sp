@@ -2,9 +2,9 @@
 * The controller's RTL runs in Icarus through d_cosim, as in the conversion bench (same pins,
 * bridges, kit output buffers and loads). test_out drives the pad's core-side input (0.5 pF).
 * clk_ref: 50 MHz. rst_n low until 45 ns; test_mode rises at 60 ns (sel = 0, N ring) and stays
-* high; sel rises at 800 ns: in test mode the selected-ring flop follows the synchronised sel,
+* high; sel rises at 900 ns: in test mode the selected-ring flop follows the synchronised sel,
 * and the entry sequence (ring switch, preset, release, gate) runs again for the P ring. The
-* run ends at 1700 ns.
+* run ends at 1800 ns (room for four test_out periods of each ring at ss, 1.08 V, -40 C).
 * Figures (benches/testmode_post.py, from waves.txt), once for N and once for P: err_pct =
 * |64 f_pin - f_osc|/f_osc over four test_out periods, and the falling edges at the clock
 * gate's output in each of those periods (64 each when no edge is lost).
@@ -17,7 +17,7 @@ vio vio 0 {vdd}
 vclk  clk_s   0 pulse(0 {vdd} 9.9n 200p 200p 9.8n 20n)
 vrst  rst_s   0 pwl(0 0 45n 0 45.2n {vdd})
 vstart start_s 0 0
-vsel  sel_s   0 pwl(0 0 800n 0 800.2n {vdd})
+vsel  sel_s   0 pwl(0 0 900n 0 900.2n {vdd})
 vtm   tm_s    0 pwl(0 0 60n 0 60.2n {vdd})
 rclk  clk_s   clk_ref   100
 rrst  rst_s   rst_n     100
@@ -120,7 +120,7 @@ XWdone done 0 cparasitic c=20f
 * Relative tolerance 3e-3: every figure compares this run's waveforms with each other (the code
 * with the ring that it counted), which a looser tolerance moves together; it cuts the run by a third.
 .option reltol=3e-3
-.tran 50p 1700n
+.tran 50p 1800n
 .control
 set numdgt=12
 run

@@ -10,10 +10,10 @@ import numpy as np
 
 from measure import MeasureError, edges, frequency, supply, waves
 
-# Skipped after each phase starts: the controller opens the gate on the 9th clk_ref edge after
-# test_mode or sel moves at the pin (at most 240 ns with the synchroniser); before that the
-# preset itself raises q5, which is no counted edge.
-T_SETTLE = 250e-9
+# Skipped after each phase starts. The controller presets the counter (which raises q5, no
+# counted edge) within 5 clk_ref cycles of test_mode or sel moving at the pin, and opens the gate
+# on the 9th edge (at least 160 ns), so every test_out rise after 150 ns comes from counting.
+T_SETTLE = 150e-9
 DIVIDE = 64         # ring periods per test_out period
 
 

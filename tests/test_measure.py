@@ -518,7 +518,7 @@ def tm_scene(folder, phases, sel_moves=True, enters=True):
     and falls at 600 ns.
 
     phases[k] = (test_out period, ring frequency, gclk falls in each of 4 pin periods).
-    Within the first 250 ns of a phase test_out runs at a 7 ns period (not measured);
+    Within the first 150 ns of a phase test_out runs at a 7 ns period (not measured);
     then five rises start 5 ns after the settling time.
     """
     starts, end = [0.0, 600 * NS], 1200 * NS
@@ -526,7 +526,7 @@ def tm_scene(folder, phases, sel_moves=True, enters=True):
     for t0, t1, (period, f, counts) in zip(starts, starts[1:] + [end], phases):
         tout += [tr for k in range(12) for tr in ((t0 + (2 + 7 * k) * NS, 1),
                                                   (t0 + (5 + 7 * k) * NS, 0))]
-        r = t0 + 256 * NS + np.arange(5) * period
+        r = t0 + 156 * NS + np.arange(5) * period
         tout += [tr for x in r for tr in ((x, 1), (x + period / 2, 0))]
         ring += square(t0, t1, f)
         for a, n in zip(r, counts):
