@@ -1,0 +1,144 @@
+# Codmon: a process monitor macro for IHP SG13G2
+
+Codmon reads the speed of a die's NMOS and PMOS devices as two independent 12-bit codes. Each
+code comes from a ring oscillator whose delay cells have one active device polarity only (a
+ratioed inverter: an NMOS pull-down, or a PMOS pull-up, against an rppd resistor), counted by a
+12-bit ripple counter during 32 cycles (640 ns) of a 50 MHz reference. Power-management
+firmware places the die on the corner map from the code pair and sets the supply under dynamic
+voltage scaling; a tester reads the selected ring divided by 64 on a test pin. The design is on
+IHP SG13G2 sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). The technique follows
+Lidholm, "Fully Digital Process Variation Sensor for High Performance System-on-a-Chip"
+(Linkoping University), sections 3.1.2 and 3.1.3.
+
+```
+                      codmon_ana (transistors)
+  en_n ─────────►┌ ro_pair ──────────────┐    ┌ ro_sel ┐    ┌ cnt12 ──────────────────┐
+  en_p ─────────►│ ro_n: 5 x ratioed_n   ├───►│ TG mux ├───►│ icg ──► 12 x tff        ├─► q0..q11
+  sel_o ────────►│ ro_p: 5 x ratioed_p   ├───►│        │    │ (preset to 4095)        │
+  cnt_gate ─────►└───────────────────────┘    └────────┘    └──────────┬──────────────┘
+  cnt_rst ──────────────────────────────────────────────────────────────┘   q5 ─► tm_drv ─► test_out
+  tm ──────────────────────────────────────────────────────────────────────────────┘
+  ▲                                                                     │ q0..q11
+  └─ codmon_ctrl (rtl/codmon_ctrl.sv): synchronisers, sequencer, capture register ◄┘
+     pins: clk_ref rst_n start sel test_mode ─► code[11:0] code_sel valid done
+```
+
+## Pins
+
+| pin | dir | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V), one domain |
+| clk_ref | in | 50 MHz reference, the time base of every code |
+| rst_n | in | asynchronous assert, synchronous release: rings off, counter preset, done = valid = 0 |
+| start | in | asynchronous; a rising edge starts one measurement; ignored while one runs. It must stay high for at least two clk_ref cycles, and low for at least two before each rising edge |
+| sel | in | 0 = N ring, 1 = P ring; stable from 1 cycle before start to 3 cycles after. In test mode the selected ring follows sel: test_out is the new ring's from the 9th clk_ref edge after sel moves |
+| test_mode | in | asynchronous tester pin: aborts any measurement, the selected ring free-runs, test_out = q5 |
+| code[11:0], code_sel, valid | out | capture register, loaded once per measurement; never change while done = 1 |
+| done | out | falls within 3 reference cycles of start; rises one cycle after capture |
+| test_out | out | f_osc/64 in test mode, 0 otherwise; drives the pad's core-side input (0.5 pF) |
+
+code = falling ring edges in the window minus one, so f_code = (code + 1)/640 ns. valid = 1 when
+the first edge arrived and the counter did not wrap; firmware uses a code only when valid = 1
+and it lies in 200 to 3500.
+
+## Setting up, running, testing
+
+The project needs the machine's EDA tools (ngspice 45 with OSDI, Icarus Verilog 13, the IHP
+SG13G2 kit under $PDK_ROOT) and **signoff**, the sign-off command: `signoff run` judges every
+row of the specification. Its last line is the verdict, and only **SIGNOFF PASS** is signed
+off; SIGNOFF OPEN means that all that failed is on signoff/pending.
+
+    python3 -m pip install pytest numpy        # set up (1 of 2)
+    make                                       # set up (2 of 2): builds the controller for co-simulation
+    make demo                                  # main job: the whole circuit at tt, both codes and frequencies, f_code
+    make check                                 # the tests: measurement code, then signoff run signoff/codmon.toml
+
+`bash .ci/run` does all of it, installing what it uses, and prints signoff/pending.
+
+## Layout of the project
+
+- cells/: one block a file, hand-written SPICE with the reason for each size beside the device:
+  ratioed_n, ro_n, ratioed_p, ro_p, ro_pair, ro_sel, icg, tff, cnt12, tm_drv, codmon_ana.
+- rtl/codmon_ctrl.sv: the controller (synthesisable SystemVerilog).
+- benches/: ngspice decks for the specification's rows (code, conversion, testmode, startup,
+  powerdown), the measurement code that reads their waveforms (measure.py and the *_post.py
+  scripts), and block benches (benches/blocks/, run with scripts/run_block.sh).
+- signoff/: codmon.limits.toml (the locked specification, a copy), codmon.toml (benches, cells
+  and the project's own rows), pending (every item not met yet, with its reason).
+- scripts/: run_block.sh, crossings.sh (make crossings), ring_analysis.py (make analysis).
+- docs/: review.md (the design review's findings and what covers each), failures.md (each design
+  failure: symptom, cause, fix).
+
+## Results
+
+From `bash .ci/run` (which runs `make check`, and so `signoff run -j 12 signoff/codmon.toml`) on a
+clean clone of commit ab8bb7d, 2026-12-24: **SIGNOFF OPEN** (not signed off): every failed item is
+on signoff/pending (the model, logic and flow rows, whose benches are not built yet). The whole run
+took 40 minutes on 8 cores. Every figure is from the schematic (no layout is drawn yet). The table
+is signoff's spec/table.md from that run.
+
+Goals from the same run: selectivity_n 6.33, selectivity_p 3.69 (from frequencies: 6.31, 3.69),
+resolution_n 5.40, resolution_p 11.46, separation (%) N 4.46 / 4.77 / 4.74 and P 4.51 / 4.68 / 5.01
+at -40 / 27 / 125 C. Code sigma/mean over 30 fixed-seed mismatch samples: N 0.874 %, P 0.416 %.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| N code, tt, -40 C, 1.2 V | no limit | 493 |  | tt temp=-40 vdd=1.2 | 493 | 493 | measured on the schematic (stretch) |
+| N code, tt, 27 C, 1.2 V | no limit | 503 |  | tt temp=27 vdd=1.2 | 503 | 503 | measured on the schematic (stretch) |
+| N code, tt, 125 C, 1.2 V | no limit | 506 |  | tt temp=125 vdd=1.2 | 506 | 506 | measured on the schematic (stretch) |
+| N code, ss, -40 C, 1.2 V | no limit | 450 |  | ss temp=-40 vdd=1.2 | 450 | 450 | measured on the schematic (stretch) |
+| N code, ss, 27 C, 1.2 V | no limit | 462 |  | ss temp=27 vdd=1.2 | 462 | 462 | measured on the schematic (stretch) |
+| N code, ss, 125 C, 1.2 V | no limit | 470 |  | ss temp=125 vdd=1.2 | 470 | 470 | measured on the schematic (stretch) |
+| N code, ff, -40 C, 1.2 V | no limit | 528 |  | ff temp=-40 vdd=1.2 | 528 | 528 | measured on the schematic (stretch) |
+| N code, ff, 27 C, 1.2 V | no limit | 536 |  | ff temp=27 vdd=1.2 | 536 | 536 | measured on the schematic (stretch) |
+| N code, ff, 125 C, 1.2 V | no limit | 532 |  | ff temp=125 vdd=1.2 | 532 | 532 | measured on the schematic (stretch) |
+| N code, sf, -40 C, 1.2 V | no limit | 471 |  | sf temp=-40 vdd=1.2 | 471 | 471 | measured on the schematic (stretch) |
+| N code, sf, 27 C, 1.2 V | no limit | 479 |  | sf temp=27 vdd=1.2 | 479 | 479 | measured on the schematic (stretch) |
+| N code, sf, 125 C, 1.2 V | no limit | 482 |  | sf temp=125 vdd=1.2 | 482 | 482 | measured on the schematic (stretch) |
+| N code, fs, -40 C, 1.2 V | no limit | 516 |  | fs temp=-40 vdd=1.2 | 516 | 516 | measured on the schematic (stretch) |
+| N code, fs, 27 C, 1.2 V | no limit | 527 |  | fs temp=27 vdd=1.2 | 527 | 527 | measured on the schematic (stretch) |
+| N code, fs, 125 C, 1.2 V | no limit | 530 |  | fs temp=125 vdd=1.2 | 530 | 530 | measured on the schematic (stretch) |
+| P code, tt, -40 C, 1.2 V | no limit | 443 |  | tt temp=-40 vdd=1.2 | 443 | 443 | measured on the schematic (stretch) |
+| P code, tt, 27 C, 1.2 V | no limit | 449 |  | tt temp=27 vdd=1.2 | 449 | 449 | measured on the schematic (stretch) |
+| P code, tt, 125 C, 1.2 V | no limit | 459 |  | tt temp=125 vdd=1.2 | 459 | 459 | measured on the schematic (stretch) |
+| P code, ss, -40 C, 1.2 V | no limit | 400 |  | ss temp=-40 vdd=1.2 | 400 | 400 | measured on the schematic (stretch) |
+| P code, ss, 27 C, 1.2 V | no limit | 406 |  | ss temp=27 vdd=1.2 | 406 | 406 | measured on the schematic (stretch) |
+| P code, ss, 125 C, 1.2 V | no limit | 419 |  | ss temp=125 vdd=1.2 | 419 | 419 | measured on the schematic (stretch) |
+| P code, ff, -40 C, 1.2 V | no limit | 482 |  | ff temp=-40 vdd=1.2 | 482 | 482 | measured on the schematic (stretch) |
+| P code, ff, 27 C, 1.2 V | no limit | 487 |  | ff temp=27 vdd=1.2 | 487 | 487 | measured on the schematic (stretch) |
+| P code, ff, 125 C, 1.2 V | no limit | 495 |  | ff temp=125 vdd=1.2 | 495 | 495 | measured on the schematic (stretch) |
+| P code, sf, -40 C, 1.2 V | no limit | 464 |  | sf temp=-40 vdd=1.2 | 464 | 464 | measured on the schematic (stretch) |
+| P code, sf, 27 C, 1.2 V | no limit | 471 |  | sf temp=27 vdd=1.2 | 471 | 471 | measured on the schematic (stretch) |
+| P code, sf, 125 C, 1.2 V | no limit | 482 |  | sf temp=125 vdd=1.2 | 482 | 482 | measured on the schematic (stretch) |
+| P code, fs, -40 C, 1.2 V | no limit | 423 |  | fs temp=-40 vdd=1.2 | 423 | 423 | measured on the schematic (stretch) |
+| P code, fs, 27 C, 1.2 V | no limit | 428 |  | fs temp=27 vdd=1.2 | 428 | 428 | measured on the schematic (stretch) |
+| P code, fs, 125 C, 1.2 V | no limit | 436 |  | fs temp=125 vdd=1.2 | 436 | 436 | measured on the schematic (stretch) |
+| N code, tt, 27 C, 1.2 V: mean of 30 fixed-seed mismatch samples | no limit | 503.23 |  | tt, mean of 30 samples | 503.23 | 503.23 | measured on the schematic (stretch) |
+| N code, tt, 27 C, 1.2 V: sigma of 30 fixed-seed mismatch samples | no limit | 4.3997 |  | tt, sigma of 30 samples | 4.3997 | 4.3997 | measured on the schematic (stretch) |
+| P code, tt, 27 C, 1.2 V: mean of 30 fixed-seed mismatch samples | no limit | 449.4 |  | tt, mean of 30 samples | 449.4 | 449.4 | measured on the schematic (stretch) |
+| P code, tt, 27 C, 1.2 V: sigma of 30 fixed-seed mismatch samples | no limit | 1.8681 |  | tt, sigma of 30 samples | 1.8681 | 1.8681 | measured on the schematic (stretch) |
+| Stretch: N code sigma/mean under mismatch, tt, 27 C, 1.2 V | at most 0.015 | 0.0087429 |  | tt, sigma/mean of 30 samples | 0.0087429 | 0.0087429 | met on the schematic (stretch) |
+| Main function at typical: \|f_osc - f_code\|/f_osc, whole circuit | at most 1 | 0.1144 | % | tt | 0.0588 | 0.1144 | met on the schematic |
+| Conversion: code range, whole circuit, every corner | at least 200, at most 3500 | 344 |  | ss | 344 | 554 | met on the schematic |
+| Conversion: \|f_osc - f_code\|/f_osc, whole circuit, every corner | at most 1 | 0.1597 | % | sf | 0.0026 | 0.1597 | met on the schematic |
+| Active power during a measurement, whole circuit | at most 600 | 369.44 | uW | tt | 336.76 | 369.44 | met on the schematic |
+| Supply current with both oscillators off and the counter holding its code | at most 5 | 1.429 | uA | ff | 1.429 | 1.429 | met on the schematic |
+| Test mode: \|64 f_pin - f_osc\|/f_osc over four pin periods, every corner | at most 0.5 | 0.0043 | % | ff | 0.0005 | 0.0043 | met on the schematic |
+| Start-up: enable to oscillation, every corner | at most 100 | 4.416 | ns | ss | 2.6463 | 4.416 | met on the schematic |
+| Real-number model's code against the transistors' at the same corner | at most 2 |  | % |  |  |  | not measured |
+| Controller: failures of its self-checking bench around the model (Icarus) | at most 0 |  |  |  |  |  | not measured |
+| Controller: output bits unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
+| Controller through the stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
+| Controller: worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Code shift with rppd at its best and worst sheet resistance (reported, not gated) | no limit |  | % |  |  |  | not measured (stretch) |
+| Conversion: \|code + 1 - falling edges at gclk\|, whole circuit, every corner (DR5) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Test mode: ring edges at gclk in each test_out period, every corner | at least 64, at most 64 | 64 |  | tt | 64 | 64 | met on the schematic |
+| Lowest level of an inner N stage while the N ring runs (level budget) | at most 0.2 | 0.11792 | V | ss | 0.09423 | 0.11792 | met on the schematic |
+| vdd less the highest level of an inner P stage while the P ring runs (level budget) | at most 0.2 | 0.099366 | V | ss | 0.07299 | 0.099366 | met on the schematic |
+| N ring frequency, ff, 27 C, 1.2 V | no limit | 8.3771e+08 | Hz | ff temp=27 vdd=1.2 | 8.3771e+08 | 8.3771e+08 | measured on the schematic (stretch) |
+| N ring frequency, sf, 27 C, 1.2 V | no limit | 7.5051e+08 | Hz | sf temp=27 vdd=1.2 | 7.5051e+08 | 7.5051e+08 | measured on the schematic (stretch) |
+| N ring frequency, fs, 27 C, 1.2 V | no limit | 8.2388e+08 | Hz | fs temp=27 vdd=1.2 | 8.2388e+08 | 8.2388e+08 | measured on the schematic (stretch) |
+| P ring frequency, ff, 27 C, 1.2 V | no limit | 7.6282e+08 | Hz | ff temp=27 vdd=1.2 | 7.6282e+08 | 7.6282e+08 | measured on the schematic (stretch) |
+| P ring frequency, sf, 27 C, 1.2 V | no limit | 7.3777e+08 | Hz | sf temp=27 vdd=1.2 | 7.3777e+08 | 7.3777e+08 | measured on the schematic (stretch) |
+| P ring frequency, fs, 27 C, 1.2 V | no limit | 6.7038e+08 | Hz | fs temp=27 vdd=1.2 | 6.7038e+08 | 6.7038e+08 | measured on the schematic (stretch) |
