@@ -3,11 +3,10 @@
 Reads $SIGNOFF_DIR/waves.txt (time, v(gclk), v(ring_n), v(ring_p), v(gate), v(sel)).
 The N phase is the record before the first rising edge of sel, the P phase the rest.
 """
-import sys
 
 import numpy as np
 
-from measure import MeasureError, edges, frequency, pulses, supply, waves
+from measure import report, MeasureError, edges, frequency, pulses, supply, waves
 
 
 def phase(w, lo, hi, ring, t0, t1, name):
@@ -43,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        lines = main()
-    except MeasureError as e:
-        sys.exit(f"code_post: {e}")
-    print("\n".join(lines))
+    report(main, "code_post")

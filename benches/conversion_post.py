@@ -3,9 +3,8 @@
 Reads $SIGNOFF_DIR/waves.txt (time, gclk, ring, v(gate), v(done), v(code0) ..
 v(code11), i(vana)). Measurement k is the k-th high pulse of gate.
 """
-import sys
 
-from measure import (MeasureError, average_power, code_at, edges, frequency, pulses,
+from measure import (report, MeasureError, average_power, code_at, edges, frequency, pulses,
                      supply, waves)
 
 T_ENABLE = 640e-9   # gate length: 32 cycles of the 20 ns reference (specification)
@@ -47,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        lines = main()
-    except MeasureError as e:
-        sys.exit(f"conversion_post: {e}")
-    print("\n".join(lines))
+    report(main, "conversion_post")

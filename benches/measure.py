@@ -4,6 +4,7 @@ Each function reads like its equation and raises MeasureError when its input can
 carry the figure; a post-script turns that into a non-zero exit and prints no figure.
 """
 import os
+import sys
 import warnings
 
 import numpy as np
@@ -168,3 +169,13 @@ def waves(names):
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
     return load(os.path.join(folder, "waves.txt"), names)
+
+
+def report(main, name):
+    """Run a post-script's main(): print its figure lines, or exit 1 with one line on stderr
+    and no figure when any measurement failed."""
+    try:
+        lines = main()
+    except MeasureError as e:
+        sys.exit(f"{name}: {e}")
+    print("\n".join(lines))

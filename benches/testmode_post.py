@@ -4,11 +4,10 @@ Reads $SIGNOFF_DIR/waves.txt (time, v(test_out), gclk, ring, v(sel), v(test_mode
 test_out is counter bit 5, so it runs at the ring frequency / 64. The first phase starts when
 test_mode rises, the second when sel moves.
 """
-import sys
 
 import numpy as np
 
-from measure import MeasureError, edges, frequency, supply, waves
+from measure import report, MeasureError, edges, frequency, supply, waves
 
 # Skipped after each phase starts. The controller presets the counter (which raises q5, no
 # counted edge) within 5 clk_ref cycles of test_mode or sel moving at the pin, and opens the gate
@@ -50,8 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        lines = main()
-    except MeasureError as e:
-        sys.exit(f"testmode_post: {e}")
-    print("\n".join(lines))
+    report(main, "testmode_post")
