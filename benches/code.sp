@@ -1,45 +1,51 @@
-* code: the corner map's codes from the ring pair, the selector, the clock gate and the first
-* flip-flop, with the controller's timing from bench sources (N window, then P window, DR5).
-* Each window follows the controller's SETUP, COUNT and STOP, with the ring's idle time cut
-* short: ring on and preset for one reference cycle (20 ns, start-up is under 5 ns at every
-* corner), preset released a whole cycle before the gate opens, gate open 640 ns (32 cycles of
-* 50 MHz), ring on one cycle more. The P window follows the N window at once.
-*   N: en_n 10 ns to 710 ns, preset until 30 ns, gate 50 ns to 690 ns; sel rises at 710 ns
-*   P: en_p 710 ns to 1410 ns, preset 700 ns to 730 ns, gate 750 ns to 1390 ns
-* Every input comes through 100 ohm with 200 ps edges. code = every falling edge at the clock
-* gate's output gclk in the window, minus one; f = the ring's frequency over whole periods inside
-* the gate (benches/code_post.py reads waves.txt).
+* code: the corner map's codes from the ring pair, each ring through its own selector, clock
+* gate and first flip-flop, with the controller's timing from bench sources (DR5).
+* Both windows run at once. Each ring drives its own copy of the selector, set to pass it, with
+* the copy's other input held low as an idle ring's tap is, so each ring sees the load it has in
+* a measurement. The supply is ideal, so the rings do not interact; the two windows cost a
+* quarter less than one after the other.
+* The window follows the controller's SETUP, COUNT and STOP, with the ring's idle time cut short:
+* rings on and preset for one reference cycle (20 ns; start-up is under 5 ns at every corner),
+* preset released a whole cycle before the gate opens, gate open 640 ns (32 cycles of 50 MHz),
+* rings on one cycle more: en 10 ns to 710 ns, preset until 30 ns, gate 50 ns to 690 ns.
+* Every input comes through 100 ohm with 200 ps edges. code = every falling edge at a clock
+* gate's output in the window, minus one; f = the ring's frequency over whole periods inside the
+* gate (benches/code_post.py reads waves.txt).
 .include $ROOT/cells/ro_pair.sp
 .include $ROOT/cells/ro_sel.sp
 .include $ROOT/cells/icg.sp
 .include $ROOT/cells/tff.sp
 vdd vdd 0 {vdd}
-ven_n en_n_s 0 pwl(0 0 10n 0 10.2n {vdd} 710n {vdd} 710.2n 0)
-ren_n en_n_s en_n 100
-ven_p en_p_s 0 pwl(0 0 710n 0 710.2n {vdd} 1410n {vdd} 1410.2n 0)
-ren_p en_p_s en_p 100
-vsel sel_s 0 pwl(0 0 710n 0 710.2n {vdd})
-rsel sel_s sel 100
-vgate gate_s 0 pwl(0 0 50n 0 50.2n {vdd} 690n {vdd} 690.2n 0 750n 0 750.2n {vdd} 1390n {vdd} 1390.2n 0)
+ven en_s 0 pwl(0 0 10n 0 10.2n {vdd} 710n {vdd} 710.2n 0)
+ren_n en_s en_n 100
+ren_p en_s en_p 100
+rsel_n 0 sel_n 100
+rsel_p vdd sel_p 100
+vgate gate_s 0 pwl(0 0 50n 0 50.2n {vdd} 690n {vdd} 690.2n 0)
 rgate gate_s gate 100
-vrst rst_s 0 pwl(0 {vdd} 30n {vdd} 30.2n 0 700n 0 700.2n {vdd} 730n {vdd} 730.2n 0)
+vrst rst_s 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
 rrst rst_s rst 100
 Xdut en_n en_p ring_n ring_p vdd 0 ro_pair
-Xsel ring_n ring_p sel rclk vdd 0 ro_sel
-Xicg rclk gate gclk vdd 0 icg
-Xff gclk rst q0 q0b vdd 0 tff
-.save v(gclk) v(ring_n) v(ring_p) v(gate) v(sel)
+* N path
+Xsel_n ring_n 0 sel_n rclk_n vdd 0 ro_sel
+Xicg_n rclk_n gate gclk_n vdd 0 icg
+Xff_n gclk_n rst q0_n q0b_n vdd 0 tff
+* P path
+Xsel_p 0 ring_p sel_p rclk_p vdd 0 ro_sel
+Xicg_p rclk_p gate gclk_p vdd 0 icg
+Xff_p gclk_p rst q0_p q0b_p vdd 0 tff
+.save v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate)
 * Trapezoidal integration on KLU, 15 ps maximum step. The step, not truncation error, sets the
 * ring's frequency error, and trapezoidal integration has about a third of gear's error at
 * 15 ps (0.1 % slow against a 5 ps run at tt); 20 ps cost two counts at ff.
 .option method=trap klu
-.tran 15p 1420n
+.tran 15p 720n
 .control
 set numdgt=12
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata waves.txt v(gclk) v(ring_n) v(ring_p) v(gate) v(sel)
+wrdata waves.txt v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate)
 .endc
 .end

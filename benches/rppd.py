@@ -1,62 +1,24 @@
 """rppd spread: the code bench at this corner with rppd at typical, best and worst sheet resistance."""
 
 import os
-import re
-import subprocess
-import sys
 
-from measure import MeasureError, report
+from measure import report
 import code_post
+import command
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECK = os.path.join(ROOT, "benches", "code.sp")
 SHEETS = ["typ", "bcs", "wcs"]
-FAILED = re.compile(r"^(Error|ERROR)|error:|Timestep too small|simulation\(s\) aborted", re.M)
-
-
-def read(path, what):
-    if not path or not os.path.isfile(path):
-        raise MeasureError(f"{what} '{path}' is not a file")
-    with open(path) as f:
-        return f.read()
 
 
 def deck(header, netlist, sheet):
     """The code bench on this corner's header and cells, rppd at one sheet corner."""
-    lines = header.splitlines()
-    res = [k for k, line in enumerate(lines) if re.search(r"cornerRES\.lib\s+res_\w+", line)]
-    if len(res) != 1:
-        raise MeasureError(f"header has {len(res)} rppd corner lines, need 1")
-    lines[res[0]] = re.sub(r"res_\w+", f"res_{sheet}", lines[res[0]])
-    body = read(DECK, "code bench").replace("$ROOT", ROOT).splitlines()
-    body = [line for line in body[1:] if not line.lower().startswith(".include")]
-    return "\n".join([f"* code bench, rppd {sheet}"] + lines + [netlist] + body) + "\n"
-
-
-def spiceinit(folder):
-    """One thread and the kit's compiled device models."""
-    osdi = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    if not os.path.isdir(osdi):
-        raise MeasureError(f"no compiled device models under {osdi}")
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        for name in sorted(os.listdir(osdi)):
-            if name.endswith(".osdi"):
-                f.write(f"osdi {os.path.join(osdi, name)}\n")
+    header = command.replace_once(header, r"cornerRES\.lib res_\w+",
+                                  f"cornerRES.lib res_{sheet}", "rppd corner")
+    return command.deck(header, netlist, "benches/code.sp", f"code bench, rppd {sheet}")
 
 
 def codes(folder, text):
     """(code_n, code_p) of one run of the code bench in folder."""
-    os.makedirs(folder, exist_ok=True)
-    spiceinit(folder)
-    with open(os.path.join(folder, "run.sp"), "w") as f:
-        f.write(text)
-    print(f"rppd: running {folder}", file=sys.stderr, flush=True)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
-    if rc != 0 or FAILED.search(read(os.path.join(folder, "run.log"), "ngspice log")):
-        raise MeasureError(f"ngspice failed in {folder} (exit {rc}); see its run.log")
+    command.ngspice(folder, text, "rppd")
     os.environ["SIGNOFF_DIR"] = folder
     figures = dict(line.split(" = ") for line in code_post.main())
     return int(figures["code_n"]), int(figures["code_p"])
@@ -73,11 +35,8 @@ def shifts(results):
 
 
 def main():
-    header = read(os.environ.get("SIGNOFF_HEADER"), "SIGNOFF_HEADER")
-    netlist = read(os.environ.get("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST")
-    top = os.environ.get("SIGNOFF_DIR")
-    if not top:
-        raise MeasureError("SIGNOFF_DIR is not set")
+    header, netlist = command.corner_files()
+    top = command.top_folder()
     results = {s: codes(os.path.join(top, f"rppd_{s}"), deck(header, netlist, s)) for s in SHEETS}
     lines = [f"code_{r}_{s} = {results[s][k]}" for s in SHEETS for k, r in enumerate("np")]
     for name, pct in shifts(results).items():

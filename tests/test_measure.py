@@ -350,29 +350,27 @@ def test_average_power_rejects_bad_window():
 
 # ---------------------------------------------------------------- code_post.py
 
-def code_scene(folder, n, f_gate, sel_rises=True, p_gate=True, extra_gate=None,
-               sel_at=800 * NS):
-    """N phase [0, 800) ns, gate 100 .. 740 ns; P phase [800, 1600] ns, gate 900 .. 1540 ns.
+def code_scene(folder, n, f_gate, gates=((100 * NS, 740 * NS),), gclk_p=True):
+    """One window, gate 100 .. 740 ns, record 0 .. 800 ns.
 
-    n = (falls at gclk in N, in P); f_gate = (ring_n in the N gate, ring_p in the P gate);
-    outside its gate ring_n runs at 1.0 GHz and ring_p at 0.8 GHz. gclk starts high in N
-    and ends high in P, so its rises and falls differ by one in each phase.
+    n = (falls at gclk_n, at gclk_p); f_gate = (ring_n, ring_p) inside the gate; outside it
+    ring_n runs at 1.0 GHz and ring_p at 0.8 GHz. gclk_n starts high and gclk_p ends high,
+    so their rises and falls differ by one.
     """
-    end = 1600 * NS
-    gates = [(100 * NS, 740 * NS), (900 * NS, 1540 * NS)] if p_gate else [(100 * NS, 740 * NS)]
-    gates_drawn = sorted(gates + ([extra_gate] if extra_gate else []))
-    gate = [tr for a, b in gates_drawn for tr in ((a, 1), (b, 0))]
+    end = 800 * NS
+    a, b = 100 * NS, 740 * NS
+    gate = [tr for x, y in gates for tr in ((x, 1), (y, 0))]
     ring = {}
-    for name, (a, b), f_in, f_out in (("v(ring_n)", gates[0], f_gate[0], 1.0e9),
-                                      ("v(ring_p)", (900 * NS, 1540 * NS), f_gate[1], 0.8e9)):
+    for name, f_in, f_out in (("v(ring_n)", f_gate[0], 1.0e9), ("v(ring_p)", f_gate[1], 0.8e9)):
         ring[name] = (0, square(0, a, f_out) + square(a, b, f_in) + square(b, end, f_out))
     falls_n = 100.3 * NS + np.arange(n[0]) * 640 * NS / n[0]
-    falls_p = 900.3 * NS + np.arange(n[1]) * 640 * NS / n[1]
-    gclk = (clock_falls(falls_n, 0.2 * NS, start_high=True)
-            + clock_falls(falls_p, 0.2 * NS, end_high_at=1560 * NS))
-    sel = [(sel_at, 1)] if sel_rises else []
-    write_waves(folder, {"v(gclk)": (1, gclk), **ring, "v(gate)": (0, gate),
-                         "v(sel)": (0, sel)}, end)
+    falls_p = 100.3 * NS + np.arange(n[1]) * 640 * NS / n[1]
+    signals = {"v(gclk_n)": (1, clock_falls(falls_n, 0.2 * NS, start_high=True))}
+    if gclk_p:
+        signals["v(gclk_p)"] = (0, clock_falls(falls_p, 0.2 * NS, end_high_at=760 * NS))
+    else:
+        signals["v(gclk_p)"] = (0, [])
+    write_waves(folder, {**signals, **ring, "v(gate)": (0, gate)}, end)
 
 
 @pytest.mark.parametrize("n, f", [((1281, 960), (2.0e9, 1.5e9)),
@@ -389,16 +387,13 @@ def test_code_post_known_answer(tmp_path, n, f):
 
 def test_code_post_fails(tmp_path):
     assert_fails(run_post("code_post.py", tmp_path))                   # no waves.txt
-    code_scene(tmp_path, (1281, 960), (2e9, 1.5e9), sel_rises=False)
-    assert_fails(run_post("code_post.py", tmp_path))                   # no sel edge
-    code_scene(tmp_path, (1281, 960), (2e9, 1.5e9), p_gate=False)
-    assert_fails(run_post("code_post.py", tmp_path))                   # no P gate pulse
-    code_scene(tmp_path, (1281, 960), (2e9, 1.5e9), extra_gate=(760 * NS, 780 * NS))
-    assert_fails(run_post("code_post.py", tmp_path))                   # two N gate pulses
-    code_scene(tmp_path, (1281, 960), (2e9, 1.5e9), extra_gate=(1560 * NS, 1580 * NS))
-    assert_fails(run_post("code_post.py", tmp_path))                   # two P gate pulses
-    code_scene(tmp_path, (1281, 960), (2e9, 1.5e9), sel_at=730 * NS)
-    assert_fails(run_post("code_post.py", tmp_path))                   # N gate spans sel
+    code_scene(tmp_path, (1281, 960), (2e9, 1.5e9), gates=())
+    assert_fails(run_post("code_post.py", tmp_path))                   # no gate pulse
+    code_scene(tmp_path, (1281, 960), (2e9, 1.5e9),
+               gates=((100 * NS, 740 * NS), (760 * NS, 780 * NS)))
+    assert_fails(run_post("code_post.py", tmp_path))                   # two gate pulses
+    code_scene(tmp_path, (1281, 960), (2e9, 1.5e9), gclk_p=False)
+    assert_fails(run_post("code_post.py", tmp_path))                   # no edge at gclk_p
     code_scene(tmp_path, (1281, 960), (2e9, 1.5e9))
     assert_fails(run_post("code_post.py", tmp_path, vdd="x"))          # no supply
     drop_column(tmp_path, "v(ring_p)")

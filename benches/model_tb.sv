@@ -1,0 +1,60 @@
+`timescale 1ns/1ps
+// Model bench: the controller around the real-number model
+
+module model_tb;
+
+  // Fitted parameters, set with iverilog -P
+  parameter real    F_N = 0.0, K_V_N = 0.0, K_T_N = 0.0, K_VT_N = 0.0, SIGMA_N = 0.0;
+  parameter real    F_P = 0.0, K_V_P = 0.0, K_T_P = 0.0, K_VT_P = 0.0, SIGMA_P = 0.0;
+  parameter integer SEED = 0;
+  parameter real    VDD = 1.2;
+  parameter real    TEMP = 27.0;
+
+  logic        clk_ref = 1'b0, rst_n = 1'b0, start = 1'b0, sel = 1'b0, test_mode = 1'b0;
+  logic        en_n, en_p, sel_o, cnt_gate, cnt_rst, tm, code_sel, valid, done, test_out;
+  logic [11:0] q, code;
+  real         vdd = VDD, temp = TEMP;
+
+  codmon_ctrl ctrl (.*);
+
+  codmon_model #(
+      .F_N(F_N), .K_V_N(K_V_N), .K_T_N(K_T_N), .K_VT_N(K_VT_N), .SIGMA_N(SIGMA_N),
+      .F_P(F_P), .K_V_P(K_V_P), .K_T_P(K_T_P), .K_VT_P(K_VT_P), .SIGMA_P(SIGMA_P),
+      .SEED(SEED)
+  ) dut (.*);
+
+  always #10 clk_ref = ~clk_ref;
+
+  // Run one measurement of ring r and print its code
+  task automatic measure(input logic r, input string name);
+    @(negedge clk_ref) sel = r;
+    repeat (2) @(negedge clk_ref);
+    start = 1'b1;
+    repeat (3) @(negedge clk_ref);
+    start = 1'b0;
+    wait (!done);
+    wait (done);
+    if (!valid || code_sel !== r) begin
+      $display("model_tb: %s measurement invalid (valid %b, code_sel %b)", name, valid, code_sel);
+      $fatal(1);
+    end
+    $display("code_%s = %0d", name, code);
+  endtask
+
+  initial begin
+    repeat (3) @(negedge clk_ref);
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk_ref);
+    measure(1'b0, "n");
+    measure(1'b1, "p");
+    $finish;
+  end
+
+  // Bound the run by clock cycles
+  initial begin
+    repeat (400) @(posedge clk_ref);
+    $display("model_tb: no result after 400 reference cycles");
+    $fatal(1);
+  end
+
+endmodule
