@@ -1,15 +1,17 @@
 * code: the corner map's codes from the ring pair, each ring through its own selector, clock
 * gate and first flip-flop, with the controller's timing from bench sources (DR5).
 * Both windows run at once. Each ring drives its own copy of the selector, set to pass it, with
-* the copy's other input held low as an idle ring's tap is, so each ring sees the load it has in
-* a measurement. The supply is ideal, so the rings do not interact; the two windows cost a
+* the copy's other input held where the idle ring's tap rests (N high, P low), so each ring sees
+* the load it has in a measurement. The supply is ideal, so the rings do not interact; the two windows cost a
 * quarter less than one after the other.
 * The window follows the controller's SETUP, COUNT and STOP, with the ring's idle time cut short:
 * rings on and preset for one reference cycle (20 ns; start-up is under 5 ns at every corner),
 * preset released a whole cycle before the gate opens, gate open 640 ns (32 cycles of 50 MHz),
 * rings on one cycle more: en 10 ns to 710 ns, preset until 30 ns, gate 50 ns to 690 ns.
 * Every input comes through 100 ohm with 200 ps edges. code = every falling edge at a clock
-* gate's output in the window, minus one; f = the ring's frequency over whole periods inside the
+* gate's output from the gate's rise on, minus one (the N path's gclk falls once as the ring
+* starts, while the counter is preset: its idle tap rests high, so the clock gate's latch is
+* closed with whatever state the operating point gave it); f = the ring's frequency over whole periods inside the
 * gate (benches/code_post.py reads waves.txt).
 .include $ROOT/cells/ro_pair.sp
 .include $ROOT/cells/ro_sel.sp
@@ -31,10 +33,10 @@ Xsel_n ring_n 0 sel_n rclk_n vdd 0 ro_sel
 Xicg_n rclk_n gate gclk_n vdd 0 icg
 Xff_n gclk_n rst q0_n q0b_n vdd 0 tff
 * P path
-Xsel_p 0 ring_p sel_p rclk_p vdd 0 ro_sel
+Xsel_p vdd ring_p sel_p rclk_p vdd 0 ro_sel
 Xicg_p rclk_p gate gclk_p vdd 0 icg
 Xff_p gclk_p rst q0_p q0b_p vdd 0 tff
-.save v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate)
+.save v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate) v(q0_n) v(q0_p)
 * Trapezoidal integration on KLU, 15 ps maximum step. The step, not truncation error, sets the
 * ring's frequency error, and trapezoidal integration has about a third of gear's error at
 * 15 ps (0.1 % slow against a 5 ps run at tt); 20 ps cost two counts at ff.
@@ -46,6 +48,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata waves.txt v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate)
+wrdata waves.txt v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate) v(q0_n) v(q0_p)
 .endc
 .end

@@ -9,15 +9,15 @@ from measure import report, MeasureError, edges, frequency, pulses, supply, wave
 
 
 def ring(w, lo, hi, name):
-    """(code, f) of one ring: code = falling edges at its clock gate's output - 1 (the
-    counter starts at all ones, so its first edge gives 0); f = the ring's frequency over
-    whole periods inside the gate."""
+    """(code, f) of one ring: code = falling edges at its clock gate's output from the
+    gate's rise on, minus 1 (the counter starts at all ones, so its first edge gives 0);
+    f = the ring's frequency over whole periods inside the gate."""
     t = w["time"]
     gate = pulses(t, w["v(gate)"], lo, hi)
     if len(gate) != 1:
         raise MeasureError(f"{len(gate)} gate pulses, need 1")
     rise, fall = gate[0]
-    n = len(edges(t, w[f"v(gclk_{name})"], "fall", lo, hi))
+    n = len(edges(t, w[f"v(gclk_{name})"], "fall", lo, hi, rise))
     if n == 0:
         raise MeasureError(f"no falling edge at gclk_{name}")
     return n - 1, frequency(t, w[f"v(ring_{name})"], lo, hi, rise, fall)

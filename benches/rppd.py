@@ -1,27 +1,26 @@
-"""rppd spread: the code bench at this corner with rppd at typical, best and worst sheet resistance."""
+"""rppd spread: the rings at this corner with rppd at typical, best and worst sheet resistance."""
 
 import os
 
 from measure import report
-import code_post
 import command
+import model
 
 SHEETS = ["typ", "bcs", "wcs"]
 
 
 def deck(header, netlist, sheet):
-    """The code bench on this corner's header and cells, rppd at one sheet corner."""
+    """The model's ring run on this corner's header and cells, rppd at one sheet corner."""
     header = command.replace_once(header, r"cornerRES\.lib res_\w+",
                                   f"cornerRES.lib res_{sheet}", "rppd corner")
-    return command.deck(header, netlist, "benches/code.sp", f"code bench, rppd {sheet}")
+    return command.deck(header, netlist, "benches/model_ring.sp", f"ring run, rppd {sheet}")
 
 
 def codes(folder, text):
-    """(code_n, code_p) of one run of the code bench in folder."""
-    command.ngspice(folder, text, "rppd")
-    os.environ["SIGNOFF_DIR"] = folder
-    figures = dict(line.split(" = ") for line in code_post.main())
-    return int(figures["code_n"]), int(figures["code_p"])
+    """(code_n, code_p) that the rings' frequencies give in the 640 ns window, f x 640 ns - 1.
+    The shift of a code is the shift of its ring's frequency; the window is not simulated."""
+    f_n, f_p = model.ring_frequencies(command.ngspice(folder, text, "rppd"))
+    return f_n * 640e-9 - 1, f_p * 640e-9 - 1
 
 
 def shifts(results):
@@ -38,7 +37,7 @@ def main():
     header, netlist = command.corner_files()
     top = command.top_folder()
     results = {s: codes(os.path.join(top, f"rppd_{s}"), deck(header, netlist, s)) for s in SHEETS}
-    lines = [f"code_{r}_{s} = {results[s][k]}" for s in SHEETS for k, r in enumerate("np")]
+    lines = [f"code_{r}_{s} = {results[s][k]:.1f}" for s in SHEETS for k, r in enumerate("np")]
     for name, pct in shifts(results).items():
         lines += [f"shift_{name}_pct = {pct:.3f}", f"shift_pct = {abs(pct):.3f}"]
     return lines

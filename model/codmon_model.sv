@@ -2,18 +2,20 @@
 // Codmon real-number model
 
 module codmon_model #(
-    // Ring frequency in Hz at 1.2 V and 27 C, and its relative slopes (per V, per C, per V C)
-    parameter real    F_N      = 7.3562e8,
-    parameter real    K_V_N    = 0.7466,
-    parameter real    K_T_N    = 3.48e-4,
-    parameter real    K_VT_N   = -4.16e-3,
-    parameter real    F_P      = 6.7551e8,
-    parameter real    K_V_P    = 0.7852,
-    parameter real    K_T_P    = 2.23e-4,
-    parameter real    K_VT_P   = -3.00e-3,
+    // Ring frequency in Hz at 1.2 V and 27 C, and its relative slopes per V, per C and per
+    // V C. Defaults: the model bench's fit at tt (signoff sim signoff/codmon.toml model
+    // --corner tt); the bench fits them again at each corner.
+    parameter real    F_N      = 7.3256e8,
+    parameter real    K_V_N    = 0.7145,
+    parameter real    K_T_N    = 2.154e-4,
+    parameter real    K_VT_N   = -1.433e-3,
+    parameter real    F_P      = 6.7421e8,
+    parameter real    K_V_P    = 0.7222,
+    parameter real    K_T_P    = 2.293e-4,
+    parameter real    K_VT_P   = -1.431e-3,
     // Relative sigma of each ring's frequency under mismatch
-    parameter real    SIGMA_N  = 6.3e-3,
-    parameter real    SIGMA_P  = 4.5e-3,
+    parameter real    SIGMA_N  = 7.8e-3,
+    parameter real    SIGMA_P  = 4.4e-3,
     // Seed of this instance's mismatch draw; 0 gives the nominal die
     parameter integer SEED     = 0,
     // Enable to first edge, and clock to output of one counter stage (ns)

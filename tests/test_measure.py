@@ -354,8 +354,9 @@ def code_scene(folder, n, f_gate, gates=((100 * NS, 740 * NS),), gclk_p=True):
     """One window, gate 100 .. 740 ns, record 0 .. 800 ns.
 
     n = (falls at gclk_n, at gclk_p); f_gate = (ring_n, ring_p) inside the gate; outside it
-    ring_n runs at 1.0 GHz and ring_p at 0.8 GHz. gclk_n starts high and gclk_p ends high,
-    so their rises and falls differ by one.
+    ring_n runs at 1.0 GHz and ring_p at 0.8 GHz. gclk_n starts high and falls once at
+    20 ns, before the gate, as the N ring's does when it starts under the preset; gclk_p
+    ends high. Rises and falls in the gate differ by one on each.
     """
     end = 800 * NS
     a, b = 100 * NS, 740 * NS
@@ -365,7 +366,8 @@ def code_scene(folder, n, f_gate, gates=((100 * NS, 740 * NS),), gclk_p=True):
         ring[name] = (0, square(0, a, f_out) + square(a, b, f_in) + square(b, end, f_out))
     falls_n = 100.3 * NS + np.arange(n[0]) * 640 * NS / n[0]
     falls_p = 100.3 * NS + np.arange(n[1]) * 640 * NS / n[1]
-    signals = {"v(gclk_n)": (1, clock_falls(falls_n, 0.2 * NS, start_high=True))}
+    signals = {"v(gclk_n)": (1, clock_falls(np.concatenate(([20 * NS], falls_n)), 0.2 * NS,
+                                            start_high=True))}
     if gclk_p:
         signals["v(gclk_p)"] = (0, clock_falls(falls_p, 0.2 * NS, end_high_at=760 * NS))
     else:

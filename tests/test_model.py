@@ -1,0 +1,177 @@
+"""Tests of the model bench's fit and error arithmetic, its header edits, and the model in Icarus."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import command  # noqa: E402
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+HEADER = """* ss
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerCAP.lib cap_wcs
+.option seed=1 method=gear
+.temp -40
+.param vdd=1.08
+"""
+
+
+def bilinear(f, k_v, k_t, k_vt):
+    return lambda v, t: f * (1 + k_v * (v - 1.2) + k_t * (t - 27) + k_vt * (v - 1.2) * (t - 27))
+
+
+# ---------------------------------------------------------------- fit
+
+@pytest.mark.parametrize("coef", [(7.0e8, 0.75, 3.5e-4, -4.0e-3), (6.0e8, -0.5, -2.0e-4, 1.0e-3)])
+def test_fit_recovers_bilinear_coefficients(coef):
+    f = bilinear(*coef)
+    points = [(v, t, f(v, t)) for v, t in model.FIT_POINTS]
+    assert model.fit(points) == pytest.approx(coef, rel=1e-9)
+
+
+def test_fit_sign_of_slopes():
+    # faster with supply and slower when hot: K_V > 0, K_T < 0
+    points = [(1.14, -7, 700e6), (1.26, -7, 760e6), (1.14, 61, 690e6), (1.26, 61, 750e6)]
+    f, k_v, k_t, k_vt = model.fit(points)
+    assert f == pytest.approx(725e6)
+    assert k_v > 0 and k_t < 0
+
+
+def test_fit_rejects_degenerate_points():
+    with pytest.raises(MeasureError, match="span"):
+        model.fit([(1.2, 27, 7e8), (1.2, 27, 7e8), (1.26, 61, 7e8), (1.14, -7, 7e8)])
+    with pytest.raises(MeasureError, match="need 4"):
+        model.fit([(1.2, 27, 7e8)])
+
+
+# ---------------------------------------------------------------- sigma and error
+
+def test_sigma_rel_known_answer():
+    assert model.sigma_rel([99.0, 101.0]) == pytest.approx(2 ** 0.5 / 100)
+    with pytest.raises(MeasureError):
+        model.sigma_rel([100.0])
+
+
+@pytest.mark.parametrize("m, r, pct", [(480, 471, 1.9108), (462, 471, 1.9108), (471, 471, 0.0)])
+def test_err_pct_both_signs(m, r, pct):
+    assert model.err_pct(m, r) == pytest.approx(pct, abs=1e-4)
+
+
+def test_err_pct_rejects_bad_reference():
+    with pytest.raises(MeasureError):
+        model.err_pct(471, 0)
+
+
+# ---------------------------------------------------------------- ring run log
+
+def test_ring_frequencies_reads_both():
+    log = "junk\nf_n = 7.356e+08\nf_p                 =  6.755e+08\n"
+    assert model.ring_frequencies(log) == (7.356e8, 6.755e8)
+
+
+@pytest.mark.parametrize("log", ["f_n = 7.3e8\n", "f_n = 7.3e8\nf_p = x\n",
+                                 "f_n = 7.3e8\nf_p = 7.3e8\nf_p = 7.3e8\n",
+                                 "f_n = 7.3e8\nf_p = 7.3e2\n"])
+def test_ring_frequencies_rejects_missing_garbled_or_absurd(log):
+    with pytest.raises(MeasureError):
+        model.ring_frequencies(log)
+
+
+# ---------------------------------------------------------------- header edits
+
+def test_at_moves_supply_and_temperature_only():
+    text = command.at(HEADER, 1.26, 61)
+    assert ".param vdd=1.26" in text and ".temp 61" in text
+    assert "vdd=1.08" not in text and ".temp -40" not in text
+    assert "mos_ss" in text and "cap_wcs" in text
+
+
+def test_mismatch_switches_mos_and_rppd_and_seed():
+    text = command.mismatch(HEADER, 7)
+    assert "cornerMOSlv.lib mos_ss_mismatch" in text
+    assert "cornerRES.lib res_typ_mismatch" in text
+    assert "cornerMOShv.lib mos_ss\n" in text          # high-voltage devices are not in the rings
+    assert "seed=7 " in text and "seed=1" not in text
+
+
+def test_header_edits_fail_without_their_line():
+    with pytest.raises(MeasureError, match="temperature"):
+        command.at(HEADER.replace(".temp -40\n", ""), temp=27)
+    with pytest.raises(MeasureError, match="supply"):
+        command.at(HEADER + ".param vdd=1.2\n", vdd=1.2)
+    with pytest.raises(MeasureError, match="seed"):
+        command.mismatch(HEADER.replace("seed=1 ", ""), 3)
+
+
+def test_missing_header_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
+        model.main()
+
+
+# ---------------------------------------------------------------- the model in Icarus
+
+NOMINAL = {"F_N": 1.0e9, "K_V_N": 0.8, "K_T_N": 0.0, "K_VT_N": 0.0, "SIGMA_N": 0.0,
+           "F_P": 0.5e9, "K_V_P": 0.8, "K_T_P": 0.0, "K_VT_P": 0.0, "SIGMA_P": 0.0}
+
+def test_model_codes_follow_frequency(tmp_path):
+    # 640 ns window: 1 GHz gives 640 falling edges, code 639; 0.5 GHz gives 319
+    code_n, code_p = model.model_codes(tmp_path, NOMINAL)
+    assert abs(code_n - 639) <= 1
+    assert abs(code_p - 319) <= 1
+
+
+def test_model_supply_slope_sign(tmp_path):
+    low = model.model_codes(tmp_path / "low", NOMINAL, vdd=1.08)
+    high = model.model_codes(tmp_path / "high", NOMINAL, vdd=1.32)
+    # K_V = 0.8 per V: -9.6 % and +9.6 %
+    assert abs(low[0] - (1e9 * 0.904 * 640e-9 - 1)) <= 1
+    assert abs(high[0] - (1e9 * 1.096 * 640e-9 - 1)) <= 1
+
+
+def test_model_dead_ring_fails(tmp_path):
+    with pytest.raises(MeasureError, match="model run failed"):
+        model.model_codes(tmp_path, dict(NOMINAL, F_N=0.0))
+
+
+# ---------------------------------------------------------------- counter reference
+
+def counter_scene(folder, toggles, early=3, gate=True, f=(1.0e9, 0.8e9)):
+    """q0_n and q0_p toggle early times before the gate rises at 100 ns, then toggles[k]
+    times inside it, one toggle per ring period."""
+    from test_measure import NS, write_waves
+    signals = {"v(gate)": (0, [(100 * NS, 1), (700 * NS, 0)] if gate else [])}
+    for k, ring in enumerate("np"):
+        times = list(20 * NS + np.arange(early) * 10 * NS)
+        times += list(100.5 * NS + np.arange(toggles[k]) / f[k])
+        level, tr = 1, []
+        for tm in times:
+            level = 1 - level
+            tr.append((tm, level))
+        signals[f"v(q0_{ring})"] = (1, tr)
+    write_waves(folder, signals, 800 * NS)
+    return folder / "waves.txt"
+
+
+@pytest.mark.parametrize("toggles", [(472, 433), (433, 472)])
+def test_counter_codes_known_answer(tmp_path, toggles):
+    path = counter_scene(tmp_path, toggles)
+    assert model.counter_codes(path, 1.2) == (toggles[0] - 1, toggles[1] - 1)
+
+
+def test_counter_codes_fail_without_gate_or_toggles(tmp_path):
+    with pytest.raises(MeasureError, match="gate"):
+        model.counter_codes(counter_scene(tmp_path, (472, 433), gate=False), 1.2)
+    with pytest.raises(MeasureError, match="never moves"):
+        model.counter_codes(counter_scene(tmp_path, (472, 0), early=0), 1.2)
+    with pytest.raises(MeasureError):
+        model.counter_codes(tmp_path / "none.txt", 1.2)

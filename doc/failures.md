@@ -119,6 +119,15 @@ lower-case path.
 did not increase. Cause: wrdata prints 8 significant digits by default, so above 1 us two points
 closer than 10 fs print alike. Fix: every bench sets numdgt = 12 before wrdata.
 
+**The code bench counted a clock-gate pulse from before its window.** Seen: the model bench's
+transistor reference, read at the first counter stage, gave code_n 470 where the code bench
+gave 471 on the same run. Cause: the N ring's idle tap rests high, so at the operating point the
+clock gate's latch is closed and may hold an open state; gclk_n then falls once as the ring
+starts, 40 ns before the gate opens, while the counter is still preset, and the code bench
+counted every fall of the run. Every N code of the corner map read one count high. Fix: the
+code bench counts the falls from the gate's rise on, as the counter does after its preset; a
+test puts such a fall before the gate.
+
 **The code bench's frequency depended on the step limit.** Seen: one tt code run gave code_n 504,
 500, 499 for a maximum step of 10, 25 and 50 ps (5 ps: 503), and took 287, 139 and 100 s. Cause:
 the ring's edges are under-sampled at 25 ps and more. Fix: 15 ps (code_n 502, f_n 0.18 % from the
