@@ -1,0 +1,57 @@
+# Codmon controller timing constraints
+
+# Clocks
+create_clock -name clk_ref -period 20.0 [get_ports clk_ref]
+
+# q[1] and q[11] are the counter's own bits, and their flops take the falling edge. q1 falls
+# every 4 ring periods, 3.0 ns apart at the fastest ring; q11 falls 1024 times more slowly.
+create_clock -name q1_fall -period 3.0 [get_ports {q[1]}]
+create_clock -name q11_fall -period 3072.0 [get_ports {q[11]}]
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# On-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drivers and loads
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.020 [all_outputs]
+
+# Asynchronous inputs get a zero delay on clk_ref only so that every input has a clock. The
+# exceptions below decide how their paths are timed.
+set_input_delay -clock clk_ref 0.0 \
+  [get_ports {rst_n start sel test_mode q[0] q[2] q[3] q[4] q[5] q[6] q[7] q[8] q[9] q[10]}]
+
+# Outputs, read by the SoC on clk_ref
+set_output_delay -clock clk_ref -max 2.0 [all_outputs]
+set_output_delay -clock clk_ref -min 0.0 [all_outputs]
+
+# The three clocks are asynchronous. Each crossing between them is named below instead of
+# cutting whole clock groups, so that a crossing added later is timed and shows.
+
+# start, sel and test_mode are asynchronous and pass 2-flop synchronisers. The wire into the
+# first stage keeps a bound, and a hold check has no meaning there.
+set_max_delay -ignore_clock_latency 2.0 -from [get_ports {start sel test_mode}]
+set_false_path -hold -from [get_ports {start sel test_mode}]
+
+# rst_n asserts asynchronously, and its release is taken by the reset synchroniser.
+set_max_delay -ignore_clock_latency 2.0 -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# heartbeat enters the q1 domain through the beat synchroniser.
+set_max_delay -ignore_clock_latency 3.0 -from [get_cells {heartbeat*}] -to [get_pins {beat[0]*/D}]
+set_false_path -hold -from [get_cells {heartbeat*}] -to [get_pins {beat[0]*/D}]
+
+# ring_arm releases the ring side a whole clk_ref cycle before the gate opens, while the
+# counter holds its preset and q1 and q11 stand still. Its release at the end of test mode
+# may meet a last count, but every SETUP clears the ring side again before it is read.
+set_false_path -from [get_cells {ring_arm*}] -to [get_clocks {q1_fall q11_fall}]
+
+# stall and the q11 fall count settle a few ring periods after the gate closes, and valid
+# loads them at HOLD entry, a whole clk_ref cycle later.
+set_false_path -from [get_cells {stall* q11_falls*}] -to [get_pins {valid*/D}]
+
+# The counter holds its code from the close of the gate, a whole clk_ref cycle before the
+# capture register loads it. q[1] and q[11] are clocks here as well as data.
+set_false_path -from [get_ports {q[*]}] -to [get_pins {code[*]*/D}]
