@@ -11,6 +11,8 @@
 #   make crossings  the shortest benches at the specification's crossings (outside CI; results
 #                 are written to build/crossings.txt and recorded in doc/crossings.md)
 #   make analysis the rings' S/F, rppd share and other-device share at 27 C, 1.2 V (outside CI)
+#   make flow     the controller through the stock OpenROAD flow: violations, slacks, power
+#                 (build/flow.txt) and the routed picture (doc/codmon_ctrl_flow.png)
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/codmon.toml
@@ -22,7 +24,7 @@ GDS := build/layout/ro_pair.gds
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout demo test check blocks stall crossings analysis clean
+.PHONY: all layout demo test check blocks stall crossings analysis flow clean
 
 all: $(VVP) layout
 
@@ -64,6 +66,11 @@ crossings: all
 
 analysis:
 	python3 scripts/ring_analysis.py
+
+flow:
+	mkdir -p build
+	flow/run.sh | tee build/flow.txt
+	$(PYTHON_EXE) flow/picture.py
 
 clean:
 	rm -rf build
