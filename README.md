@@ -65,6 +65,11 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
 - layout/ro_pair.py: the ring pair's layout (KLayout script placing the kit's PCells; `make layout`
   writes build/layout/ro_pair.gds). doc/ro_pair_layout.md has its floorplan and extracted figures.
 - rtl/codmon_ctrl.sv: the controller (synthesisable SystemVerilog).
+- flow/: the controller through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2, sg13g2_stdcell)
+  to a routed design, timed at the slow and fast corners with a 5 % derate. flow/run.sh runs
+  it in build/flow and prints routing violations, worst setup and hold slack and the power at
+  typical; it is the bench `flow` of signoff/codmon.toml, and `make flow` also draws
+  doc/codmon_ctrl_flow.png. doc/flow.md has its clocks, exceptions, figures and run time.
 - benches/: ngspice decks for the specification's rows (code, conversion, testmode, startup,
   powerdown), the rppd spread bench (rppd.py, a command bench running the code deck at rppd
   typ, bcs and wcs), the measurement code that reads their waveforms (measure.py and the *_post.py
@@ -82,7 +87,7 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
   tests/faults/ holds the planted faults, patches that signoff applies to a copy.
 - doc/: design_review.rst (the design review's findings and what covers each), failures.md
   (each design failure: symptom, cause, fix), crossings.md (the crossings record),
-  ro_pair_layout.md (the drawn pair).
+  ro_pair_layout.md (the drawn pair), flow.md (the controller's flow).
 
 ## Results
 

@@ -162,6 +162,25 @@ whole period. The failed run's own waveforms then read 64 in every period at eve
 did the clean-clone run of 7d80875, and a
 test puts the pin's rises on gclk edges with jitter, with and without a slip.
 
+## Controller flow
+
+**The counter clocks' tree wires went unannotated.** Seen: the flow's final report read its
+SPEF with 85 warnings STA-1648 and STA-1650 (instance or net not found), every one on a buffer
+or net of the q[1] and q[11] clock trees (clkbuf_1_0__f_q\[1\] and the like), so those
+domains were timed without their wires (first run of flow/run.sh). Cause: CTS names a tree
+after its clock net, so the names carry the port's brackets, which the SPEF writes escaped and
+OpenSTA does not match when it reads them back. Fix: a PRE_CTS hook (flow/pre_cts.tcl) moves
+each counter clock's inverter behind a buffer onto a net with a plain name (q1_clock,
+q11_clock); the SPEF is then read without a warning, and flow_report.py refuses a run whose
+logs carry either warning.
+
+**The q1 clock buffer drove nine loads.** Seen: the final report listed the new buffer's
+output over the fanout limit of 8 (9 loads; finish__timing__drv__max_fanout 1), while the
+flow's figures still passed. Cause: the buffer took every load of q[1], and the clock tree's
+inverter repair then cloned the falling-edge inverter at each of the 8 flops, beside the
+capture mux's data input. Fix: only the inverter moves behind the buffer, and the mux stays
+on the port. The violations figure now counts slew, capacitance and fanout violators as well.
+
 ## Ring pair layout
 
 **nBuLay errors at the well ties.** Seen: the kit's DRC deck (run_drc.py on
