@@ -13,18 +13,19 @@
 #   make analysis the rings' S/F, rppd share and other-device share at 27 C, 1.2 V (outside CI)
 #   make flow     the controller through the stock OpenROAD flow: violations, slacks, power
 #                 (build/flow.txt) and the routed picture (doc/codmon_ctrl_flow.png)
+#   make noise    the code's noise, estimated from .noise of one ratioed stage of each ring (tt)
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/codmon.toml
 # Jobs: the machine's cores and half as many again, so that a core freed by a short run is
 # taken at once while the whole-circuit runs share the rest (one ngspice thread a run).
 JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
-VVP := build/rtl/codmon_ctrl.vvp build/rtl/ctrl_ring.vvp
+VVP := build/rtl/codmon_ctrl.vvp build/rtl/ctrl_ring.vvp build/rtl/model_tb.vvp
 GDS := build/layout/ro_pair.gds
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout demo test check blocks stall crossings analysis flow clean
+.PHONY: all layout demo test check blocks stall crossings analysis flow noise clean
 
 all: $(VVP) layout
 
@@ -36,6 +37,11 @@ $(GDS): layout/ro_pair.py
 build/rtl/codmon_ctrl.vvp: rtl/codmon_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s codmon_ctrl -o $@ $<
+
+# the controller around the real-number model (the model bench compiles its own, fitted copy)
+build/rtl/model_tb.vvp: benches/model_tb.sv model/codmon_model.sv rtl/codmon_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s model_tb -o $@ $^
 
 # the controller around a behavioural ring and counter, for benches/blocks/ctrl_stall.sp
 build/rtl/ctrl_ring.vvp: rtl/codmon_ctrl.sv benches/blocks/ctrl_ring.sv
@@ -60,6 +66,9 @@ blocks: all
 
 stall: all
 	scripts/run_block.sh benches/blocks/conversion_stall.sp tt 1.2 27
+
+noise:
+	scripts/run_block.sh benches/blocks/ring_noise.sp tt 1.2 27
 
 crossings: all
 	scripts/crossings.sh | tee build/crossings.txt
