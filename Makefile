@@ -3,6 +3,8 @@
 #   make layout   ro_pair's GDS (build/layout/ro_pair.gds) and its picture (doc/ro_pair.png)
 #   make demo     the whole circuit on transistors at tt: both codes, both frequencies, f_code
 #   make test     the measurement code's tests
+#   make logic    the controller's self-checking bench and reset test in Icarus (failures,
+#                 reset_unknowns)
 #   make check    CI's test command: the tests, the layout rule script, then signoff run on
 #                 ro_pair.toml and codmon.toml
 #   make blocks   each block bench at tt (outside CI)
@@ -22,7 +24,7 @@ GDS := build/layout/ro_pair.gds
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout demo test check blocks stall crossings analysis clean
+.PHONY: all layout demo test logic check blocks stall crossings analysis clean
 
 all: $(VVP) layout
 
@@ -46,6 +48,9 @@ demo: all
 
 test:
 	python3 -m pytest -q tests
+
+logic:
+	python3 benches/logic/run_logic.py
 
 check: all test
 	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)

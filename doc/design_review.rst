@@ -59,22 +59,27 @@ budget; low is a hazard outside any row.
      - high
      - Capture register loaded once a measurement; code, code_sel and valid never change
        while done = 1.
-     - conversion reads the register's pins; logic bench cases (pending with the logic bench)
+     - conversion reads the register's pins; row logic_bench (case dr6_restart, and the
+       register held while done = 1 at every edge of the bench, doc/logic.md)
    * - DR7
      - Preset released on the edge that opens the gate loses the first count at ff.
      - high
      - Preset released a whole reference cycle before the gate opens; outputs from flops.
-     - count_err at ff; benches/blocks/ctrl_cosim.sp (preset release to gate 20 ns)
+     - count_err at ff; benches/blocks/ctrl_cosim.sp (preset release to gate 20 ns); row
+       logic_bench (case dr7_ordering, the cycle-by-cycle sequence of every measurement, and
+       outputs moving only on rising clk_ref edges)
    * - DR8
      - A dead, stalled or wrapped ring reads as a fast die.
      - high
      - valid needs the first edge and no wrap; firmware uses only valid codes in 200 to 3500.
-     - benches/blocks/ctrl_cosim.sp dead-ring case; R1 below
+     - benches/blocks/ctrl_cosim.sp dead-ring case; row logic_bench (cases dr8_dead_ring and
+       dr8_wrap); R1 below
    * - DR9
      - sel unsynchronised; the code does not name its ring.
      - high
      - sel synchronised with start; one flop drives en_n, en_p and sel_o; code_sel output.
-     - project rows conv_valid and conv_sel (R3); logic bench cases (pending)
+     - project rows conv_valid and conv_sel (R3); row logic_bench (cases dr9_sel_moves,
+       dr9_sel_before and dr9_start_in_count, and one ring enabled at every edge)
    * - DR10
      - The model bench and CI overrun their time budget.
      - medium
@@ -84,13 +89,15 @@ budget; low is a hazard outside any row.
      - A short start pulse is missed and the old code reads as new.
      - medium
      - Pin rule: start high for at least two clk_ref cycles and low for two before each rise.
-     - README pin table; logic bench case at both limits (pending)
+     - README pin table; row logic_bench (cases start_high_2_cycles and start_low_2_cycles,
+       each at four phases to clk_ref)
    * - Plan 2
      - Test mode does not say when sel chooses the ring.
      - medium
      - In test mode the ring follows synchronised sel; test_out is the new ring's from the
        9th clk_ref edge after sel moves.
-     - testmode bench (rings switched with test_mode held high)
+     - testmode bench (rings switched with test_mode held high); row logic_bench (cases
+       test_mode_sel_to_p and test_mode_sel_to_n)
    * - Plan 3
      - Whole-count rounding can pass a ring under selectivity 3.
      - medium
@@ -112,7 +119,8 @@ budget; low is a hazard outside any row.
        not flagged.
      - benches/blocks/ctrl_stall.sp (stops of 2, 6 and 9 us give valid 0; rst_n with clk_ref
        stopped); benches/blocks/conversion_stall.sp on transistors once (make stall, code 2059,
-       valid 0), recorded in doc/failures.md
+       valid 0), recorded in doc/failures.md; row logic_bench (cases r1_stop_2us, r1_stop_6us,
+       r1_stop_9us and reset_stopped_clock)
    * - R2
      - CI costs 320 to 380 core-minutes, past a 2-core machine's 120 minutes.
      - high
@@ -138,4 +146,6 @@ budget; low is a hazard outside any row.
      - medium
      - That cycle goes to SETUP on a synchronised start rise of the same or the previous cycle.
      - benches/blocks/ctrl_stall.sp (a start with and one cycle before test_mode's fall runs a
-       measurement; an earlier start in test mode is ignored)
+       measurement; an earlier start in test mode is ignored); row logic_bench (cases
+       r5_start_0/1/2_cycles_after_test_mode, r5_start_straddles_edge and
+       test_mode_start_ignored)

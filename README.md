@@ -54,6 +54,7 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
     python3 -m pip install pytest numpy klayout   # set up (1 of 2)
     make           # set up (2 of 2): the controller for co-simulation and ro_pair's GDS
     make demo      # main job: the whole circuit at tt, both codes and frequencies, f_code
+    make logic     # the controller's self-checking bench and reset test in Icarus
     make check     # the tests, the layout rule script, then signoff run on ro_pair.toml and codmon.toml
 
 `bash .ci/run` does all of it, installing what it uses, and prints signoff/pending.
@@ -68,7 +69,9 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
 - benches/: ngspice decks for the specification's rows (code, conversion, testmode, startup,
   powerdown), the rppd spread bench (rppd.py, a command bench running the code deck at rppd
   typ, bcs and wcs), the measurement code that reads their waveforms (measure.py and the *_post.py
-  scripts), and block benches (benches/blocks/, run with scripts/run_block.sh).
+  scripts), block benches (benches/blocks/, run with scripts/run_block.sh), and the
+  controller's self-checking bench around the model and its reset test (benches/logic/, in
+  Icarus, run by run_logic.py and `make logic`).
 - signoff/: codmon.limits.toml (the locked specification, a copy), codmon.toml (benches, cells
   and the project's own rows), ro_pair.limits.toml and ro_pair.toml (the drawn pair's DRC, LVS,
   extraction and start-up row; a copy of the lock and its configuration), pending (every item
@@ -82,7 +85,8 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
   tests/faults/ holds the planted faults, patches that signoff applies to a copy.
 - doc/: design_review.rst (the design review's findings and what covers each), failures.md
   (each design failure: symptom, cause, fix), crossings.md (the crossings record),
-  ro_pair_layout.md (the drawn pair).
+  ro_pair_layout.md (the drawn pair), logic.md (the controller's benches, their cases and
+  figures).
 
 ## Results
 

@@ -162,6 +162,21 @@ whole period. The failed run's own waveforms then read 64 in every period at eve
 did the clean-clone run of 7d80875, and a
 test puts the pin's rises on gclk edges with jitter, with and without a slip.
 
+**The logic bench's test-mode check let a lost ring edge pass.** Seen: with the expectation of
+each test_out period changed to 65 ring periods for one trial run, the N ring's periods still
+passed. Cause: the bound was 64 periods within one ring period, inclusive, so a period of
+exactly 63 or 65 ring periods lay on the bound. Fix: the period must lie strictly within half a
+ring period of 64, and 63 and 65 now fail for both rings.
+
+**The logic bench's R5 cases missed half of the R5 fix.** Seen: on a trial copy of the
+controller whose exit from test mode took only a start rise of its own cycle (start_rise in
+place of start_late), the cases with start rising together with test_mode's fall and one cycle
+after it still passed. Cause: a start that rises with or after test_mode's fall at the pin
+reaches the sequencer no earlier than that fall, so only a start synchronised a cycle before it
+takes the other path. Fix: the case r5_start_straddles_edge puts start 0.1 ns before a rising
+clk_ref edge and test_mode's fall 0.1 ns after it. It fails on that copy and passes on the
+committed controller.
+
 ## Ring pair layout
 
 **nBuLay errors at the well ties.** Seen: the kit's DRC deck (run_drc.py on
