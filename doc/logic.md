@@ -97,14 +97,15 @@ again with defined inputs.
 
 ## Figures
 
-`signoff sim signoff/codmon.toml logic` on this branch gave `failures = 0` and
-`reset_unknowns = 0` (rows logic_bench and logic_reset met). The self-checking bench made
-25022 checks over 1977 rising clk_ref edges (56.8 us of simulated time), and both benches took
-1.4 s of CPU time together.
+`signoff sim signoff/codmon.toml logic`, run on a copy of commit 01a7969 with nothing beside
+it, gave `failures = 0` and `reset_unknowns = 0` (rows logic_bench and logic_reset met). The
+self-checking bench made 25022 checks over 1977 rising clk_ref edges (56.8 us of simulated
+time), and both benches took 1.4 s of CPU time together (`make logic`).
 
 The planted fault tests/faults/ctrl_valid_wrong_count.patch loads valid as "q11 did not fall
-twice" instead of "q11 fell exactly once". Applied to a copy of the project, the same command
-gave `failures = 1` from the line `FAIL dr8_dead_ring: valid 1, expected 0`.
+twice" instead of "q11 fell exactly once". Applied to that copy, the same command gave
+`failures = 1` from the line `FAIL dr8_dead_ring: valid 1, expected 0`, and the row
+logic_bench missed.
 
 ## Limits of the benches
 
