@@ -83,8 +83,10 @@ budget; low is a hazard outside any row.
    * - DR10
      - The model bench and CI overrun their time budget.
      - medium
-     - Model fitted from short ring runs; CI levers in README.md (CI).
-     - per-bench times of the clean-clone CI run (README.md)
+     - Model fitted from twelve 30 ns ring runs a corner (four fit points, eight mismatch
+       samples) and one transistor reference on the code bench's netlist; CI levers in
+       README.md (CI).
+     - row model_agreement; per-bench times of the clean-clone CI run (README.md)
    * - Plan 1
      - A short start pulse is missed and the old code reads as new.
      - medium
@@ -106,8 +108,11 @@ budget; low is a hazard outside any row.
    * - Plan 4
      - The model is checked only where it was fitted.
      - medium
-     - The model bench compares at a reference away from its fit points.
-     - row model_agreement (pending with the model)
+     - The model is fitted at the corners of a box (1.14 and 1.26 V, -7 and 61 C) and
+       compared at 1.2 V and 27 C, its centre, at tt, ss and ff. Fitted at the corners of the
+       whole range instead, a bilinear model missed the centre by 2.4 % (N) at tt; in the box
+       it is within 0.5 % there and within 2 % over the whole range at tt (30-point grid).
+     - row model_agreement; fault tests/faults/tff_slow_clock_inverter.patch
    * - R1
      - clk_ref stops inside the window: the counter runs on and the code reads valid.
      - high
@@ -126,9 +131,11 @@ budget; low is a hazard outside any row.
      - high
      - The levers in the CI section of README.md, each kept only after a reference run showed
        that it moved no figure; make check runs signoff with the machine's cores and half
-       again as jobs. The code bench's 45 runs still cost about 133 core-minutes at the step
-       that keeps each code within one count of a 5 ps run, so the whole is over the
-       150 core-minute budget.
+       again as jobs. The code bench then runs both windows at once, each ring through its own
+       selector copy (a quarter less time a run, codes and frequencies unchanged), and the
+       rppd bench reads ring frequencies from 30 ns runs. The code bench's 45 runs still
+       cost about 100 core-minutes at the step that keeps each code within one count of a
+       5 ps run, so the whole is over the 150 core-minute budget.
      - per-bench times of the clean-clone CI run (README.md); signoff/pending ci_budget
    * - R3
      - No figure checks valid or code_sel in the whole circuit.
@@ -149,3 +156,32 @@ budget; low is a hazard outside any row.
        measurement; an earlier start in test mode is ignored); row logic_bench (cases
        r5_start_0/1/2_cycles_after_test_mode, r5_start_straddles_edge and
        test_mode_start_ignored)
+   * - L1
+     - The code bench counted a clock-gate pulse from before its window: the N ring's idle
+       tap rests high, so gclk_n falls once as the ring starts under the preset, and every
+       N code of the corner map read one count high.
+     - medium
+     - The code bench counts gclk falls from the gate's rise on, as the counter does.
+     - tests/test_measure.py (a fall before the gate); the model bench's reference, read at
+       the first counter stage, agrees with it
+   * - L2
+     - The controller draws 331 uW at typical while counting (the flow's power report with
+       OpenSTA's default input activity), against the few microwatts budgeted; with the
+       transistor-level 354 uW the macro draws about 685 uW, over the 600 uW of the active
+       power row, which is judged on the transistors alone.
+     - medium
+     - None yet: the flops' clock pins dominate. Shown in the datasheet beside the active
+       power.
+     - flow bench (power_uw); signoff/pending controller_power
+   * - L3
+     - The wrap check inside valid is never the one that clears it: at 50 MHz a wrap needs
+       over 128 ring edges a reference cycle, and the watchdog trips first.
+     - low
+     - Kept; it costs two flops and holds if the watchdog bound changes. The planted logic
+       fault breaks the first-edge check instead.
+     - row logic_bench (dr8_wrap); tests/faults/ctrl_valid_wrong_count.patch
+   * - L4
+     - A start held high while rst_n is released starts a measurement two cycles later.
+     - low
+     - Stated in the pin table; firmware holds start low through reset.
+     - README.md pins

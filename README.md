@@ -29,7 +29,7 @@ Lidholm, "Fully Digital Process Variation Sensor for High Performance System-on-
 |---|---|---|
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V), one domain |
 | clk_ref | in | 50 MHz reference, the time base of every code |
-| rst_n | in | asynchronous assert, synchronous release: rings off, counter preset, done = valid = 0. The assert needs no clock and turns the rings off at once, so rst_n must be asserted before clk_ref is stopped and held until clk_ref runs again; otherwise the selected ring keeps running while clk_ref is stopped |
+| rst_n | in | asynchronous assert, synchronous release: rings off, counter preset, done = valid = 0. The assert needs no clock and turns the rings off at once, so rst_n must be asserted before clk_ref is stopped and held until clk_ref runs again; otherwise the selected ring keeps running while clk_ref is stopped. A start held high while rst_n is released starts a measurement |
 | start | in | asynchronous; a rising edge starts one measurement; ignored while one runs or in test mode. It must stay high for at least two clk_ref cycles, and low for at least two before each rising edge. A start that rises together with or after the fall of test_mode starts a measurement |
 | sel | in | 0 = N ring, 1 = P ring; stable from 1 cycle before start to 3 cycles after. In test mode the selected ring follows sel: test_out is the new ring's from the 9th clk_ref edge after sel moves |
 | test_mode | in | asynchronous tester pin: aborts any measurement, the selected ring free-runs, test_out = q5 |
