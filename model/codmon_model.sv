@@ -16,6 +16,11 @@ module codmon_model #(
     // Relative sigma of each ring's frequency under mismatch
     parameter real    SIGMA_N  = 7.8e-3,
     parameter real    SIGMA_P  = 4.4e-3,
+    // Thermometer mode: the P ring alone at V_THERM, a line in temperature (the thermometer
+    // sweep at tt: 340.4 MHz at 27 C, 0.535 code per C in the 640 ns window)
+    parameter real    V_THERM     = 0.75,
+    parameter real    F_P_THERM   = 3.404e8,
+    parameter real    K_T_P_THERM = 2.456e-3,
     // Seed of this instance's mismatch draw; 0 gives the nominal die
     parameter integer SEED     = 0,
     // Enable to first edge, and clock to output of one counter stage (ns)
@@ -61,6 +66,13 @@ module codmon_model #(
     return f0 * (1.0 + k_v * dv + k_t * dt + k_vt * dv * dt) * (1.0 + sigma * z);
   endfunction
 
+  // P ring: the DVS range's fit, or the thermometer line at V_THERM
+  function automatic real ring_p_hz();
+    if (vdd > V_THERM - 0.005 && vdd < V_THERM + 0.005)
+      return F_P_THERM * (1.0 + K_T_P_THERM * (temp - T0)) * (1.0 + SIGMA_P * z_p);
+    return ring_hz(F_P, K_V_P, K_T_P, K_VT_P, SIGMA_P, z_p);
+  endfunction
+
   // Half period in ns from the live supply and temperature; 0 for a dead ring
   function automatic real half_ns(input real f);
     return (f > 0.0) ? 0.5e9 / f : 0.0;
@@ -93,7 +105,7 @@ module codmon_model #(
     wait (en_p);
     #(T_START);
     while (en_p) begin
-      half = half_ns(ring_hz(F_P, K_V_P, K_T_P, K_VT_P, SIGMA_P, z_p));
+      half = half_ns(ring_p_hz());
       if (half == 0.0) wait (!en_p);
       else begin
         #(half);

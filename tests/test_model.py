@@ -175,3 +175,11 @@ def test_counter_codes_fail_without_gate_or_toggles(tmp_path):
         model.counter_codes(counter_scene(tmp_path, (472, 0), early=0), 1.2)
     with pytest.raises(MeasureError):
         model.counter_codes(tmp_path / "none.txt", 1.2)
+
+
+def test_model_thermometer_line(tmp_path):
+    # at 0.75 V the P ring follows the thermometer line: 340.4 MHz at 27 C, +0.2456 %/C
+    for temp in (27.0, 125.0):
+        _, code_p = model.model_codes(tmp_path / str(temp), NOMINAL, vdd=0.75, temp=temp)
+        expected = 340.4e6 * (1 + 2.456e-3 * (temp - 27)) * 640e-9 - 1
+        assert abs(code_p - expected) <= 1
