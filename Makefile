@@ -11,6 +11,9 @@
 #   make crossings  the shortest benches at the specification's crossings (outside CI; results
 #                 are written to build/crossings.txt and recorded in doc/crossings.md)
 #   make analysis the rings' S/F, rppd share and other-device share at 27 C, 1.2 V (outside CI)
+#   make thermometer-sweep  the P ring's code against temperature at supplies from 0.6 to 1.32 V,
+#                 tt, extracted pair (outside CI; results in build/thermometer/, recorded in
+#                 doc/thermometer.md, figure doc/thermometer.png)
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/codmon.toml
@@ -22,7 +25,7 @@ GDS := build/layout/ro_pair.gds
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout demo test check blocks stall crossings analysis clean
+.PHONY: all layout demo test check blocks stall crossings analysis thermometer-sweep clean
 
 all: $(VVP) layout
 
@@ -64,6 +67,9 @@ crossings: all
 
 analysis:
 	python3 scripts/ring_analysis.py
+
+thermometer-sweep: all
+	python3 scripts/thermometer_sweep.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,263 @@
+"""Thermometer mode: the P ring's code against temperature at one supply."""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from measure import MeasureError, edges, frequency, load, report
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FAILED = re.compile(r"^(Error|ERROR)|error:|Timestep too small|simulation\(s\) aborted", re.M)
+
+# Supply of the mode, chosen by the tt sweep (make thermometer-sweep, doc/thermometer.md)
+VDD = 0.75
+# Design slope in codes per C: the best line over 8 temperatures at 0.75 V, tt, in the run of
+# make thermometer-sweep recorded in doc/thermometer.md
+SLOPE_TT = 0.5350
+TEMPS = [-40, 0, 27, 85, 125]
+T_TRIM = 27
+WINDOW = 640e-9
+
+# Leave out the first three rising edges at the tap, so that only settled periods count. At a
+# 20 ps step the figures stay within 0.05 C of a 5 ps run at tt.
+SKIP_EDGES = 3
+MIN_PERIODS = 6
+T_STOP_NS = 50
+STEP_PS = 20
+
+BENCH = """\
+vdd vdd 0 {{vdd}}
+ven_p en_p_s 0 pwl(0 0 1n 0 1.2n {{vdd}})
+ren_p en_p_s en_p 100
+ven_n en_n_s 0 0
+ren_n en_n_s en_n 100
+vsel sel_s 0 {{vdd}}
+rsel sel_s sel 100
+vgate gate_s 0 {{vdd}}
+rgate gate_s gate 100
+vrst rst_s 0 pwl(0 {{vdd}} 1n {{vdd}} 1.2n 0)
+rrst rst_s rst 100
+Xdut en_n en_p ring_n ring_p vdd 0 ro_pair
+Xsel ring_n ring_p sel rclk vdd 0 ro_sel
+Xicg rclk gate gclk vdd 0 icg
+Xff gclk rst q0 q0b vdd 0 tff
+.save v(ring_p) v(gclk) v(q0)
+.option method=trap klu
+.tran {step}p {stop}n
+.control
+set numdgt=12
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata waves.txt v(ring_p) v(gclk) v(q0)
+.endc
+.end
+"""
+
+
+def read(path, what):
+    if not path or not os.path.isfile(path):
+        raise MeasureError(f"{what} '{path}' is not a file")
+    with open(path) as f:
+        return f.read()
+
+
+def deck(header, netlist, vdd, temp, stop_ns=T_STOP_NS, step_ps=STEP_PS):
+    """The P ring with its selector and counter stage, on this corner's process, at vdd and temp."""
+    lines = header.splitlines()
+    for pattern, line in ((r"^\s*\.temp\b", f".temp {temp}"),
+                          (r"^\s*\.param\s+vdd\s*=", f".param vdd={vdd}")):
+        found = [k for k, text in enumerate(lines) if re.search(pattern, text, re.I)]
+        if len(found) != 1:
+            raise MeasureError(f"header has {len(found)} lines matching '{pattern}', need 1")
+        lines[found[0]] = line
+    body = BENCH.format(step=step_ps, stop=stop_ns)
+    return "\n".join([f"* thermometer, P ring at {vdd} V, {temp} C"] + lines + [netlist, body])
+
+
+def spiceinit(folder):
+    """One thread and the kit's compiled device models."""
+    osdi = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    if not os.path.isdir(osdi):
+        raise MeasureError(f"no compiled device models under {osdi}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+        for name in sorted(os.listdir(osdi)):
+            if name.endswith(".osdi"):
+                f.write(f"osdi {os.path.join(osdi, name)}\n")
+
+
+def simulate(folder, text):
+    """Run one deck in folder; a failed run raises."""
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write(text)
+    print(f"thermometer: running {folder}", file=sys.stderr, flush=True)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT).returncode
+    if rc != 0 or FAILED.search(read(os.path.join(folder, "run.log"), "ngspice log")):
+        raise MeasureError(f"ngspice failed in {folder} (exit {rc}); see its run.log")
+
+
+def ring_frequency(t, v, vdd):
+    """The ring's frequency over whole settled periods at its tap."""
+    lo, hi = 0.3 * vdd, 0.7 * vdd
+    rise = edges(t, v, "rise", lo, hi)
+    if len(rise) < SKIP_EDGES + MIN_PERIODS + 1:
+        raise MeasureError(f"{len(rise)} rising edges at the tap, need "
+                           f"{SKIP_EDGES + MIN_PERIODS + 1}: the ring did not run")
+    return frequency(t, v, lo, hi, rise[SKIP_EDGES], t[-1])
+
+
+def chain_error_pct(t, w, vdd, f_ring):
+    """Worst of |f_gclk - f| and |2 f_q0 - f| over f, in percent: an edge lost by the
+    selector, clock gate or first flip-flop shows as a whole period missing."""
+    lo, hi = 0.3 * vdd, 0.7 * vdd
+    start = edges(t, w["v(ring_p)"], "rise", lo, hi)[SKIP_EDGES]
+    f_gclk = frequency(t, w["v(gclk)"], lo, hi, start, t[-1])
+    f_q0 = frequency(t, w["v(q0)"], lo, hi, start, t[-1])
+    return 100.0 * max(abs(f_gclk - f_ring), abs(2 * f_q0 - f_ring)) / f_ring
+
+
+def point(header, netlist, folder, vdd, temp):
+    """(f, chain error in percent) of the P ring at one supply and temperature."""
+    simulate(folder, deck(header, netlist, vdd, temp))
+    w = load(os.path.join(folder, "waves.txt"), ["v(ring_p)", "v(gclk)", "v(q0)"])
+    f = ring_frequency(w["time"], w["v(ring_p)"], vdd)
+    return f, chain_error_pct(w["time"], w, vdd, f)
+
+
+def code(f):
+    """The ring's mean code in the counter's window: f x 640 ns - 1."""
+    return f * WINDOW - 1
+
+
+def line(temps, codes):
+    """Least-squares line of code against temperature: (slope in codes per C, code at 0 C)."""
+    temps, codes = check(temps, codes)
+    slope, offset = np.polyfit(temps, codes, 1)
+    if abs(slope) < 1e-9:
+        raise MeasureError("code does not move with temperature")
+    return float(slope), float(offset)
+
+
+def line_deviation_c(temps, codes):
+    """Worst distance of a code from its own best line, in C (code error over the slope)."""
+    temps, codes = check(temps, codes)
+    slope, offset = line(temps, codes)
+    return float(np.max(np.abs(codes - (slope * temps + offset))) / abs(slope))
+
+
+def trim_error_c(temps, codes, slope, t_trim=T_TRIM):
+    """Worst error of T_est = t_trim + (code - code(t_trim))/slope against T, in C."""
+    temps, codes = check(temps, codes)
+    if not slope:
+        raise MeasureError("design slope is zero")
+    at = np.flatnonzero(temps == t_trim)
+    if len(at) != 1:
+        raise MeasureError(f"no code at the trim temperature {t_trim} C")
+    estimate = t_trim + (codes - codes[at[0]]) / slope
+    return float(np.max(np.abs(estimate - temps)))
+
+
+def check(temps, codes):
+    temps = np.asarray(temps, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if temps.shape != codes.shape or temps.ndim != 1:
+        raise MeasureError(f"{temps.shape} temperatures against {codes.shape} codes")
+    if len(temps) < 3:
+        raise MeasureError(f"{len(temps)} temperatures, need at least 3")
+    if not np.all(np.isfinite(temps)) or not np.all(np.isfinite(codes)):
+        raise MeasureError("a temperature or code is not a finite number")
+    if len(set(temps)) != len(temps):
+        raise MeasureError("a temperature appears twice")
+    return temps, codes
+
+
+def figures(temps, codes, slope_tt=SLOPE_TT):
+    """The bench's figures from the codes at its temperatures."""
+    temps, codes = check(temps, codes)
+    slope, offset = line(temps, codes)
+    code_27 = codes[np.flatnonzero(temps == T_TRIM)]
+    if len(code_27) != 1:
+        raise MeasureError(f"no code at {T_TRIM} C")
+    return [f"code_27 = {code_27[0]:.2f}",
+            f"code_range = {abs(codes[np.argmax(temps)] - codes[np.argmin(temps)]):.2f}",
+            f"lin_err_c = {trim_error_c(temps, codes, slope_tt):.3f}",
+            f"dev_line_c = {line_deviation_c(temps, codes):.3f}",
+            f"slope = {slope:.4f}"]
+
+
+def sweep(header, netlist, top, table):
+    """Every point of THERMOMETER_SUPPLIES by THERMOMETER_TEMPS into the CSV file table
+    (make thermometer-sweep); a point that fails is written with its reason. The run's length
+    and step come from THERMOMETER_STOP_NS and THERMOMETER_STEP_PS."""
+    try:
+        supplies = [float(x) for x in os.environ.get("THERMOMETER_SUPPLIES", "").split()]
+        temps = [float(x) for x in os.environ.get("THERMOMETER_TEMPS", "").split()]
+        stop_ns = float(os.environ.get("THERMOMETER_STOP_NS", T_STOP_NS))
+        step_ps = float(os.environ.get("THERMOMETER_STEP_PS", STEP_PS))
+        jobs = int(os.environ.get("THERMOMETER_JOBS", "1"))
+    except ValueError as e:
+        raise MeasureError(f"sweep setting: {e}") from None
+    if not supplies or not temps:
+        raise MeasureError("THERMOMETER_SUPPLIES or THERMOMETER_TEMPS is empty")
+
+    def one(case):
+        vdd, temp = case
+        folder = os.path.join(top, f"sweep_{vdd:.3f}V_{temp:g}C")
+        f_ring = chain = float("nan")
+        try:
+            simulate(folder, deck(header, netlist, vdd, temp, stop_ns, step_ps))
+            w = load(os.path.join(folder, "waves.txt"), ["v(ring_p)", "v(gclk)", "v(q0)"])
+            f_ring = ring_frequency(w["time"], w["v(ring_p)"], vdd)
+            chain = chain_error_pct(w["time"], w, vdd, f_ring)
+        except MeasureError as e:
+            return case, (f_ring, chain), str(e)
+        return case, (f_ring, chain), ""
+
+    # Run the grid two or more at a time
+    cases = [(v, t) for v in supplies for t in temps]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(one, cases))
+
+    # Write every point, the failed ones too
+    with open(table, "w", newline="") as f:
+        out = csv.writer(f)
+        out.writerow(["vdd", "temp", "f_hz", "code", "chain_err_pct", "failure"])
+        for (vdd, temp), (f_ring, chain), why in results:
+            out.writerow([vdd, temp, f"{f_ring:.6e}", f"{code(f_ring):.3f}", f"{chain:.4f}", why])
+    return [f"points = {len(results)}", f"failed_points = {sum(1 for r in results if r[2])}"]
+
+
+def main():
+    header = read(os.environ.get("SIGNOFF_HEADER"), "SIGNOFF_HEADER")
+    netlist = read(os.environ.get("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST")
+    top = os.environ.get("SIGNOFF_DIR")
+    if not top:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    table = os.environ.get("THERMOMETER_TABLE")
+    if table:
+        return sweep(header, netlist, top, table)
+
+    # Run the mode's five temperatures at its own supply
+    codes, chain = [], []
+    for temp in TEMPS:
+        folder = os.path.join(top, f"thermometer_{temp}C")
+        f_ring, err = point(header, netlist, folder, VDD, temp)
+        codes.append(code(f_ring))
+        chain.append(err)
+    lines = [f"code_at_{'m' if t < 0 else ''}{abs(t)} = {c:.2f}" for t, c in zip(TEMPS, codes)]
+    return lines + figures(TEMPS, codes) + [f"chain_err_pct = {max(chain):.4f}"]
+
+
+if __name__ == "__main__":
+    report(main, "thermometer")

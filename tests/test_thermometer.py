@@ -1,0 +1,252 @@
+"""Tests of the thermometer bench's arithmetic and deck, and of the sweep's choice."""
+
+import csv
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import thermometer as th  # noqa: E402
+import thermometer_sweep as sweep  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+TEMPS = [-40, 0, 27, 85, 125]
+HEADER = """* run at ss, 1.08 V, -40 C
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_typ
+.option seed=1 method=gear
+.temp -40
+.param vdd=1.08
+"""
+
+
+def straight(slope=0.5, code_27=250.0, temps=TEMPS):
+    return [code_27 + slope * (t - 27) for t in temps]
+
+
+# ---------------------------------------------------------------- codes and lines
+
+def test_code_is_frequency_times_window_less_one():
+    assert th.code(400e6) == pytest.approx(255.0)
+    assert th.code(800e6) == pytest.approx(511.0)
+
+
+def test_straight_line_gives_zero():
+    codes = straight()
+    assert th.line(TEMPS, codes) == pytest.approx((0.5, 250.0 - 13.5))
+    assert th.line_deviation_c(TEMPS, codes) == pytest.approx(0, abs=1e-9)
+    assert th.trim_error_c(TEMPS, codes, 0.5) == pytest.approx(0, abs=1e-9)
+
+
+def test_known_bow_from_own_line():
+    # codes 2T plus a bow of 1, 0, 1: line 2T + 2/3, residuals 1/3, -2/3, 1/3 code
+    assert th.line_deviation_c([-1, 0, 1], [-1, 0, 3]) == pytest.approx(1 / 3)
+
+
+def test_known_bow_after_trim():
+    # 0.0005 (T - 27)^2 codes over a 0.5 code/C slope: 9.604 C at 125 C, 4.489 C at -40 C
+    codes = [c + 0.0005 * (t - 27) ** 2 for t, c in zip(TEMPS, straight())]
+    assert th.trim_error_c(TEMPS, codes, 0.5) == pytest.approx(9.604)
+
+
+@pytest.mark.parametrize("design, worst", [(0.25, 98.0), (1.0, 49.0)])
+def test_slope_off_by_two_is_caught(design, worst):
+    assert th.trim_error_c(TEMPS, straight(0.5), design) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("low, high", [(1.0, -2.0), (2.0, -1.0), (-2.0, 1.0), (-1.0, 2.0)])
+def test_worst_error_taken_at_either_end(low, high):
+    # a step of 1 code is 2 C at 0.5 code/C; the larger end wins whatever its sign
+    codes = straight()
+    codes[0] += low
+    codes[-1] += high
+    assert th.trim_error_c(TEMPS, codes, 0.5) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("first, last, slope", [(3.0, 1.0, 9.6), (1.0, 3.0, 10.4)])
+def test_line_deviation_takes_the_larger_either_end(first, last, slope):
+    # slope 10 over -2..2 with bumps at the ends: the line moves by 0.8 and tilts by
+    # (last - first)/5, so the larger bump lies 1.4 codes from it
+    temps = [-2, -1, 0, 1, 2]
+    codes = [10.0 * t for t in temps]
+    codes[0] += first
+    codes[-1] += last
+    assert th.line(temps, codes)[0] == pytest.approx(slope)
+    assert th.line_deviation_c(temps, codes) == pytest.approx(1.4 / slope)
+
+
+def test_figures_known_answer():
+    codes = straight(-0.5)
+    lines = dict(x.split(" = ") for x in th.figures(TEMPS, codes, slope_tt=-0.5))
+    assert float(lines["code_27"]) == pytest.approx(250.0)
+    assert float(lines["code_range"]) == pytest.approx(82.5)
+    assert float(lines["lin_err_c"]) == pytest.approx(0, abs=1e-3)
+    assert float(lines["dev_line_c"]) == pytest.approx(0, abs=1e-3)
+    assert float(lines["slope"]) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("temps, codes, why", [
+    (TEMPS, [250, 260, float("nan"), 270, 280], "finite"),
+    (TEMPS, [250, 260, 270], "temperatures against"),
+    ([-40, 0, 85, 125, 150], [1, 2, 3, 4, 5], "trim temperature"),
+    ([-40, 27], [1, 2], "at least 3"),
+    ([-40, 27, 27], [1, 2, 3], "twice"),
+])
+def test_bad_codes_fail(temps, codes, why):
+    with pytest.raises(MeasureError, match=why):
+        th.trim_error_c(temps, codes, 0.5)
+
+
+def test_zero_slope_fails():
+    with pytest.raises(MeasureError, match="zero"):
+        th.trim_error_c(TEMPS, straight(), 0)
+    with pytest.raises(MeasureError, match="does not move"):
+        th.line_deviation_c(TEMPS, [250.0] * 5)
+
+
+# ---------------------------------------------------------------- waveforms
+
+def square(f, t_stop=35e-9, start=2e-9, step=5e-12, vdd=0.8):
+    t = np.arange(0, t_stop, step)
+    v = np.where((t > start) & (((t - start) * f) % 1.0 < 0.5), vdd, 0.0)
+    return t, v
+
+
+def test_ring_frequency_known_answer():
+    t, v = square(400e6)
+    assert th.ring_frequency(t, v, 0.8) == pytest.approx(400e6, rel=1e-3)
+
+
+def test_ring_that_stops_fails():
+    t, v = square(400e6, t_stop=12e-9)
+    with pytest.raises(MeasureError, match="did not run"):
+        th.ring_frequency(t, v, 0.8)
+    with pytest.raises(MeasureError, match="did not run"):
+        th.ring_frequency(t, np.zeros_like(t), 0.8)
+
+
+def test_chain_error_zero_and_lost_edge():
+    t, ring = square(400e6)
+    _, half = square(200e6, start=2.2e-9)
+    w = {"v(ring_p)": ring, "v(gclk)": ring, "v(q0)": half}
+    assert th.chain_error_pct(t, w, 0.8, 400e6) == pytest.approx(0, abs=0.2)
+    _, third = square(400e6 / 3, start=2.2e-9)
+    w["v(q0)"] = third
+    assert th.chain_error_pct(t, w, 0.8, 400e6) > 30
+
+
+# ---------------------------------------------------------------- deck and runs
+
+def test_deck_sets_supply_and_temperature_only():
+    text = th.deck(HEADER, ".subckt ro_pair a b\n.ends ro_pair", 0.8, 85)
+    lines = text.splitlines()
+    assert ".temp 85" in lines and ".param vdd=0.8" in lines
+    assert ".temp -40" not in lines and ".param vdd=1.08" not in lines
+    assert "cornerMOSlv.lib mos_ss" in text
+    assert "Xdut en_n en_p ring_n ring_p vdd 0 ro_pair" in text
+    assert not any(x.lower().startswith(".include") for x in lines)
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(MeasureError, match="temp"):
+        th.deck(HEADER.replace(".temp -40\n", ""), "", 0.8, 27)
+
+
+def run_bench(tmp_path, **env):
+    full = dict(os.environ, SIGNOFF_DIR=str(tmp_path), **env)
+    return subprocess.run([sys.executable, "benches/thermometer.py"], cwd=ROOT, env=full,
+                          capture_output=True, text=True)
+
+
+def test_missing_header_fails(tmp_path):
+    out = run_bench(tmp_path, SIGNOFF_HEADER=str(tmp_path / "none"),
+                    SIGNOFF_NETLIST=str(tmp_path / "none"))
+    assert out.returncode != 0 and "SIGNOFF_HEADER" in out.stderr and out.stdout == ""
+
+
+def test_failed_simulation_fails(tmp_path, monkeypatch):
+    def broken(folder, text):
+        raise MeasureError(f"ngspice failed in {folder}")
+    monkeypatch.setattr(th, "simulate", broken)
+    (tmp_path / "h").write_text(HEADER)
+    (tmp_path / "n").write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("THERMOMETER_TABLE", raising=False)
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        th.main()
+
+
+def test_sweep_records_a_failed_point(tmp_path, monkeypatch):
+    def broken(folder, text):
+        raise MeasureError("ngspice failed")
+    monkeypatch.setattr(th, "simulate", broken)
+    table = tmp_path / "t.csv"
+    for name, value in (("THERMOMETER_SUPPLIES", "0.7 0.8"), ("THERMOMETER_TEMPS", "-40 27"),
+                        ("THERMOMETER_TABLE", str(table))):
+        monkeypatch.setenv(name, value)
+    (tmp_path / "h").write_text(HEADER)
+    (tmp_path / "n").write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert th.main() == ["points = 4", "failed_points = 4"]
+    rows = list(csv.DictReader(table.open()))
+    assert len(rows) == 4 and all(r["failure"] == "ngspice failed" for r in rows)
+
+
+# ---------------------------------------------------------------- the sweep's choice
+
+def rows(slope, bow, failure="", chain="0.01"):
+    out = [{"temp": str(t), "f_hz": f"{(c + 1) / 640e-9:.9e}",
+            "code": f"{c + bow * (t - 42.5) ** 2 / 1e3:.6f}", "chain_err_pct": chain,
+            "failure": ""}
+           for t, c in zip(sweep.TEMPS, straight(slope, temps=sweep.TEMPS))]
+    if failure:
+        out[0].update(f_hz="nan", code="nan", chain_err_pct="nan", failure=failure)
+    return out
+
+
+def test_summary_known_line():
+    s = sweep.summary(0.8, rows(0.6, 0))
+    assert s["runs"] and s["chain"]
+    assert s["slope"] == pytest.approx(0.6, rel=1e-6)
+    assert s["code_27"] == pytest.approx(250.0, abs=1e-3)
+    assert s["dev_c"] == pytest.approx(0, abs=1e-3)
+
+
+def test_summary_ring_runs_but_counter_stage_loses_edges():
+    s = sweep.summary(0.65, rows(0.6, 0, chain="nan"))
+    assert s["runs"] and not s["chain"]
+    s = sweep.summary(0.65, rows(0.6, 0, chain="3.3"))
+    assert s["runs"] and not s["chain"]
+    s = sweep.summary(0.6, rows(0.6, 0, failure="the ring did not run"))
+    assert not s["runs"] and not s["chain"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_least_deviation_among_usable(order):
+    cases = [sweep.summary(0.75, rows(0.7, 2.0)), sweep.summary(0.8, rows(0.6, 0.5)),
+             sweep.summary(0.85, rows(0.55, 1.0)), sweep.summary(1.2, rows(0.1, 0.0)),
+             sweep.summary(0.7, rows(0.9, 0.0, failure="no edge"))]
+    best = sweep.choose(cases[::order])
+    assert best["vdd"] == 0.8
+
+
+def test_choose_fails_with_no_usable_supply():
+    with pytest.raises(MeasureError, match="no supply"):
+        sweep.choose([sweep.summary(1.2, rows(0.1, 0.0))])
+
+
+def test_summary_error_after_trim_with_a_given_slope():
+    # a straight 0.6 code/C line read with a 0.3 code/C design slope: T - 27, worst at 125 C
+    s = sweep.summary(0.8, rows(0.6, 0), slope_tt=0.3)
+    assert s["trim_c"] == pytest.approx(98.0, rel=1e-4)
+    assert "trim_c" not in sweep.summary(0.8, rows(0.6, 0))
