@@ -16,6 +16,9 @@
 #   make flow     the controller through the stock OpenROAD flow: violations, slacks, power
 #                 (build/flow.txt) and the routed picture (doc/codmon_ctrl_flow.png)
 #   make noise    the code's noise, estimated from .noise of one ratioed stage of each ring (tt)
+#   make thermometer-sweep  the P ring's code against temperature at supplies from 0.6 to 1.32 V,
+#                 tt, extracted pair (outside CI; results in build/thermometer/, recorded in
+#                 doc/thermometer.md, figure doc/thermometer.png)
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/codmon.toml
@@ -27,7 +30,7 @@ GDS := build/layout/ro_pair.gds
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout demo test logic check blocks stall crossings analysis flow noise clean
+.PHONY: all layout demo test logic check blocks stall crossings analysis flow noise thermometer-sweep clean
 
 all: $(VVP) layout
 
@@ -85,6 +88,9 @@ flow:
 	mkdir -p build
 	flow/run.sh | tee build/flow.txt
 	$(PYTHON_EXE) flow/picture.py
+
+thermometer-sweep: all
+	python3 scripts/thermometer_sweep.py
 
 clean:
 	rm -rf build
