@@ -15,6 +15,7 @@
 #   make analysis the rings' S/F, rppd share and other-device share at 27 C, 1.2 V (outside CI)
 #   make flow     the controller through the stock OpenROAD flow: violations, slacks, power
 #                 (build/flow.txt) and the routed picture (doc/codmon_ctrl_flow.png)
+#   make dvs-example  the controller around the real-number model in a short DVS loop (Icarus)
 #   make noise    the code's noise, estimated from .noise of one ratioed stage of each ring (tt)
 #   make thermometer-sweep  the P ring's code against temperature at supplies from 0.6 to 1.32 V,
 #                 tt, extracted pair (outside CI; results in build/thermometer/, recorded in
@@ -30,7 +31,7 @@ GDS := build/layout/ro_pair.gds
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout demo test logic check blocks stall crossings analysis flow noise thermometer-sweep clean
+.PHONY: all layout demo test logic check blocks stall crossings analysis flow noise thermometer-sweep dvs-example clean
 
 all: $(VVP) layout
 
@@ -74,6 +75,11 @@ blocks: all
 
 stall: all
 	scripts/run_block.sh benches/blocks/conversion_stall.sp tt 1.2 27
+
+dvs-example: model/dvs_example.sv model/codmon_model.sv rtl/codmon_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s dvs_example -o build/rtl/dvs_example.vvp $^
+	vvp -n build/rtl/dvs_example.vvp
 
 noise:
 	scripts/run_block.sh benches/blocks/ring_noise.sp tt 1.2 27

@@ -6,10 +6,7 @@ import os
 import re
 import sys
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -60,8 +57,17 @@ def samples(run):
     return out
 
 
+def pyplot():
+    """matplotlib's pyplot on a file backend; only the plots need it, not the readers."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
 def corner_map(vals, cloud, key, temp, path):
     """N code against P code at one temperature, a point a corner."""
+    plt = pyplot()
     fig, ax = plt.subplots(figsize=(4.2, 3.6), dpi=110)
     for c in CORNERS:
         n, p = vals[f"code_n_{c}_{key}"], vals[f"code_p_{c}_{key}"]
@@ -81,7 +87,8 @@ def corner_map(vals, cloud, key, temp, path):
 
 
 def supply_curves(run, path):
-    """The model's codes against supply at 27 C at tt, ss and ff, with the fit points."""
+    """The model's codes against supply at 27 C at tt, ss and ff."""
+    plt = pyplot()
     fig, ax = plt.subplots(figsize=(4.6, 3.6), dpi=110)
     vdd = np.linspace(1.08, 1.32, 25)
     for c in ("tt", "ss", "ff"):

@@ -51,7 +51,7 @@ SG13G2 kit under $PDK_ROOT) and **signoff**, the sign-off command: `signoff run`
 row of the specification. Its last line is the verdict, and only **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means that all that failed is on signoff/pending.
 
-    python3 -m pip install pytest numpy klayout   # set up (1 of 2)
+    python3 -m pip install pytest numpy klayout matplotlib   # set up (1 of 2)
     make           # set up (2 of 2): the controller for co-simulation and ro_pair's GDS
     make demo      # main job: the whole circuit at tt, both codes and frequencies, f_code
     make logic     # the controller's self-checking bench and reset test in Icarus
@@ -66,14 +66,20 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
 - layout/ro_pair.py: the ring pair's layout (KLayout script placing the kit's PCells; `make layout`
   writes build/layout/ro_pair.gds). doc/ro_pair_layout.md has its floorplan and extracted figures.
 - rtl/codmon_ctrl.sv: the controller (synthesisable SystemVerilog).
+- model/codmon_model.sv: the real-number model of both rings, the selector, the clock gate, the
+  counter and the test pin, for the SoC's DVS simulations (its use is in doc/datasheet.md);
+  model/dvs_example.sv runs it with the controller in a short DVS loop (`make dvs-example`).
 - flow/: the controller through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2, sg13g2_stdcell)
   to a routed design, timed at the slow and fast corners with a 5 % derate. flow/run.sh runs
   it in build/flow and prints routing violations, worst setup and hold slack and the power at
   typical; it is the bench `flow` of signoff/codmon.toml, and `make flow` also draws
   doc/codmon_ctrl_flow.png. doc/flow.md has its clocks, exceptions, figures and run time.
 - benches/: ngspice decks for the specification's rows (code, conversion, testmode, startup,
-  powerdown), the rppd spread bench (rppd.py, a command bench running the code deck at rppd
-  typ, bcs and wcs), the measurement code that reads their waveforms (measure.py and the *_post.py
+  powerdown); command benches that build their own decks from signoff's corner files
+  (command.py): the model bench (model.py: fit points and mismatch samples from
+  model_ring.sp, the code deck as transistor reference, the model in Icarus around the
+  controller with model_tb.sv), the rppd spread bench (rppd.py, ring frequencies at rppd typ,
+  bcs and wcs) and the thermometer bench (thermometer.py); the measurement code that reads their waveforms (measure.py and the *_post.py
   scripts), block benches (benches/blocks/, run with scripts/run_block.sh), and the
   controller's self-checking bench around the model and its reset test (benches/logic/, in
   Icarus, run by run_logic.py and `make logic`).
@@ -85,13 +91,15 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
   node_caps.py (each ring node's extracted capacitance), layout_rules.py (LU.b and the
   wide-metal spacing rules measured on the drawn pair, run by make check), weak_stage.sh (one
   ratioed stage 3 sigma weak at the slow, hot, low-supply crossing), corner_map.py (the corner
-  map table from a run's spec/values.csv).
+  map table from a run's spec/values.csv), thermometer_sweep.py (make thermometer-sweep),
+  datasheet_plots.py (the datasheet's plots from a run's folder).
 - tests/: pytest tests of the measurement code and scripts (tests/cases/ holds their inputs);
   tests/faults/ holds the planted faults, patches that signoff applies to a copy.
 - doc/: design_review.rst (the design review's findings and what covers each), failures.md
   (each design failure: symptom, cause, fix), crossings.md (the crossings record),
   ro_pair_layout.md (the drawn pair), flow.md (the controller's flow), logic.md (the
-  controller's benches, their cases and figures).
+  controller's benches, their cases and figures), thermometer.md (the thermometer mode),
+  datasheet.md (the datasheet).
 
 ## Results
 
