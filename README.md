@@ -67,8 +67,9 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
 - rtl/codmon_ctrl.sv: the controller (synthesisable SystemVerilog).
 - benches/: ngspice decks for the specification's rows (code, conversion, testmode, startup,
   powerdown), the rppd spread bench (rppd.py, a command bench running the code deck at rppd
-  typ, bcs and wcs), the measurement code that reads their waveforms (measure.py and the *_post.py
-  scripts), and block benches (benches/blocks/, run with scripts/run_block.sh).
+  typ, bcs and wcs), the thermometer bench (thermometer.py, a command bench running the P ring
+  at 0.75 V and five temperatures), the measurement code that reads their waveforms (measure.py
+  and the *_post.py scripts), and block benches (benches/blocks/, run with scripts/run_block.sh).
 - signoff/: codmon.limits.toml (the locked specification, a copy), codmon.toml (benches, cells
   and the project's own rows), ro_pair.limits.toml and ro_pair.toml (the drawn pair's DRC, LVS,
   extraction and start-up row; a copy of the lock and its configuration), pending (every item
@@ -77,12 +78,13 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
   node_caps.py (each ring node's extracted capacitance), layout_rules.py (LU.b and the
   wide-metal spacing rules measured on the drawn pair, run by make check), weak_stage.sh (one
   ratioed stage 3 sigma weak at the slow, hot, low-supply crossing), corner_map.py (the corner
-  map table from a run's spec/values.csv).
+  map table from a run's spec/values.csv), thermometer_sweep.py (make thermometer-sweep: the P
+  code against temperature from 0.6 to 1.32 V; it needs matplotlib).
 - tests/: pytest tests of the measurement code and scripts (tests/cases/ holds their inputs);
   tests/faults/ holds the planted faults, patches that signoff applies to a copy.
 - doc/: design_review.rst (the design review's findings and what covers each), failures.md
   (each design failure: symptom, cause, fix), crossings.md (the crossings record),
-  ro_pair_layout.md (the drawn pair).
+  ro_pair_layout.md (the drawn pair), thermometer.md (the thermometer mode and its supply sweep).
 
 ## Results
 

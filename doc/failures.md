@@ -176,3 +176,17 @@ the vdd rail at least 1.5 um apart.
 join the row-end rails and the dummy strips' heads to the Metal3 straps. Cause: the 0.31 um
 Metal2 landing pad carries nothing else, so its area is under the rule. Fix: 0.45 um Metal2
 pads at those stacks.
+
+## Thermometer mode
+
+**P ring's tap silent at low supply on slow dies.** Seen: at 0.75 V the thermometer bench finds
+no edge at the P ring's tap at ss from -40 to 27 C (`signoff sim signoff/codmon.toml
+thermometer --corner ss`), and at tt the same happens at 0.70 V below 27 C (make
+thermometer-sweep). Cause: the ring itself still runs, because its skewed reshaper reads the
+stages, but the ratioed stages swing only from 0 to about 0.5 V (ss, 0.75 V, 27 C, the bench's
+deck with the ring's inner nodes saved). The tap's first inverter (NMOS 1 um, PMOS 0.5 um)
+then holds its output between 0.41 and 0.79 V, so the second inverter never switches. Fix:
+none in the thermometer change, which leaves the cells as they are. Taking the tap from the
+reshaper's output, which swings from rail to rail, or skewing the first tap inverter further
+would let the tap follow the ring down to the reshaper's own limit. The mode's rows at ss are
+pending.
