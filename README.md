@@ -79,8 +79,9 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
   (command.py): the model bench (model.py: fit points and mismatch samples from
   model_ring.sp, the code deck as transistor reference, the model in Icarus around the
   controller with model_tb.sv), the rppd spread bench (rppd.py, ring frequencies at rppd typ,
-  bcs and wcs) and the thermometer bench (thermometer.py); the measurement code that reads their waveforms (measure.py and the *_post.py
-  scripts), block benches (benches/blocks/, run with scripts/run_block.sh), and the
+  bcs and wcs) and the thermometer bench (thermometer.py: the P ring at 0.75 V and five
+  temperatures); the measurement code that reads their waveforms (measure.py and the
+  *_post.py scripts), block benches (benches/blocks/, run with scripts/run_block.sh), and the
   controller's self-checking bench around the model and its reset test (benches/logic/, in
   Icarus, run by run_logic.py and `make logic`).
 - signoff/: codmon.limits.toml (the locked specification, a copy), codmon.toml (benches, cells
