@@ -185,3 +185,13 @@ budget; low is a hazard outside any row.
      - low
      - Stated in the pin table; firmware holds start low through reset.
      - README.md pins
+   * - L5
+     - The thermometer mode's supply (0.75 V, where the P code is straightest at tt) leaves the
+       P ring's tap silent at ss up to 27 C, and after a one-point trim with the tt slope the
+       skewed corners read 5.3 to 21.1 C off; the mode also needs a supply of its own for the
+       ring pair, which the one-domain macro does not have.
+     - medium
+     - None yet: the rows stay on signoff/pending with their figures. A tap inverter skewed
+       further, a slope chosen from the die's P code at 1.2 V, or a second trim point are the
+       levers (doc/thermometer.md).
+     - project rows thermometer_lin_err and thermometer_code_range; make thermometer-sweep
