@@ -2,8 +2,7 @@
 * gate and first flip-flop, with the controller's timing from bench sources (DR5).
 * Both windows run at once. Each ring drives its own copy of the selector, set to pass it, with
 * the copy's other input held where the idle ring's tap rests (N high, P low), so each ring sees
-* the load it has in a measurement. The supply is ideal, so the rings do not interact; the two windows cost a
-* quarter less than one after the other.
+* the load it has in a measurement. The supply is ideal, so the rings do not interact.
 * The window follows the controller's SETUP, COUNT and STOP, with the ring's idle time cut short:
 * rings on and preset for one reference cycle (20 ns; start-up is under 5 ns at every corner),
 * preset released a whole cycle before the gate opens, gate open 640 ns (32 cycles of 50 MHz),

@@ -132,10 +132,10 @@ budget; low is a hazard outside any row.
      - The levers in the CI section of README.md, each kept only after a reference run showed
        that it moved no figure; make check runs signoff with the machine's cores and half
        again as jobs. The code bench then runs both windows at once, each ring through its own
-       selector copy (a quarter less time a run, codes and frequencies unchanged), and the
-       rppd bench reads ring frequencies from 30 ns runs. The code bench's 45 runs still
-       cost about 100 core-minutes at the step that keeps each code within one count of a
-       5 ps run, so the whole is over the 150 core-minute budget.
+       selector copy (codes and frequencies unchanged; 186 s alone, no faster than the two
+       windows in turn), and the rppd bench reads ring frequencies from 30 ns runs. The code
+       bench's 45 runs still cost about 140 core-minutes at the step that keeps each code
+       within one count of a 5 ps run, so the whole is over the 150 core-minute budget.
      - per-bench times of the clean-clone CI run (README.md); signoff/pending ci_budget
    * - R3
      - No figure checks valid or code_sel in the whole circuit.

@@ -103,9 +103,12 @@ def supply_curves(run, path):
             code = f0 * (1 + k_v * (vdd - 1.2)) * 640e-9 - 1
             ax.plot(vdd, code, "-" if ring == "n" else "--", color=COLOURS[c],
                     label=f"{c} {ring.upper()}")
+        ref = figures(os.path.join(folder, "command.log"))
+        ax.plot([1.2, 1.2], [ref["code_n_ref"], ref["code_p_ref"]], "x", color=COLOURS[c])
     ax.set_xlabel("supply (V)")
     ax.set_ylabel("code")
-    ax.set_title("Code against supply at 27 C (model, fitted per corner)", fontsize=9)
+    ax.set_title("Code against supply at 27 C: model fitted per corner;\n"
+                 "x: transistor reference at 1.2 V", fontsize=9)
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)
     fig.tight_layout()

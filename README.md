@@ -104,59 +104,29 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 7d80875
-(2026-12-24, 8 cores): `make check` ran the tests, the layout rule script, `signoff run` on
-signoff/ro_pair.toml (**SIGNOFF PASS**) and on signoff/codmon.toml (**SIGNOFF OPEN**, not signed
-off: every failed item is on signoff/pending, the model, logic and flow rows whose benches are
-not built yet). The ring pair (both rings with their reshapers, enables and
-taps) is simulated from its extracted layout in every bench; the selector, counter, clock gate
-and test-pin driver are simulated from their schematics. signoff's status column says "on the
-schematic" for every row of codmon.toml, although the rings ran extracted (the runs read 471 and
-432 at tt, against 569 and 494 for the schematic without wire loads).
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit f6df933
+(2026-12-24, 8 cores, 48.8 minutes): `make check` ran the 173 tests, the layout rule script,
+`signoff run` on signoff/ro_pair.toml (**SIGNOFF PASS**) and on signoff/codmon.toml
+(**SIGNOFF OPEN**, not signed off). Every row of the specification was met; the two project
+rows of the thermometer mode failed and are on signoff/pending, as are the architecture's
+budgets not yet met. doc/datasheet.md has every row with its figure, margin and source, the
+corner maps, the model's fits and the thermometer curve. The ring pair ran from its extracted
+layout in every bench, the selector, counter, clock gate and test-pin driver from their
+schematics; signoff's status column says "on the schematic" for every row of codmon.toml
+although the rings ran extracted.
 
-### Corner map
-
-N and P codes at 1.2 V (code bench, extracted pair):
-
-| corner | N, -40 C | N, 27 C | N, 125 C | P, -40 C | P, 27 C | P, 125 C |
-|---|---|---|---|---|---|---|
-| tt | 461 | 471 | 474 | 426 | 432 | 442 |
-| ss | 419 | 430 | 438 | 383 | 389 | 401 |
-| ff | 498 | 506 | 505 | 465 | 470 | 480 |
-| sf | 440 | 449 | 452 | 447 | 454 | 465 |
-| fs | 483 | 493 | 496 | 405 | 410 | 418 |
-
-Under 30 fixed-seed mismatch samples at tt, 27 C, 1.2 V the N code is 469.9 with sigma 2.95
-(0.63 %) and the P code 431.4 with sigma 1.94 (0.45 %).
-
-| goal | limit | figure |
+| figure | limit | result |
 |---|---|---|
-| selectivity_n, selectivity_p (from codes) | at least 3 (3.5 budget) | 4.38, 3.75 |
-| selectivity from ring frequencies, N and P | at least 3 | 4.23, 3.64 |
-| resolution_n, resolution_p | at least 4 sigma (5.2 budget) | 7.10, 11.04 |
-| separation N at -40, 27, 125 C | at least 3 % | 4.56, 4.67, 4.64 % |
-| separation P at -40, 27, 125 C | at least 3 % | 4.93, 5.09, 5.20 % |
-| rppd at bcs and wcs, code shift at tt (reported) | none | 6.8 to 7.6 % |
-
-### Rows of the whole circuit
-
-| row | limit | worst figure | where |
-|---|---|---|---|
-| main function at tt, \|f_osc - f_code\|/f_osc | at most 1 % | 0.074 % | tt |
-| conversion, code range | 200 to 3500 | 329 to 522 | ss, ff |
-| conversion, \|f_osc - f_code\|/f_osc | at most 1 % | 0.139 % | sf |
-| conversion, count_err, valid, code_sel error | 0, 1, 0 | 0, 1, 0 | every corner |
-| active power | at most 600 uW | 353.7 uW | tt |
-| power-down current | at most 5 uA | 1.43 uA | ff |
-| test mode, \|64 f_pin - f_osc\|/f_osc | at most 0.5 % | 0.013 % | fs |
-| test mode, edges at gclk and at the selector a pin period | 64 | 64 | every corner |
-| start-up, enable to oscillation | at most 100 ns | 4.77 ns | ss |
-| inner N stage low level, vdd less inner P stage high level | at most 0.2 V | 0.119 V, 0.099 V | ss |
-
-The drawn pair alone (signoff/ro_pair.toml): zero DRC errors, LVS match, 142.3 fF of wiring,
-start-up 3.53 / 3.16 ns (N / P) at tt, 4.78 / 4.21 ns at ss and 3.06 / 2.67 ns at ff. Both
-planted faults were caught: the missing loop via by LVS, and the narrow N footer by the level
-row at ss.
+| selectivity_n, selectivity_p (from codes) | at least 3 | 4.31, 3.75 |
+| resolution_n, resolution_p | at least 4 sigma | 6.94, 11.04 |
+| smallest separation, N and P | at least 3 % | 4.35 %, 4.93 % |
+| N code sigma/mean under mismatch (stretch) | at most 1.5 % | 0.62 % |
+| conversion error, code range | at most 1 %; 200 to 3500 | 0.139 %; 329 to 522 |
+| active power (transistors), power-down current | 600 uW, 5 uA | 353.7 uW, 1.43 uA |
+| test mode, start-up | 0.5 %, 100 ns | 0.013 %, 4.77 ns |
+| model against transistors (tt, ss, ff) | at most 2 % | 0.466 % |
+| logic bench failures, unknown bits after reset | 0, 0 | 0, 0 |
+| flow: violations, setup slack, hold slack | 0, at least 0, at least 0 | 0, 1.508 ns, 0.068 ns |
 
 ## CI
 
@@ -187,6 +157,8 @@ only the options and the step changed.
 | testmode | each phase ends after four pin periods of its ring at ss with 13 % in hand (sel at 800 ns, end 1580 ns instead of 900 ns and 1800 ns), with the two levers above | 21.5 min (tt) | 7.8 min (tt), 7.0 min (ss), 10.0 min (ff) |
 | startup | 30 ns a ring, 10 ps step, only the measured nodes saved | 52 s (tt), 49 s (ss) | 17 s (tt), 16 s (ss) |
 | powerdown | 100 ns count, current averaged over 250 to 300 ns, 50 ps maximum step | 320 s (ff) | 85 s (ff) |
+| code | both windows at once, each ring through its own copy of the selector, clock gate and first flip-flop (720 ns instead of 1420 ns) | 246 s, codes 471/432, f 735.627/675.507 MHz | 185 s, the same codes and frequencies (tt, both decks side by side on the loaded machine, on the cells of 7d80875's run); alone the new deck took 186 s at tt, against 167 to 186 s for the old one, so it saves no time on a quiet machine |
+| rppd | ring frequencies from 30 ns runs instead of three code runs | three code runs (about 9 core-minutes) | three 30 ns runs (under a minute) |
 
 The code bench's reference is the same bench at a 5 ps step with gear integration: code_n 505,
 code_p 450, f_n 788.65 MHz, f_p 705.17 MHz at tt, 27 C, 1.2 V, and code_n 538, code_p 489,
@@ -244,27 +216,36 @@ The whole-circuit benches were not run at sf and fs with the levers.
 
 ### Times of the clean-clone run
 
-The clean-clone run of 7d80875 took 40.8 minutes on 8 cores and 293.5 CPU-minutes in all
-(`time` of `bash .ci/run`). signoff ran twelve simulations at once, so each ran slower than
-alone. Wall seconds of each run, from its deck's and its log's file times:
+The clean-clone run of f6df933 took 48.8 minutes on 8 cores and 319 CPU-minutes in all (`time`
+of `bash .ci/run`), while two more simulations shared the machine for its first half. signoff
+ran twelve simulations at once, so each ran slower than alone. Wall seconds of each run, from
+the first to the last file that it wrote:
 
 | bench | runs | least (s) | median (s) | most (s) | sum (min) |
 |---|---|---|---|---|---|
-| code | 45 | 320 | 366 | 435 | 277.8 |
-| conversion | 5 | 738 | 783 | 911 | 68.0 |
-| testmode | 5 | 616 | 671 | 709 | 55.7 |
-| rppd (three code runs) | 1 | 723 | 723 | 723 | 12.1 |
-| powerdown | 1 | 173 | 173 | 173 | 2.9 |
-| startup | 5 | 24 | 26 | 31 | 2.2 |
+| code | 45 | 310 | 368 | 448 | 280.8 |
+| conversion | 5 | 971 | 984 | 1230 | 87.9 |
+| testmode | 5 | 877 | 963 | 976 | 78.6 |
+| model | 3 | 376 | 491 | 519 | 23.1 |
+| thermometer | 5 | 8 | 53 | 65 | 3.8 |
+| flow | 1 | 167 | 167 | 167 | 2.8 |
+| powerdown | 1 | 167 | 167 | 167 | 2.8 |
+| startup | 5 | 29 | 33 | 37 | 2.8 |
+| rppd | 1 | 43 | 43 | 43 | 0.7 |
+| logic | 1 | 3 | 3 | 3 | 0.1 |
 
-ro_pair.toml (DRC 11 s, LVS 5 s, extraction 5 s, start-up at three corners 41 s) and both
-faults (2 s and 15 s) add about a minute.
+ro_pair.toml took about a minute, and the three faults of codmon.toml 342 s (the first-stage
+fault reruns the model bench at tt, ss and ff).
 
 ### Estimate
 
-Per run, after: code 167 to 186 s (tt, ss, ff), conversion 9.1 to 10.6 min, testmode 7.0 to
-10.0 min, startup 17 s, powerdown 85 s. CI's runs (45 code, 5 conversion, 5 testmode,
-5 startup, 1 powerdown) then take about 133 + 52 + 43 + 1.4 + 1.4 = 231 core-minutes, against
-about 374 before (156 + 100 + 108 + 4.2 + 5.3). That is still
-over the 150 core-minutes budgeted for the whole of CI: the code bench alone takes 133, at the
-15 ps step that its accuracy needs. The budget stays on signoff/pending.
+Alone on this machine: code 186 s at tt (the deck as committed, 2026-12-24), model 285 s at ff
+(fit runs and samples 107 s, the transistor reference 178 s), conversion 9.1 to 10.6 min and
+testmode 7.0 to 10.0 min (the runs of 7d80875; those decks have not changed), startup 17 s,
+powerdown 85 s, the flow 110 s of CPU, thermometer 8 to 43 s a corner. CI's runs (45 code,
+5 conversion, 5 testmode, 3 model and 3 more under the fault, 5 thermometer, 5 startup,
+1 powerdown, flow, logic, rppd, ro_pair.toml) then take about 140 + 52 + 43 + 29 + 3 + 1.4 +
+1.4 + 2 + 1 + 2 = 275 core-minutes. That is over the 150 core-minutes budgeted for the whole of
+CI, and a 2-core machine would need about 140 minutes, over CI's 120. The code bench alone takes
+140 of them at the 15 ps step that its accuracy needs, and 93 of those are the 30 mismatch
+samples. The budget stays on signoff/pending.
