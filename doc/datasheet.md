@@ -63,6 +63,8 @@ the counter is preset to 4095:
 
 The codes are raw, with no trim.
 
+## Source of the figures
+
 Every figure on this page comes from one run of `bash .ci/run` on a clean clone of commit
 f6df933 (2026-12-24, 8 cores, 48.8 minutes), unless a row names another run. In that run
 signoff/ro_pair.toml ended SIGNOFF PASS and signoff/codmon.toml SIGNOFF OPEN: every row of the
