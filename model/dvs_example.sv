@@ -1,5 +1,5 @@
-// Codmon in a DVS loop: the controller around the real-number model
 `timescale 1ns/1ps
+// Codmon in a DVS loop: the controller around the real-number model
 module dvs_example;
   logic        clk_ref = 0, rst_n = 0, start = 0, sel = 0;
   logic        en_n, en_p, sel_o, cnt_gate, cnt_rst, tm, code_sel, valid, done, test_out;
