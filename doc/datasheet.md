@@ -275,4 +275,4 @@ down to 1.14 V (N 460, P 419) and stays there.
 - Keep rst_n asserted while clk_ref is gated, so that no ring runs unclocked.
 - Read code, code_sel and valid after done rises; they do not change while done = 1.
 - Corner placement uses the code pair together with the die temperature, since both codes move
-  with temperature (the corner maps below are at -40, 27 and 125 C).
+  with temperature (the corner maps above are at -40, 27 and 125 C).
