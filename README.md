@@ -105,7 +105,8 @@ off; SIGNOFF OPEN means that all that failed is on signoff/pending.
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` on a clean clone of commit f6df933
-(2026-12-24, 8 cores, 48.8 minutes): `make check` ran the 173 tests, the layout rule script,
+(2026-12-24, 8 cores, 48.8 minutes; a second clean-clone run of cebef80 gave the same figures
+in 43.0 minutes): `make check` ran the 173 tests, the layout rule script,
 `signoff run` on signoff/ro_pair.toml (**SIGNOFF PASS**) and on signoff/codmon.toml
 (**SIGNOFF OPEN**, not signed off). Every row of the specification was met; the two project
 rows of the thermometer mode failed and are on signoff/pending, as are the architecture's
@@ -216,26 +217,28 @@ The whole-circuit benches were not run at sf and fs with the levers.
 
 ### Times of the clean-clone run
 
-The clean-clone run of f6df933 took 48.8 minutes on 8 cores and 319 CPU-minutes in all (`time`
-of `bash .ci/run`), while two more simulations shared the machine for its first half. signoff
-ran twelve simulations at once, so each ran slower than alone. Wall seconds of each run, from
-the first to the last file that it wrote:
+A second clean-clone run, of cebef80 (the same benches and cells as f6df933, with later
+documentation), gave the same figures and verdicts on a machine with nothing else running. It
+took 43.0 minutes on 8 cores and 298 CPU-minutes in all (`time` of `bash .ci/run`). signoff ran
+twelve simulations at once, so each ran slower than alone. Wall seconds of each run, from the
+first to the last file that it wrote:
 
 | bench | runs | least (s) | median (s) | most (s) | sum (min) |
 |---|---|---|---|---|---|
-| code | 45 | 310 | 368 | 448 | 280.8 |
-| conversion | 5 | 971 | 984 | 1230 | 87.9 |
-| testmode | 5 | 877 | 963 | 976 | 78.6 |
-| model | 3 | 376 | 491 | 519 | 23.1 |
-| thermometer | 5 | 8 | 53 | 65 | 3.8 |
-| flow | 1 | 167 | 167 | 167 | 2.8 |
-| powerdown | 1 | 167 | 167 | 167 | 2.8 |
-| startup | 5 | 29 | 33 | 37 | 2.8 |
-| rppd | 1 | 43 | 43 | 43 | 0.7 |
-| logic | 1 | 3 | 3 | 3 | 0.1 |
+| code | 45 | 291 | 333 | 385 | 252.2 |
+| conversion | 5 | 797 | 832 | 956 | 71.7 |
+| testmode | 5 | 687 | 744 | 776 | 61.8 |
+| model | 3 | 305 | 405 | 407 | 18.6 |
+| thermometer | 5 | 7 | 36 | 43 | 2.7 |
+| flow | 1 | 126 | 126 | 126 | 2.1 |
+| powerdown | 1 | 162 | 162 | 162 | 2.7 |
+| startup | 5 | 19 | 22 | 28 | 2.0 |
+| rppd | 1 | 32 | 32 | 32 | 0.5 |
+| logic | 1 | 3 | 3 | 3 | 0.0 |
 
-ro_pair.toml took about a minute, and the three faults of codmon.toml 342 s (the first-stage
-fault reruns the model bench at tt, ss and ff).
+ro_pair.toml took about a minute, and the three faults of codmon.toml 324 s (the first-stage
+fault reruns the model bench at tt, ss and ff). The run of f6df933, with two other
+simulations on the machine for its first half, took 48.8 minutes and 319 CPU-minutes.
 
 ### Estimate
 

@@ -66,7 +66,8 @@ The codes are raw, with no trim.
 ## Source of the figures
 
 Every figure on this page comes from one run of `bash .ci/run` on a clean clone of commit
-f6df933 (2026-12-24, 8 cores, 48.8 minutes), unless a row names another run. In that run
+f6df933 (2026-12-24, 8 cores, 48.8 minutes), unless a row names another run. A second
+clean-clone run, of cebef80, gave the same figures. In that run
 signoff/ro_pair.toml ended SIGNOFF PASS and signoff/codmon.toml SIGNOFF OPEN: every row of the
 specification was met, and the two project rows of the thermometer mode failed and are listed
 on signoff/pending. The ring pair is simulated from its extracted layout in every bench; the
