@@ -2,17 +2,12 @@
 
 import csv
 import os
-import re
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import command
 from measure import MeasureError, edges, frequency, load, report
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FAILED = re.compile(r"^(Error|ERROR)|error:|Timestep too small|simulation\(s\) aborted", re.M)
 
 # Supply of the mode, chosen by the tt sweep (make thermometer-sweep, doc/thermometer.md)
 VDD = 0.75
@@ -61,50 +56,16 @@ wrdata waves.txt v(ring_p) v(gclk) v(q0)
 """
 
 
-def read(path, what):
-    if not path or not os.path.isfile(path):
-        raise MeasureError(f"{what} '{path}' is not a file")
-    with open(path) as f:
-        return f.read()
-
-
 def deck(header, netlist, vdd, temp, stop_ns=T_STOP_NS, step_ps=STEP_PS):
     """The P ring with its selector and counter stage, on this corner's process, at vdd and temp."""
-    lines = header.splitlines()
-    for pattern, line in ((r"^\s*\.temp\b", f".temp {temp}"),
-                          (r"^\s*\.param\s+vdd\s*=", f".param vdd={vdd}")):
-        found = [k for k, text in enumerate(lines) if re.search(pattern, text, re.I)]
-        if len(found) != 1:
-            raise MeasureError(f"header has {len(found)} lines matching '{pattern}', need 1")
-        lines[found[0]] = line
     body = BENCH.format(step=step_ps, stop=stop_ns)
-    return "\n".join([f"* thermometer, P ring at {vdd} V, {temp} C"] + lines + [netlist, body])
-
-
-def spiceinit(folder):
-    """One thread and the kit's compiled device models."""
-    osdi = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    if not os.path.isdir(osdi):
-        raise MeasureError(f"no compiled device models under {osdi}")
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        for name in sorted(os.listdir(osdi)):
-            if name.endswith(".osdi"):
-                f.write(f"osdi {os.path.join(osdi, name)}\n")
+    return "\n".join([f"* thermometer, P ring at {vdd} V, {temp} C",
+                      command.at(header, vdd, temp).rstrip("\n"), netlist, body])
 
 
 def simulate(folder, text):
     """Run one deck in folder; a failed run raises."""
-    os.makedirs(folder, exist_ok=True)
-    spiceinit(folder)
-    with open(os.path.join(folder, "run.sp"), "w") as f:
-        f.write(text)
-    print(f"thermometer: running {folder}", file=sys.stderr, flush=True)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
-    if rc != 0 or FAILED.search(read(os.path.join(folder, "run.log"), "ngspice log")):
-        raise MeasureError(f"ngspice failed in {folder} (exit {rc}); see its run.log")
+    command.ngspice(folder, text, "thermometer")
 
 
 def ring_frequency(t, v, vdd):
@@ -239,11 +200,8 @@ def sweep(header, netlist, top, table):
 
 
 def main():
-    header = read(os.environ.get("SIGNOFF_HEADER"), "SIGNOFF_HEADER")
-    netlist = read(os.environ.get("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST")
-    top = os.environ.get("SIGNOFF_DIR")
-    if not top:
-        raise MeasureError("SIGNOFF_DIR is not set")
+    header, netlist = command.corner_files()
+    top = command.top_folder()
     table = os.environ.get("THERMOMETER_TABLE")
     if table:
         return sweep(header, netlist, top, table)
