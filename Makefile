@@ -29,12 +29,12 @@ CONFIG := signoff/codmon.toml
 # Jobs: the machine's cores and half as many again, so that a core freed by a short run is
 # taken at once while the whole-circuit runs share the rest (one ngspice thread a run).
 JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
-VVP := build/rtl/codmon_ctrl.vvp build/rtl/ctrl_ring.vvp build/rtl/model_tb.vvp
+VVP := build/rtl/codmon_ctrl.vvp build/rtl/ctrl_ring.vvp build/rtl/model_tb.vvp build/rtl/place_tb.vvp
 GDS := build/layout/ro_pair.gds
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout demo test logic watchdog-sweep check blocks stall crossings analysis flow noise thermometer-sweep dvs-example clean
+.PHONY: all layout demo test logic watchdog-sweep check blocks stall crossings analysis flow noise thermometer-sweep dvs-example model-table clean
 
 all: $(VVP) layout
 
@@ -47,10 +47,15 @@ build/rtl/codmon_ctrl.vvp: rtl/codmon_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s codmon_ctrl -o $@ $<
 
-# the controller around the real-number model (the model bench compiles its own, fitted copy)
-build/rtl/model_tb.vvp: benches/model_tb.sv model/codmon_model.sv rtl/codmon_ctrl.sv
+# the controller around the real-number model, and the placement check
+MODEL := model/codmon_table.sv model/codmon_model.sv
+build/rtl/model_tb.vvp: $(MODEL) rtl/codmon_ctrl.sv benches/model_tb.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s model_tb -o $@ $^
+
+build/rtl/place_tb.vvp: $(MODEL) model/codmon_place.sv rtl/codmon_ctrl.sv benches/place_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s place_tb -o $@ $^
 
 # the controller around a behavioural ring and counter, for benches/blocks/ctrl_stall.sp
 build/rtl/ctrl_ring.vvp: rtl/codmon_ctrl.sv benches/blocks/ctrl_ring.sv
@@ -93,10 +98,15 @@ blocks: all
 stall: all
 	scripts/run_block.sh benches/blocks/conversion_stall.sp tt 1.2 27
 
-dvs-example: model/dvs_example.sv model/codmon_model.sv rtl/codmon_ctrl.sv
+dvs-example: $(MODEL) model/codmon_place.sv rtl/codmon_ctrl.sv model/dvs_example.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s dvs_example -o build/rtl/dvs_example.vvp $^
 	vvp -n build/rtl/dvs_example.vvp
+
+# The model's table from one model bench run at each corner and the rppd bench at tt
+# (about 6 minutes on 6 cores)
+model-table:
+	python3 scripts/model_table.py
 
 noise:
 	scripts/run_block.sh benches/blocks/ring_noise.sp tt 1.2 27

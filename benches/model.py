@@ -1,4 +1,4 @@
-"""Model bench: fit the real-number model at this corner and compare its codes with the transistors'."""
+"""Model bench: the ring fit at one corner, and the model table against the transistors."""
 
 import os
 import re
@@ -11,12 +11,16 @@ from measure import MeasureError, edges, load, pulses, report
 import command
 
 V0, T0 = 1.2, 27.0
-# Fit points: the corners of an inner supply and temperature box around 1.2 V and 27 C. A
-# bilinear fit there is within 0.5 % at the box's centre and 2 % over 1.08 to 1.32 V and
-# -40 to 125 C at tt; the outer corners of the range would leave 2.4 % at the centre.
-FIT_POINTS = [(1.14, -7), (1.26, -7), (1.14, 61), (1.26, 61)]
-SEEDS = range(1, 9)
-MODEL_SOURCES = ["benches/model_tb.sv", "model/codmon_model.sv", "rtl/codmon_ctrl.sv"]
+# Fit grid over the whole range, and checks that the fit never sees (1.14 V, 85 C lies in the
+# DVS region)
+GRID = [(v, t) for v in (1.08, 1.2, 1.32) for t in (-40, 27, 125)]
+CHECKS = [(1.14, 85), (1.26, -7)]
+# Mismatch samples: 30 at tt, 8 elsewhere (scaled to tt's 30 in the model's table)
+SAMPLES = {"tt": 30}
+SAMPLES_ELSEWHERE = 8
+COEFS = ["f", "k_v", "k_t", "k_vv", "k_tt", "k_vt"]
+TABLE = "model/codmon_table.sv"
+MODEL_SOURCES = ["model/codmon_model.sv", "rtl/codmon_ctrl.sv", "benches/model_tb.sv"]
 
 
 def ring_frequencies(log):
@@ -36,16 +40,32 @@ def ring_frequencies(log):
     return tuple(out)
 
 
-def fit(points):
-    """(F, K_V, K_T, K_VT) of f = F (1 + K_V dV + K_T dT + K_VT dV dT) through four
-    (vdd, temp, f) points, dV = vdd - 1.2 V and dT = temp - 27 C."""
-    if len(points) != 4:
-        raise MeasureError(f"{len(points)} fit points, need 4")
-    a = np.array([[1.0, v - V0, t - T0, (v - V0) * (t - T0)] for v, t, _ in points])
-    if abs(np.linalg.det(a)) < 1e-9:
+def fit(points, grid=GRID):
+    """(F, K_V, K_T, K_VV, K_TT, K_VT) of f = F (1 + K_V dV + K_T dT + K_VV dV^2 + K_TT dT^2
+    + K_VT dV dT) by least squares through (vdd, temp, f) points, one at each grid point,
+    dV = vdd - 1.2 V and dT = temp - 27 C."""
+    seen = [(v, t) for v, t, _ in points]
+    for p in set(seen) | set(grid):
+        if seen.count(p) != 1 or p not in grid:
+            raise MeasureError(f"{seen.count(p)} fit points at {p[0]} V, {p[1]} C, need "
+                               f"{1 if p in grid else 0}")
+    f = np.array([float(x) for _, _, x in points])
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise MeasureError("a fit point's frequency is not a positive number")
+    dv = np.array([v - V0 for v, _ in seen])
+    dt = np.array([t - T0 for _, t in seen])
+    a = np.column_stack([np.ones_like(dv), dv, dt, dv * dv, dt * dt, dv * dt])
+    if np.linalg.matrix_rank(a) < a.shape[1]:
         raise MeasureError("fit points do not span supply and temperature")
-    c = np.linalg.solve(a, np.array([f for _, _, f in points]))
-    return c[0], c[1] / c[0], c[2] / c[0], c[3] / c[0]
+    c = np.linalg.lstsq(a, f, rcond=None)[0]
+    return tuple([c[0]] + list(c[1:] / c[0]))
+
+
+def surface(coef, vdd, temp):
+    """The fitted frequency at vdd and temp."""
+    f, k_v, k_t, k_vv, k_tt, k_vt = coef
+    dv, dt = vdd - V0, temp - T0
+    return f * (1 + k_v * dv + k_t * dt + k_vv * dv * dv + k_tt * dt * dt + k_vt * dv * dt)
 
 
 def sigma_rel(values):
@@ -83,13 +103,15 @@ def counter_codes(path, vdd):
     return tuple(out)
 
 
-def model_codes(folder, params, vdd=V0, temp=T0, seed=0):
-    """(code_n, code_p) that the controller reads from the model in Icarus."""
+def model_run(folder, corner, vdd=V0, temp=T0, seed=0, table=TABLE, rppd="typ"):
+    """{'code_n', 'code_p', 'f_n', 'f_p'}: the codes that the controller reads from the model
+    in Icarus, and the model's ring frequencies, at corner, vdd and temp."""
     os.makedirs(folder, exist_ok=True)
     vvp = os.path.join(folder, "model_tb.vvp")
-    defs = [f"-Pmodel_tb.{k}={float(v)!r}" for k, v in params.items()]
-    defs += [f"-Pmodel_tb.VDD={float(vdd)!r}", f"-Pmodel_tb.TEMP={float(temp)!r}", f"-Pmodel_tb.SEED={seed}"]
-    sources = [os.path.join(command.ROOT, s) for s in MODEL_SOURCES]
+    defs = [f'-Pmodel_tb.CORNER="{corner}"', f'-Pmodel_tb.RPPD="{rppd}"', f"-Pmodel_tb.VDD={float(vdd)!r}",
+            f"-Pmodel_tb.TEMP={float(temp)!r}", f"-Pmodel_tb.SEED={seed}"]
+    sources = [os.path.join(command.ROOT, str(table))] + [os.path.join(command.ROOT, s)
+                                                     for s in MODEL_SOURCES]
     build = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", vvp] + defs + sources,
                            capture_output=True, text=True)
     if build.returncode != 0:
@@ -97,61 +119,98 @@ def model_codes(folder, params, vdd=V0, temp=T0, seed=0):
     run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "model.log"), "w") as f:
         f.write(run.stdout + run.stderr)
-    codes = dict(re.findall(r"^code_([np]) = (\d+)$", run.stdout, re.M))
-    if run.returncode != 0 or sorted(codes) != ["n", "p"]:
-        raise MeasureError(f"model run failed (exit {run.returncode}); see {folder}/model.log")
-    return int(codes["n"]), int(codes["p"])
+    out = {}
+    for name in ("code_n", "code_p", "f_n", "f_p"):
+        hits = re.findall(rf"^{name} = (\S+)$", run.stdout, re.M)
+        if run.returncode != 0 or len(hits) != 1:
+            raise MeasureError(f"model run failed (exit {run.returncode}, {len(hits)} '{name}' "
+                               f"lines); see {folder}/model.log")
+        out[name] = float(hits[0])
+    return out
 
 
 def main():
     header, netlist = command.corner_files()
     top = command.top_folder()
+    corner = os.environ.get("SIGNOFF_PROCESS", "")
+    if corner not in ("tt", "ss", "ff", "sf", "fs"):
+        raise MeasureError(f"SIGNOFF_PROCESS is '{corner}', not a MOS corner of the model")
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
 
-    # Fit points
+    def ring_run(name, text):
+        return ring_frequencies(command.ngspice(os.path.join(top, name), text, "model"))
+
+    # Grid and check points
     points = {"n": [], "p": []}
-    for v, t in FIT_POINTS:
+    checks = []
+    for v, t in GRID + CHECKS:
         text = command.deck(command.at(header, v, t), netlist, "benches/model_ring.sp",
-                            f"model fit point, {v} V, {t} C")
-        f_n, f_p = ring_frequencies(command.ngspice(os.path.join(top, f"fit_{v}_{t}"), text,
-                                                    "model"))
-        points["n"].append((v, t, f_n))
-        points["p"].append((v, t, f_p))
+                            f"model ring run, {v} V, {t} C")
+        f = ring_run(f"ring_{v}_{t}", text)
+        if (v, t) in GRID:
+            points["n"].append((v, t, f[0]))
+            points["p"].append((v, t, f[1]))
+        else:
+            checks.append((v, t, f))
 
     # Mismatch samples at 1.2 V, 27 C
     samples = {"n": [], "p": []}
-    for seed in SEEDS:
+    for seed in range(1, SAMPLES.get(corner, SAMPLES_ELSEWHERE) + 1):
         text = command.deck(command.mismatch(command.at(header, V0, T0), seed), netlist,
                             "benches/model_ring.sp", f"model mismatch sample {seed}")
-        f_n, f_p = ring_frequencies(command.ngspice(os.path.join(top, f"sample_{seed}"), text,
-                                                    "model"))
-        samples["n"].append(f_n)
-        samples["p"].append(f_p)
+        f = ring_run(f"sample_{seed}", text)
+        samples["n"].append(f[0])
+        samples["p"].append(f[1])
 
-    params, lines = {}, []
-    for ring in ("n", "p"):
-        f, k_v, k_t, k_vt = fit(points[ring])
-        s = sigma_rel(samples[ring])
-        params.update({f"F_{ring.upper()}": f, f"K_V_{ring.upper()}": k_v,
-                       f"K_T_{ring.upper()}": k_t, f"K_VT_{ring.upper()}": k_vt,
-                       f"SIGMA_{ring.upper()}": s})
-        lines += [f"f_{ring}_hz = {f:.6e}", f"k_v_{ring} = {k_v:.5e}", f"k_t_{ring} = {k_t:.5e}",
-                  f"k_vt_{ring} = {k_vt:.5e}", f"sigma_{ring}_pct = {100 * s:.4f}"]
+    # Fit, written before any comparison so that the table generator can read it
+    lines = []
+    for ring in "np":
+        coef = fit(points[ring])
+        lines += [f"{name}_{ring} = {value:.9e}" for name, value in zip(COEFS, coef)]
+        lines.append(f"sigma_{ring}_pct = {100 * sigma_rel(samples[ring]):.5f}")
+        if len(samples[ring]) > SAMPLES_ELSEWHERE:
+            lines.append(f"sigma8_{ring}_pct = "
+                         f"{100 * sigma_rel(samples[ring][:SAMPLES_ELSEWHERE]):.5f}")
+        resid = max(abs(surface(coef, v, t) / f - 1) for v, t, f in points[ring])
+        lines.append(f"fit_resid_{ring}_pct = {100 * resid:.4f}")
+    with open(os.path.join(top, "fit.txt"), "w") as f:
+        f.write("\n".join(lines) + "\n")
 
-    # The model in Icarus at 1.2 V, 27 C
-    model = model_codes(os.path.join(top, "icarus"), params)
+    # The table's model in Icarus at this corner's own supply and temperature
+    model = model_run(os.path.join(top, "icarus"), corner, vdd, temp)
 
-    # Transistor reference: the code bench at 1.2 V, 27 C, read at its first counter stages
+    # Transistor reference: the code bench on this corner's header, read at the counter's input
     folder = os.path.join(top, "reference")
-    command.ngspice(folder, command.deck(command.at(header, V0, T0), netlist, "benches/code.sp",
-                                         "model reference, code bench at 1.2 V, 27 C"), "model")
-    reference = counter_codes(os.path.join(folder, "waves.txt"), V0)
-
+    command.ngspice(folder, command.deck(header, netlist, "benches/code.sp",
+                                         f"model reference, code bench at {vdd} V, {temp} C"),
+                    "model")
+    reference = counter_codes(os.path.join(folder, "waves.txt"), vdd)
     for k, ring in enumerate("np"):
-        lines += [f"code_{ring}_model = {model[k]}", f"code_{ring}_ref = {reference[k]}"]
-    lines += [f"err_pct = {err_pct(model[k], reference[k]):.3f}" for k in range(2)]
+        m = model[f"code_{ring}"]
+        lines += [f"code_{ring}_model = {m:.0f}", f"code_{ring}_ref = {reference[k]}",
+                  f"code_{ring}_err_pct = {err_pct(m, reference[k]):.3f}",
+                  f"err_pct = {err_pct(m, reference[k]):.3f}"]
+
+    # The table's frequencies at the check points against the ring runs
+    for v, t, f in checks:
+        model = model_run(os.path.join(top, f"icarus_{v}_{t}"), corner, v, t)
+        for k, ring in enumerate("np"):
+            e = err_pct(model[f"f_{ring}"], f[k])
+            lines += [f"f_{ring}_model_{tag(v, t)} = {model[f'f_{ring}']:.6e}",
+                      f"f_{ring}_ring_{tag(v, t)} = {f[k]:.6e}",
+                      f"f_{ring}_err_pct_{tag(v, t)} = {e:.3f}", f"err_pct = {e:.3f}"]
     return lines
 
 
+def tag(vdd, temp):
+    """A figure name's suffix for a supply and temperature: 1v14_85c, 1v26_m7c."""
+    return f"{vdd:.2f}".replace(".", "v") + "_" + (f"m{-temp}" if temp < 0 else f"{temp}") + "c"
+
+
 if __name__ == "__main__":
-    print("model: fit points, mismatch samples, transistor reference, model", file=sys.stderr)
+    print("model: grid and check runs, mismatch samples, model, transistor reference",
+          file=sys.stderr)
     report(main, "model")

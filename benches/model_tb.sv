@@ -3,9 +3,8 @@
 
 module model_tb;
 
-  // Fitted parameters, set with iverilog -P
-  parameter real    F_N = 0.0, K_V_N = 0.0, K_T_N = 0.0, K_VT_N = 0.0, SIGMA_N = 0.0;
-  parameter real    F_P = 0.0, K_V_P = 0.0, K_T_P = 0.0, K_VT_P = 0.0, SIGMA_P = 0.0;
+  parameter         CORNER = "tt";
+  parameter         RPPD = "typ";
   parameter integer SEED = 0;
   parameter real    VDD = 1.2;
   parameter real    TEMP = 27.0;
@@ -17,11 +16,7 @@ module model_tb;
 
   codmon_ctrl ctrl (.*);
 
-  codmon_model #(
-      .F_N(F_N), .K_V_N(K_V_N), .K_T_N(K_T_N), .K_VT_N(K_VT_N), .SIGMA_N(SIGMA_N),
-      .F_P(F_P), .K_V_P(K_V_P), .K_T_P(K_T_P), .K_VT_P(K_VT_P), .SIGMA_P(SIGMA_P),
-      .SEED(SEED)
-  ) dut (.*);
+  codmon_model #(.CORNER(CORNER), .RPPD(RPPD), .SEED(SEED)) dut (.*);
 
   always #10 clk_ref = ~clk_ref;
 
@@ -42,6 +37,8 @@ module model_tb;
   endtask
 
   initial begin
+    #1 $display("f_n = %.9e", dut.ring_hz(0));
+    $display("f_p = %.9e", dut.ring_hz(1));
     repeat (3) @(negedge clk_ref);
     rst_n = 1'b1;
     repeat (3) @(negedge clk_ref);

@@ -1,22 +1,16 @@
 `timescale 1ns/1fs
 // Codmon real-number model
 
-module codmon_model #(
-    // Ring frequency in Hz at 1.2 V and 27 C, and its relative slopes per V, per C and per
-    // V C. Defaults: the model bench's fit at tt (signoff sim signoff/codmon.toml model
-    // --corner tt); the bench fits them again at each corner.
-    parameter real    F_N      = 7.2464e8,
-    parameter real    K_V_N    = 0.7117,
-    parameter real    K_T_N    = 2.469e-4,
-    parameter real    K_VT_N   = -1.448e-3,
-    parameter real    F_P      = 6.9926e8,
-    parameter real    K_V_P    = 0.7300,
-    parameter real    K_T_P    = 2.282e-4,
-    parameter real    K_VT_P   = -1.384e-3,
-    // Relative sigma of each ring's frequency under mismatch: the code bench's 30 samples at
-    // tt (the model bench's eight samples give 0.70 % and 0.22 %)
-    parameter real    SIGMA_N  = 6.4e-3,
-    parameter real    SIGMA_P  = 4.2e-3,
+module codmon_model
+  import codmon_table::*;
+#(
+    // Process corner of the rings (tt, ss, ff, sf, fs) and rppd sheet corner (typ, bcs, wcs)
+    parameter         CORNER   = "tt",
+    parameter         RPPD     = "typ",
+    // Test dies: ring frequency in Hz at 1.2 V and 27 C in place of the corner's; 0 stops
+    // the ring, and a negative value keeps the corner's
+    parameter real    F_N      = -1.0,
+    parameter real    F_P      = -1.0,
     // Thermometer mode: the P ring alone at V_THERM, a line in temperature (the thermometer
     // sweep at tt: 347.5 MHz at 27 C, 0.577 code per C in the 640 ns window)
     parameter real    V_THERM     = 0.75,
@@ -41,14 +35,24 @@ module codmon_model #(
     output logic        test_out
 );
 
-  localparam real V0 = 1.2;
-  localparam real T0 = 27.0;
-
-  // Draw each ring's mismatch once
-  real z_n, z_p;
+  // Die: corner weights, rppd sheet and mismatch draw
+  real    weight[0:CORNERS-1];
+  integer sheet;
+  real    z_n, z_p;
   integer seed_state;
 
+  // Half periods of the rings, and the supply and temperature they were worked out at
+  real    half[0:1];
+  real    last_vdd, last_temp;
+  logic   stale = 1'b1;
+
   initial begin
+    if (corner_index(CORNER) < 0 || sheet_index(RPPD) < 0) begin
+      $display("codmon_model: no corner '%s' or rppd corner '%s' in the table", CORNER, RPPD);
+      $fatal(1);
+    end
+    for (int c = 0; c < CORNERS; c++) weight[c] = (c == corner_index(CORNER)) ? 1.0 : 0.0;
+    sheet = sheet_index(RPPD);
     z_n = 0.0;
     z_p = 0.0;
     if (SEED != 0) begin
@@ -58,25 +62,56 @@ module codmon_model #(
     end
   end
 
-  // f = F (1 + K_V dV + K_T dT + K_VT dV dT) (1 + sigma z)
-  function automatic real ring_hz(input real f0, input real k_v, input real k_t,
-                                  input real k_vt, input real sigma, input real z);
+  // Place a die between the corners: its curves are the weighted sum of the corners' curves
+  task automatic set_die(input real w_tt, input real w_ss, input real w_ff, input real w_sf,
+                         input real w_fs, input integer rppd_sheet, input real draw_n,
+                         input real draw_p);
+    weight[TT] = w_tt;
+    weight[SS] = w_ss;
+    weight[FF] = w_ff;
+    weight[SF] = w_sf;
+    weight[FS] = w_fs;
+    sheet = rppd_sheet;
+    z_n = draw_n;
+    z_p = draw_p;
+    stale = 1'b1;
+  endtask
+
+  // f = F (1 + K_V dV + K_T dT + K_VV dV^2 + K_TT dT^2 + K_VT dV dT)
+  function automatic real shape(input integer c, input integer r);
     real dv, dt;
     dv = vdd - V0;
     dt = temp - T0;
-    return f0 * (1.0 + k_v * dv + k_t * dt + k_vt * dv * dt) * (1.0 + sigma * z);
+    return 1.0 + coef(c, r, K_V) * dv + coef(c, r, K_T) * dt + coef(c, r, K_VV) * dv * dv
+           + coef(c, r, K_TT) * dt * dt + coef(c, r, K_VT) * dv * dt;
   endfunction
 
-  // P ring: the DVS range's fit, or the thermometer line at V_THERM
-  function automatic real ring_p_hz();
-    if (vdd > V_THERM - 0.005 && vdd < V_THERM + 0.005)
-      return F_P_THERM * (1.0 + K_T_P_THERM * (temp - T0)) * (1.0 + SIGMA_P * z_p);
-    return ring_hz(F_P, K_V_P, K_T_P, K_VT_P, SIGMA_P, z_p);
+  // Ring r's frequency in Hz now: the die's curve, rppd's shift and the mismatch draw
+  function automatic real ring_hz(input integer r);
+    real f, sigma, fixed;
+    f = 0.0;
+    sigma = 0.0;
+    for (int c = 0; c < CORNERS; c++) begin
+      f += weight[c] * coef(c, r, F) * shape(c, r);
+      sigma += weight[c] * coef(c, r, SIGMA);
+    end
+    fixed = (r == N) ? F_N : F_P;
+    if (fixed >= 0.0) f = fixed * shape(corner_index(CORNER), r);
+    if (r == P && vdd > V_THERM - 0.005 && vdd < V_THERM + 0.005)
+      f = F_P_THERM * (1.0 + K_T_P_THERM * (temp - T0));
+    return f * (1.0 + rppd_shift(r, sheet)) * (1.0 + sigma * ((r == N) ? z_n : z_p));
   endfunction
 
-  // Half period in ns from the live supply and temperature; 0 for a dead ring
-  function automatic real half_ns(input real f);
-    return (f > 0.0) ? 0.5e9 / f : 0.0;
+  // Half periods in ns, worked out again when the supply, temperature or die moves; 0 for a
+  // dead ring
+  function automatic real half_ns(input integer r);
+    if (stale || vdd != last_vdd || temp != last_temp) begin
+      for (int k = 0; k < 2; k++) half[k] = (ring_hz(k) > 0.0) ? 0.5e9 / ring_hz(k) : 0.0;
+      last_vdd = vdd;
+      last_temp = temp;
+      stale = 1'b0;
+    end
+    return half[r];
   endfunction
 
   // Rings: low while off, first edge T_START after enable
@@ -87,14 +122,14 @@ module codmon_model #(
   end
 
   always begin : ring_n
-    real half;
+    real h;
     wait (en_n);
     #(T_START);
     while (en_n) begin
-      half = half_ns(ring_hz(F_N, K_V_N, K_T_N, K_VT_N, SIGMA_N, z_n));
-      if (half == 0.0) wait (!en_n);
+      h = half_ns(N);
+      if (h == 0.0) wait (!en_n);
       else begin
-        #(half);
+        #(h);
         out_n = en_n & ~out_n;
       end
     end
@@ -102,14 +137,14 @@ module codmon_model #(
   end
 
   always begin : ring_p
-    real half;
+    real h;
     wait (en_p);
     #(T_START);
     while (en_p) begin
-      half = half_ns(ring_p_hz());
-      if (half == 0.0) wait (!en_p);
+      h = half_ns(P);
+      if (h == 0.0) wait (!en_p);
       else begin
-        #(half);
+        #(h);
         out_p = en_p & ~out_p;
       end
     end

@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import command  # noqa: E402
 import model  # noqa: E402
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_table  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 HEADER = """* ss
@@ -23,32 +25,58 @@ HEADER = """* ss
 """
 
 
-def bilinear(f, k_v, k_t, k_vt):
-    return lambda v, t: f * (1 + k_v * (v - 1.2) + k_t * (t - 27) + k_vt * (v - 1.2) * (t - 27))
+def quadratic(f, k_v, k_t, k_vv, k_tt, k_vt):
+    def surface(v, t):
+        dv, dt = v - 1.2, t - 27
+        return f * (1 + k_v * dv + k_t * dt + k_vv * dv * dv + k_tt * dt * dt + k_vt * dv * dt)
+    return surface
 
 
 # ---------------------------------------------------------------- fit
 
-@pytest.mark.parametrize("coef", [(7.0e8, 0.75, 3.5e-4, -4.0e-3), (6.0e8, -0.5, -2.0e-4, 1.0e-3)])
-def test_fit_recovers_bilinear_coefficients(coef):
-    f = bilinear(*coef)
-    points = [(v, t, f(v, t)) for v, t in model.FIT_POINTS]
+QUADRATIC = [(7.0e8, 0.75, 3.5e-4, -0.45, -1.5e-6, -4.0e-3),
+             (6.0e8, -0.5, -2.0e-4, 0.30, 2.0e-6, 1.0e-3)]
+
+
+@pytest.mark.parametrize("coef", QUADRATIC)
+def test_fit_recovers_quadratic_coefficients(coef):
+    f = quadratic(*coef)
+    points = [(v, t, f(v, t)) for v, t in model.GRID]
     assert model.fit(points) == pytest.approx(coef, rel=1e-9)
+    assert model.surface(model.fit(points), 1.14, 85) == pytest.approx(f(1.14, 85), rel=1e-12)
 
 
 def test_fit_sign_of_slopes():
     # faster with supply and slower when hot: K_V > 0, K_T < 0
-    points = [(1.14, -7, 700e6), (1.26, -7, 760e6), (1.14, 61, 690e6), (1.26, 61, 750e6)]
-    f, k_v, k_t, k_vt = model.fit(points)
-    assert f == pytest.approx(725e6)
-    assert k_v > 0 and k_t < 0
+    points = [(v, t, 7e8 * (1 + 0.7 * (v - 1.2) - 3e-4 * (t - 27))) for v, t in model.GRID]
+    f, k_v, k_t, k_vv, k_tt, k_vt = model.fit(points)
+    assert f == pytest.approx(7e8)
+    assert k_v == pytest.approx(0.7) and k_t == pytest.approx(-3e-4)
 
 
-def test_fit_rejects_degenerate_points():
-    with pytest.raises(MeasureError, match="span"):
-        model.fit([(1.2, 27, 7e8), (1.2, 27, 7e8), (1.26, 61, 7e8), (1.14, -7, 7e8)])
-    with pytest.raises(MeasureError, match="need 4"):
-        model.fit([(1.2, 27, 7e8)])
+def test_fit_fails_on_missing_duplicated_or_stray_point():
+    f = quadratic(*QUADRATIC[0])
+    points = [(v, t, f(v, t)) for v, t in model.GRID]
+    with pytest.raises(MeasureError, match="0 fit points at 1.32 V, 125 C"):
+        model.fit(points[:-1])
+    with pytest.raises(MeasureError, match="2 fit points"):
+        model.fit(points[:-1] + [points[0]])
+    with pytest.raises(MeasureError, match="1.14 V"):
+        model.fit(points + [(1.14, 85, f(1.14, 85))])
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -7e8])
+def test_fit_fails_on_garbled_frequency(bad):
+    f = quadratic(*QUADRATIC[0])
+    points = [(v, t, f(v, t)) for v, t in model.GRID]
+    points[4] = (points[4][0], points[4][1], bad)
+    with pytest.raises(MeasureError, match="positive"):
+        model.fit(points)
+
+
+def test_tag_names_supply_and_temperature():
+    assert model.tag(1.14, 85) == "1v14_85c"
+    assert model.tag(1.26, -7) == "1v26_m7c"
 
 
 # ---------------------------------------------------------------- sigma and error
@@ -120,27 +148,55 @@ def test_missing_header_fails(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- the model in Icarus
 
-NOMINAL = {"F_N": 1.0e9, "K_V_N": 0.8, "K_T_N": 0.0, "K_VT_N": 0.0, "SIGMA_N": 0.0,
-           "F_P": 0.5e9, "K_V_P": 0.8, "K_T_P": 0.0, "K_VT_P": 0.0, "SIGMA_P": 0.0}
+# A test table: every corner at 1 GHz (N) and 0.5 GHz (P) with K_V = 0.8 per V, ss 10 % slow
+def make_table(tmp_path, k_v=0.8, shifts=None):
+    sets = {c: {"n": [1.0e9 * (0.9 if c == "ss" else 1.0), k_v, 0, 0, 0, 0, 0.0],
+                "p": [0.5e9 * (0.9 if c == "ss" else 1.0), k_v, 0, 0, 0, 0, 0.0]}
+            for c in model_table.CORNERS}
+    shifts = shifts or {r: {"typ": 0.0, "bcs": 0.07, "wcs": -0.06} for r in "np"}
+    path = tmp_path / "table.sv"
+    path.write_text(model_table.table_text(sets, shifts, "a test"))
+    return str(path)
+
 
 def test_model_codes_follow_frequency(tmp_path):
     # 640 ns window: 1 GHz gives 640 falling edges, code 639; 0.5 GHz gives 319
-    code_n, code_p = model.model_codes(tmp_path, NOMINAL)
-    assert abs(code_n - 639) <= 1
-    assert abs(code_p - 319) <= 1
+    run = model.model_run(tmp_path / "tt", "tt", table=make_table(tmp_path))
+    assert abs(run["code_n"] - 639) <= 1 and abs(run["code_p"] - 319) <= 1
+    assert run["f_n"] == pytest.approx(1e9) and run["f_p"] == pytest.approx(0.5e9)
+    slow = model.model_run(tmp_path / "ss", "ss", table=make_table(tmp_path))
+    assert abs(slow["code_n"] - 575) <= 1 and abs(slow["code_p"] - 287) <= 1
 
 
 def test_model_supply_slope_sign(tmp_path):
-    low = model.model_codes(tmp_path / "low", NOMINAL, vdd=1.08)
-    high = model.model_codes(tmp_path / "high", NOMINAL, vdd=1.32)
+    table = make_table(tmp_path)
+    low = model.model_run(tmp_path / "low", "tt", vdd=1.08, table=table)
+    high = model.model_run(tmp_path / "high", "tt", vdd=1.32, table=table)
     # K_V = 0.8 per V: -9.6 % and +9.6 %
-    assert abs(low[0] - (1e9 * 0.904 * 640e-9 - 1)) <= 1
-    assert abs(high[0] - (1e9 * 1.096 * 640e-9 - 1)) <= 1
+    assert abs(low["code_n"] - (1e9 * 0.904 * 640e-9 - 1)) <= 1
+    assert abs(high["code_n"] - (1e9 * 1.096 * 640e-9 - 1)) <= 1
 
 
-def test_model_dead_ring_fails(tmp_path):
+def test_supply_sign_flip_fails_the_comparison(tmp_path):
+    # the bench's frequency check at 1.14 V against a table whose supply term has the wrong sign
+    right = model.model_run(tmp_path / "right", "tt", vdd=1.14, table=make_table(tmp_path))
+    (tmp_path / "flip").mkdir()
+    flipped = make_table(tmp_path / "flip", k_v=-0.8)
+    wrong = model.model_run(tmp_path / "wrong", "tt", vdd=1.14, table=flipped)
+    ring = 1e9 * (1 - 0.8 * 0.06)
+    assert model.err_pct(right["f_n"], ring) < 1e-6
+    assert model.err_pct(wrong["f_n"], ring) > 2
+
+
+def test_model_unknown_corner_fails(tmp_path):
     with pytest.raises(MeasureError, match="model run failed"):
-        model.model_codes(tmp_path, dict(NOMINAL, F_N=0.0))
+        model.model_run(tmp_path, "nokit", table=make_table(tmp_path))
+
+
+@pytest.mark.parametrize("sheet, f_n", [("bcs", 1.07e9), ("wcs", 0.94e9), ("typ", 1.0e9)])
+def test_model_rppd_shift(tmp_path, sheet, f_n):
+    run = model.model_run(tmp_path, "tt", rppd=sheet, table=make_table(tmp_path))
+    assert run["f_n"] == pytest.approx(f_n) and run["f_p"] == pytest.approx(f_n / 2)
 
 
 # ---------------------------------------------------------------- counter reference
@@ -180,6 +236,7 @@ def test_counter_codes_fail_without_gate_or_toggles(tmp_path):
 def test_model_thermometer_line(tmp_path):
     # at 0.75 V the P ring follows the thermometer line: 347.5 MHz at 27 C, +0.2595 %/C
     for temp in (27.0, 125.0):
-        _, code_p = model.model_codes(tmp_path / str(temp), NOMINAL, vdd=0.75, temp=temp)
+        code_p = model.model_run(tmp_path / str(temp), "tt", vdd=0.75, temp=temp,
+                                 table=make_table(tmp_path))["code_p"]
         expected = 347.5e6 * (1 + 2.595e-3 * (temp - 27)) * 640e-9 - 1
         assert abs(code_p - expected) <= 1

@@ -45,17 +45,9 @@ module ctrl_tb;
   assign q        = odd_die ? q_odd : limit_die ? q_limit : q_live;
   assign test_out = odd_die ? test_out_odd : limit_die ? test_out_limit : test_out_live;
 
-  // Expected ring frequencies from the model's own parameters (Hz)
-  function automatic real ring_hz(input real f0, input real k_v, input real k_t, input real k_vt);
-    real dv, dt;
-    dv = vdd - 1.2;
-    dt = temp - 27.0;
-    return f0 * (1.0 + k_v * dv + k_t * dt + k_vt * dv * dt);
-  endfunction
-
+  // Expected ring frequencies from the model's own curves (Hz)
   function automatic real live_hz(input logic ring);
-    return ring ? ring_hz(live.F_P, live.K_V_P, live.K_T_P, live.K_VT_P)
-                : ring_hz(live.F_N, live.K_V_N, live.K_T_N, live.K_VT_N);
+    return live.ring_hz(ring ? 1 : 0);
   endfunction
 
   // Failure count
@@ -421,11 +413,11 @@ module ctrl_tb;
     real expected;
     limit_die = 1'b1;
     measure("watchdog_fast_ring", 1'b0, 1'b0, 1'b1, result);
-    expected = limit.F_N * T_ENABLE * 1.0e-9 - 1.0;
+    expected = limit.ring_hz(0) * T_ENABLE * 1.0e-9 - 1.0;
     check(result >= expected - 1.0 && result <= expected + 1.0, "watchdog_fast_ring",
           $sformatf("code %0d, expected %.2f within 1", result, expected));
     measure("watchdog_slow_ring", 1'b1, 1'b0, 1'b1, result);
-    expected = limit.F_P * T_ENABLE * 1.0e-9 - 1.0;
+    expected = limit.ring_hz(1) * T_ENABLE * 1.0e-9 - 1.0;
     check(result >= expected - 1.0 && result <= expected + 1.0, "watchdog_slow_ring",
           $sformatf("code %0d, expected %.2f within 1", result, expected));
     set_sel(1'b0);

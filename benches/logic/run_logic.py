@@ -7,11 +7,11 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CTRL = "rtl/codmon_ctrl.sv"
-MODEL = "model/codmon_model.sv"
+MODEL = ["model/codmon_table.sv", "model/codmon_model.sv"]
 
 # Top module, sources and the count that it prints
 BENCHES = [
-    ("ctrl_tb", [CTRL, MODEL, "benches/logic/ctrl_tb.sv"], "failures"),
+    ("ctrl_tb", [CTRL] + MODEL + ["benches/logic/ctrl_tb.sv"], "failures"),
     ("reset_tb", [CTRL, "benches/logic/reset_tb.sv"], "reset_unknowns"),
 ]
 
