@@ -1,40 +1,20 @@
-# Codmon process monitor: build, main job, checks.
-#   make          build everything from source (the controller for the co-simulation, ro_pair's GDS)
-#   make layout   ro_pair's GDS (build/layout/ro_pair.gds) and its picture (doc/ro_pair.png)
-#   make demo     the whole circuit on transistors at tt: both codes, both frequencies, f_code
-#   make test     the measurement code's tests
-#   make logic    the controller's self-checking bench and reset test in Icarus (failures,
-#                 reset_unknowns)
-#   make watchdog-sweep  the clock watchdog against ring frequency and the clk_ref gap in each
-#                 window cycle (Icarus, outside CI; results in build/watchdog_sweep.txt,
-#                 recorded in doc/logic.md); WATCHDOG_RTL names another controller source
-#   make check    CI's test command: the tests, the layout rule script, then signoff run on
-#                 ro_pair.toml and codmon.toml
-#   make blocks   each block bench at tt (outside CI)
-#   make stall    the whole circuit on transistors with clk_ref stopped inside the N window, at tt
-#                 (outside CI, about an hour)
-#   make crossings  the shortest benches at the specification's crossings (outside CI; results
-#                 are written to build/crossings.txt and recorded in doc/crossings.md)
-#   make analysis the rings' S/F, rppd share and other-device share at 27 C, 1.2 V (outside CI)
-#   make flow     the controller through the stock OpenROAD flow: violations, slacks, power
-#                 (build/flow.txt) and the routed picture (doc/codmon_ctrl_flow.png)
-#   make dvs-example  the controller around the real-number model in a short DVS loop (Icarus)
-#   make noise    the code's noise, estimated from .noise of one ratioed stage of each ring (tt)
-#   make thermometer-sweep  the P ring's code against temperature at supplies from 0.6 to 1.32 V,
-#                 tt, extracted pair (outside CI; results in build/thermometer/, recorded in
-#                 doc/thermometer.md, figure doc/thermometer.png)
+# Codmon build, main job and checks
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/codmon.toml
-# Jobs: the machine's cores and half as many again, so that a core freed by a short run is
-# taken at once while the whole-circuit runs share the rest (one ngspice thread a run).
+# Run half as many jobs again as cores, so that a core freed by a short run is taken at once
+# while the whole-circuit runs share the rest.
 JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 VVP := build/rtl/codmon_ctrl.vvp build/rtl/ctrl_ring.vvp build/rtl/model_tb.vvp
 GDS := build/layout/ro_pair.gds
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout demo test logic watchdog-sweep check blocks stall crossings analysis flow noise thermometer-sweep dvs-example clean
+.PHONY: setup all layout demo test logic watchdog-sweep check blocks stall crossings analysis flow noise thermometer-sweep dvs-example clean
+
+# Python packages that the project imports
+setup:
+	python3 -m pip install -q --disable-pip-version-check pytest numpy klayout
 
 all: $(VVP) layout
 
@@ -47,17 +27,17 @@ build/rtl/codmon_ctrl.vvp: rtl/codmon_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s codmon_ctrl -o $@ $<
 
-# the controller around the real-number model (the model bench compiles its own, fitted copy)
+# controller around the real-number model
 build/rtl/model_tb.vvp: benches/model_tb.sv model/codmon_model.sv rtl/codmon_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s model_tb -o $@ $^
 
-# the controller around a behavioural ring and counter, for benches/blocks/ctrl_stall.sp
+# controller around a behavioural ring, for ctrl_stall
 build/rtl/ctrl_ring.vvp: rtl/codmon_ctrl.sv benches/blocks/ctrl_ring.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s ctrl_ring -o $@ $^
 
-demo: all
+demo: setup all
 	signoff sim $(CONFIG) conversion --corner tt | tee build/demo.log
 	@grep -E '^conversion tt' build/demo.log >/dev/null || { echo "demo: no conversion figures" >&2; exit 1; }
 
@@ -67,7 +47,7 @@ test:
 logic:
 	python3 benches/logic/run_logic.py
 
-# Rings at the watchdog's limits and beyond without a stop; the gap search at four of them
+# watchdog rings without a stop, and four with the gap search
 WATCHDOG_RTL ?= rtl/codmon_ctrl.sv
 WATCHDOG_PHASES := 1.5e8 1.8e8 2.7e8 2.3e9 2.42e9 2.7e9 3.0e9
 WATCHDOG_GAPS := 3.2e8 7.3256e8 1.33e9 2.0e9
@@ -81,7 +61,7 @@ watchdog-sweep:
 	  vvp -n build/watchdog/sweep_$$f.vvp | grep '^watchdog'; \
 	done | tee build/watchdog_sweep.txt
 
-check: all test
+check: setup all test
 	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
 	signoff run -j 2 signoff/ro_pair.toml
 	signoff run -j $(JOBS) $(CONFIG)

@@ -1,7 +1,4 @@
-"""Code bench figures: code and ring frequency of each ring in the one gate window.
-
-Reads $SIGNOFF_DIR/waves.txt (time, v(gclk_n), v(gclk_p), v(ring_n), v(ring_p), v(gate)).
-"""
+"""Code bench figures"""
 
 import numpy as np
 

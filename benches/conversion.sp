@@ -1,23 +1,10 @@
-* conversion: the whole circuit on transistors, one N measurement, then one P measurement
-* The controller's RTL (rtl/codmon_ctrl.sv, built to build/rtl/codmon_ctrl.vvp) runs in Icarus
-* through d_cosim; each of its outputs into the macro passes a kit sg13g2_buf_2 at transistor
-* level, so no bridge drives an analog block. Bench inputs come through 100 ohm with 200 ps
-* edges. clk_ref: 50 MHz, rising edges at 10 ns + k x 20 ns.
-*   rst_n low until 45 ns; start (sel = 0) 75 ns to 125 ns, from the first clk_ref edge that
-*   the reset synchroniser lets through; done rises at 930 ns; sel rises at 915 ns; start
-*   (sel = 1) 940 ns to 990 ns, in HOLD; done rises at 1790 ns; the run ends at 1800 ns.
-* Figures (benches/conversion_post.py, from waves.txt), once for N and once for P: code, valid
-* and code_sel (read from the capture register's pins 5 ns after done rises), err_pct =
-* |f_osc - f_code|/f_osc with f_code = (code + 1)/640 ns and f_osc the selected ring's
-* frequency over whole periods inside the gate, p_active_uw (the macro's own supply over the
-* gate), count_err = |code + 1 - falling edges at the clock gate's output| (DR5), and sel_err
-* = |code_sel - the ring whose enable is high in the gate|.
+* conversion: whole circuit, one N and one P measurement
 .include $ROOT/cells/codmon_ana.sp
 
 vana vdd 0 {vdd}
 vio vio 0 {vdd}
 
-* Pins: sources through 100 ohm, 200 ps edges
+* pins through 100 ohm, 200 ps edges
 vclk  clk_s   0 pulse(0 {vdd} 9.9n 200p 200p 9.8n 20n)
 vrst  rst_s   0 pwl(0 0 45n 0 45.2n {vdd})
 vstart start_s 0 pwl(0 0 75n 0 75.2n {vdd} 125n {vdd} 125.2n 0 940n 0 940.2n {vdd} 990n {vdd} 990.2n 0)
@@ -29,11 +16,11 @@ rstart start_s start    100
 rsel  sel_s   sel       100
 rtm   tm_s    test_mode 100
 
-* The macro
+* macro and pad load
 Xana en_n en_p sel_o gate cnt_rst tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 test_out vdd 0 codmon_ana
 Cpad test_out 0 0.5p
 
-* q pins: each loaded by one kit cell input (the controller's input cell), then bridged
+* q pins, one kit cell input each
 Xlq0  lq0  q0  vio 0 sg13g2_buf_1
 Xlq1  lq1  q1  vio 0 sg13g2_buf_1
 Xlq2  lq2  q2  vio 0 sg13g2_buf_1
@@ -47,23 +34,23 @@ Xlq9  lq9  q9  vio 0 sg13g2_buf_1
 Xlq10 lq10 q10 vio 0 sg13g2_buf_1
 Xlq11 lq11 q11 vio 0 sg13g2_buf_1
 
-* Analog to digital: one threshold at vdd/2 (an unknown band would make a clock edge two
-* posedges in Verilog), 10 ps delay
+* Bridge the inputs at one threshold, vdd/2, because an unknown band would turn one clock
+* edge into two posedges in Verilog.
 .model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 Ain [clk_ref rst_n start sel test_mode q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 +   [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
 +    d_q1 d_q0] adc_in
 
-* The controller: d_cosim maps the module's ports in declaration order, inputs to the first
-* vector and outputs to the second, each bus MSB first. Output delay 200 ps (a flop and
-* its output cell; a shorter one makes ngspice cut steps at every output change).
+* controller in Icarus, ports in declaration order, buses MSB first
+* The 200 ps output delay stands for a flop and its output cell; a shorter one makes ngspice
+* cut its step at every output change.
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/codmon_ctrl.vvp"] delay=200p
 Actrl [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
 +      d_q1 d_q0]
 +     [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
 +      d_c3 d_c2 d_c1 d_c0 d_csel d_valid d_done] ctrl
 
-* Digital to analog: 50 ps ramps
+* outputs as 50 ps ramps
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-12
 + t_rise=50p t_fall=50p)
 Aout [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
@@ -71,16 +58,14 @@ Aout [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 
 +    [b_en_n b_en_p b_sel_o b_gate b_crst b_tmo code11 code10 code9 code8 code7 code6 code5 code4
 +     code3 code2 code1 code0 code_sel valid done] dac_out
 
-* The controller's outputs into the macro: kit buffers at transistor level (port order X A VDD
-* VSS). code, code_sel, valid and done go to the SoC, not to the macro: the bridges drive
-* them unloaded, since a load on an ideal bridge moves no figure.
+* kit output buffers into the macro; the SoC's pins stay unloaded on the bridges
 Xen_n  en_n     b_en_n  vio 0 sg13g2_buf_2
 Xen_p  en_p     b_en_p  vio 0 sg13g2_buf_2
 Xsel_o sel_o    b_sel_o vio 0 sg13g2_buf_2
 Xgate  gate     b_gate  vio 0 sg13g2_buf_2
 Xcrst  cnt_rst  b_crst  vio 0 sg13g2_buf_2
 Xtm    tm       b_tmo   vio 0 sg13g2_buf_2
-* Estimated wires from the controller's cells to the macro's inputs (about 50 um each)
+* estimated wires, about 50 um each
 XWen_n en_n 0 cparasitic c=8f
 XWen_p en_p 0 cparasitic c=8f
 XWsel sel_o 0 cparasitic c=8f
@@ -91,13 +76,10 @@ XWtm tm 0 cparasitic c=8f
 .save v(xana.xc.gclk) v(xana.rclk) v(gate) v(done) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code_sel)
 + v(valid) v(en_n) v(en_p) i(vana)
-* Relative tolerance 3e-3: every figure compares this run's waveforms with each other (the code
-* with the ring that it counted), which a looser tolerance moves together; it cuts the run by a third.
+* reltol 3e-3 moves the code and the ring it counted together, and cuts the run by a third
 .option reltol=3e-3
-* KLU, and the truncation-error tolerance back at its default. ngspice sets trtol to 1 whenever
-* XSPICE devices are present, which held the step near 30 ps through every ring period; with
-* xtrtol = 7 it rests at the 50 ps maximum. A larger maximum step does not pay, because each
-* step then takes more Newton iterations.
+* Set xtrtol back to 7, because ngspice lowers trtol to 1 with XSPICE devices present and the
+* step then stays near 30 ps instead of the 50 ps maximum.
 .option klu xtrtol=7
 .tran 50p 1800n
 .control

@@ -1,9 +1,4 @@
-"""Conversion bench figures: two whole-circuit measurements, N first, then P.
-
-Reads $SIGNOFF_DIR/waves.txt (time, gclk, ring, v(gate), v(done), v(code0) ..
-v(code11), v(code_sel), v(valid), v(en_n), v(en_p), i(vana)). Measurement k is the k-th
-high pulse of gate.
-"""
+"""Conversion bench figures"""
 
 from measure import (report, MeasureError, average_power, bit_at, code_at, edges, frequency,
                      pulses, supply, waves)

@@ -1,8 +1,4 @@
-"""Measurements on ngspice waveforms (wrdata with wr_singlescale and wr_vecnames).
-
-Each function reads like its equation and raises MeasureError when its input cannot
-carry the figure; a post-script turns that into a non-zero exit and prints no figure.
-"""
+"""Measurements on ngspice waveforms"""
 import os
 import sys
 import warnings

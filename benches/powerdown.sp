@@ -1,13 +1,9 @@
-* powerdown: supply current of the macro with both rings off and the counter holding a code
-* The whole transistor top (codmon_ana). Bench sources, through 100 ohm with 200 ps edges, run
-* one short N measurement (ring on at 10 ns, preset released at 30 ns, gate 50 ns to 150 ns,
-* ring off at 170 ns), so the counter holds a non-zero code; then every control input rests low
-* (rings off, gate closed, preset off, test mode off). The code pins are loaded by kit cell
-* inputs on their own supply. i_off_ua: the macro's own supply current, averaged over 250 ns to
-* 300 ns, after the nodes have settled.
+* powerdown: supply current with both rings off
 .include $ROOT/cells/codmon_ana.sp
 vana vdd 0 {vdd}
 vio vio 0 {vdd}
+
+* one short N measurement, then every input low
 ven_n en_n_s 0 pwl(0 0 10n 0 10.2n {vdd} 170n {vdd} 170.2n 0)
 ren_n en_n_s en_n 100
 ven_p en_p_s 0 0
@@ -20,9 +16,10 @@ vrst rst_s 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
 rrst rst_s rst 100
 vtm tm_s 0 0
 rtm tm_s tm 100
+
 Xana en_n en_p sel_o gate rst tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 tout vdd 0 codmon_ana
-* Loads: each code bit drives one kit cell input (the controller's capture flop stands behind
-* it); the test pin drives the pad's 0.5 pF.
+
+* code bits into kit cell inputs, test pin into the pad
 Xl0 l0 q0 vio 0 sg13g2_buf_1
 Xl1 l1 q1 vio 0 sg13g2_buf_1
 Xl2 l2 q2 vio 0 sg13g2_buf_1
@@ -37,8 +34,8 @@ Xl10 l10 q10 vio 0 sg13g2_buf_1
 Xl11 l11 q11 vio 0 sg13g2_buf_1
 Cpad tout 0 0.5p
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vana)
-* Maximum step 50 ps: no figure rests on the ring's frequency, and the current is averaged
-* after every node has settled.
+
+* 50 ps step: no figure rests on the ring's frequency
 .tran 50p 300n
 .control
 run

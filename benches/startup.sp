@@ -1,16 +1,11 @@
-* startup: ring start-up from the enable edge, and the ratioed stages' internal levels
-* The ring pair with its loads (the selector, then the counter's clock gate and first flip-flop).
-* en_n rises at 5 ns and falls at 35 ns; en_p rises at 40 ns and falls at 70 ns. The enables
-* come from bench sources through 100 ohm with 200 ps edges, as the controller's output buffers
-* would drive them. t_start_ns: en (50 %) to the ring's third full-swing rising edge at its tap
-* (crossing 0.9 vdd). vol_n: lowest level of an inner N stage while the N ring runs (level
-* budget: <= 0.2 V); voh_p: highest level of an inner P stage while the P ring runs (>= vdd - 0.2 V);
-* vol_a5_n, voh_a5_p: the same at each reshaper's input.
+* startup: ring start-up and the stages' levels
 .include $ROOT/cells/ro_pair.sp
 .include $ROOT/cells/ro_sel.sp
 .include $ROOT/cells/icg.sp
 .include $ROOT/cells/tff.sp
 vdd vdd 0 {vdd}
+
+* N ring 5 to 35 ns, P ring 40 to 70 ns, through 100 ohm
 ven_n en_n_s 0 pwl(0 0 5n 0 5.2n {vdd} 35n {vdd} 35.2n 0)
 ren_n en_n_s en_n 100
 ven_p en_p_s 0 pwl(0 0 40n 0 40.2n {vdd} 70n {vdd} 70.2n 0)
@@ -21,6 +16,8 @@ vgate gate_s 0 0
 rgate gate_s gate 100
 vrst rst_s 0 {vdd}
 rrst rst_s rst 100
+
+* ring pair with its loads
 Xdut en_n en_p out_n out_p vdd 0 ro_pair
 Xsel out_n out_p sel rclk vdd 0 ro_sel
 Xicg rclk gate gclk vdd 0 icg
@@ -36,7 +33,7 @@ meas tran ton_n trig v(en_n) val=$&vmid rise=1 targ v(out_n) val=$&vtop rise=3
 meas tran ton_p trig v(en_p) val=$&vmid rise=1 targ v(out_p) val=$&vtop rise=3
 meas tran vol_n min v(xdut.xn.a2) from=15n to=35n
 meas tran voh_p max v(xdut.xp.a2) from=50n to=70n
-* reshaper inputs: their margin to the reshaper threshold is where lock-up would start
+* reshaper inputs, where a lock-up would start
 meas tran vol_a5_n min v(xdut.xn.a5) from=15n to=35n
 meas tran voh_a5_p max v(xdut.xp.a5) from=50n to=70n
 let t_start_ns = ton_n*1e9

@@ -1,9 +1,4 @@
-"""Test-mode bench figures: test_out against the ring, before and after sel moves.
-
-Reads $SIGNOFF_DIR/waves.txt (time, v(test_out), gclk, ring, v(sel), v(test_mode)).
-test_out is counter bit 5, so it runs at the ring frequency / 64. The first phase starts when
-test_mode rises, the second when sel moves.
-"""
+"""Test-mode bench figures"""
 
 import numpy as np
 

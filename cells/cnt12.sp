@@ -1,13 +1,10 @@
-* cnt12: 12-bit ripple counter of falling edges behind a clock gate
-* Ports: clk gate rst q0 .. q11 vdd vss. icg forms the window (whole pulses only); tff0 is
-* clocked by gclk, tff k+1 by q k (a falling q k is the carry). rst presets every bit to 1
-* (4095), so the first falling edge of gclk gives 0 and code = edges - 1.
-* Wire loads are estimates for a row of abutted cells plus the route of each bit to the reader.
+* cnt12: 12-bit ripple counter behind a clock gate
 .include tff.sp
 .include icg.sp
 .subckt cnt12 clk gate rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 vdd vss
 Xg clk gate gclk vdd vss icg
 Xwg gclk vss cparasitic c=1f $ icg abuts tff0
+* ripple chain, each stage clocked by the bit below
 Xt0 gclk rst q0 qb0 vdd vss tff
 Xt1 q0 rst q1 qb1 vdd vss tff
 Xt2 q1 rst q2 qb2 vdd vss tff
@@ -20,7 +17,7 @@ Xt8 q7 rst q8 qb8 vdd vss tff
 Xt9 q8 rst q9 qb9 vdd vss tff
 Xt10 q9 rst q10 qb10 vdd vss tff
 Xt11 q10 rst q11 qb11 vdd vss tff
-* estimated wire: next tff (abutted) plus the route to the capture register
+* estimated wire, next stage and route to the capture register
 Xw0 q0 vss cparasitic c=3f
 Xw1 q1 vss cparasitic c=3f
 Xw2 q2 vss cparasitic c=3f

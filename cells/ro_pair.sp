@@ -1,12 +1,10 @@
-* ro_pair: both rings side by side, the matched core of the monitor and the block that gets a
-* layout (hand-written). Each ring has its own enable; only the selected one runs.
-* Ports: en_n en_p out_n out_p vdd vss.
+* ro_pair: N and P ring oscillators side by side
 .include ro_n.sp
 .include ro_p.sp
 .subckt ro_pair en_n en_p out_n out_p vdd vss
 XN en_n out_n vdd vss ro_n
 XP en_p out_p vdd vss ro_p
-* Dummy load strips at both ends of the array, so that every strip has the same neighbours.
+* dummy load strips at both ends of the array
 XRD1 vss vss vss rppd w=0.5u l=38u b=0
 XRD2 vss vss vss rppd w=0.5u l=38u b=0
 .ends ro_pair

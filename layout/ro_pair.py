@@ -1,4 +1,4 @@
-# Ring pair layout
+"""Ring pair layout"""
 import os
 import sys
 

@@ -1,11 +1,5 @@
 #!/usr/bin/env bash
-# The shortest benches at the crossings that the specification's ranges allow (outside CI):
-# slow and hot at low supply with rppd at bcs (levels, DR4), fast and hot at low supply, fast
-# and cold at high supply with rppd at bcs (fastest ring and counter), and rppd at bcs and wcs
-# against ss and ff, and the skewed corners at low supply, cold and hot. Each line: deck,
-# crossing, then its figures or FAILED.
-# usage: scripts/crossings.sh [JOBS [PATTERN]]   (default 4 runs at once, one ngspice thread
-# each; PATTERN, a grep pattern, picks crossings such as '^sf ')
+# Shortest benches at the crossings
 set -uo pipefail
 cd "$(dirname "$0")/.."
 jobs=${1:-4}

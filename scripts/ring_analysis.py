@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Design analysis of the two rings (outside CI): frequency, S/F, rppd share and other-device share.
-
-For each ring (ro_n, ro_p) at 27 C and 1.2 V this runs the ring alone (its tap loaded by a kit
-inverter) at the kit's five corners, and at split corners built from the kit's own corner
-library (cornerMOSlv.lib): NMOS parameters from one corner and PMOS parameters from another.
-Figures, each from those runs:
-  f_CORNER        ring frequency over 10 whole periods, Hz
-  s_over_f        (f_tt - f_own_ss)/(f_own_ff - f_tt), own device moved alone
-  other_ps        period change, ps, when the other device moves from its ss to its ff corner
-                  with the own device at tt (the other-device delay that varies)
-  edge_ps         the reshaper's two other-polarity edges, 50 % to 50 % delays summed, ps
-  r_share         rppd share of the period at each corner: -d ln f / d ln R from a run with
-                  every ratioed stage's rppd 5 % longer (it also counts R's part in the fall)
-  sel, sep_pct    selectivity and the smallest skewed-corner separation from these f values
-Usage: scripts/ring_analysis.py [--jobs N]   (writes build/analysis/, prints a table)
-"""
+"""Design analysis of the two rings"""
 import argparse
 import concurrent.futures as cf
 import os

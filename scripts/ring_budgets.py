@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Ring budget attempts on copies of the cells"""
-# usage: scripts/ring_budgets.py [--jobs N] [--samples K] VARIANT ...   (outside CI)
 import argparse
 import concurrent.futures as cf
 import os

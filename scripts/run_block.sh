@@ -1,10 +1,5 @@
 #!/usr/bin/env bash
-# Runs one block bench (benches/blocks/*.sp) outside signoff, at one process, supply,
-# temperature and rppd corner, in build/blocks/<deck>_<corner>/, and prints its figures.
-# usage: scripts/run_block.sh DECK PROCESS VDD TEMP [RES]
-#   PROCESS: tt ss ff sf fs, or one of them with _mismatch; RES: typ bcs wcs (rppd sheet corner, default typ)
-# A block deck has a title line, no models of its own, {vdd} for every supply, and includes
-# the project's cells as $ROOT/cells/NAME.sp.
+# One block bench outside signoff
 set -euo pipefail
 [ $# -ge 4 ] || { echo "usage: $0 DECK PROCESS VDD TEMP [RES]" >&2; exit 2; }
 deck=$1 proc=$2 vdd=$3 temp=$4 res=${5:-typ}

@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
 # One ratioed stage 3 sigma weak: level budget at the slow, hot, low-supply crossing
-# usage: scripts/weak_stage.sh [PROCESS VDD TEMP RES]   (default ss 1.08 125 bcs)
 set -euo pipefail
 cd "$(dirname "$0")/.."
 proc=${1:-ss} vdd=${2:-1.08} temp=${3:-125} res=${4:-bcs}

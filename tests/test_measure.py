@@ -1,8 +1,4 @@
-"""Tests of benches/measure.py and the post-scripts on waveforms with known answers.
-
-Waveforms are piecewise linear: each transition is a 10 ps ramp centred on its time, so
-every crossing of vdd/2 lies exactly on the transition time.
-"""
+"""Tests of the measurement code and post-scripts"""
 import os
 import subprocess
 import sys
@@ -19,7 +15,8 @@ from measure import (MeasureError, average_power, code_at, edges, frequency,  # 
 VDD = 1.2
 LO, HI = 0.3 * VDD, 0.7 * VDD
 NS = 1e-9
-TR = 10e-12   # transition time of every synthetic edge
+# Every synthetic edge is a 10 ps ramp centred on its time, so it crosses vdd/2 exactly there.
+TR = 10e-12
 
 
 # ---------------------------------------------------------------- waveform helpers

@@ -1,21 +1,14 @@
-cnt12 block bench: ring-tap stand-in -> ro_sel -> cnt12 (tm_drv on q5), 0.736 GHz and 2.6 GHz copies
-* Two copies side by side, each on its own supplies (all {vdd}):
-*   s: 0.736 GHz (the N ring at tt on the extracted pair, code 470), gate open for Ns = 100
-*      periods -> code 99
-*   f: 2.6 GHz (twice the fastest ring, the first tff's limit), Nf = 400 periods -> code 399
-* Ring-tap stand-in: square wave (20 ps edges) through 100 ohm into a kit nand2_1 (ring enable)
-* and a kit inv_2 (the ring's buffered tap). The gate (kit buf_2) switches at 3/4 of a source
-* period, half a low phase away from every latch closing of the icg, so exactly N whole pulses
-* pass: expected = N. edges = N only if gclk's N-th fall is also its last (a count, not a time).
-* After the window the stand-in stops (ring off); the held codes are read, and the supply
-* current is averaged with the counters holding their codes.
+* cnt12 bench: selector and counter at 0.736 GHz and 2.6 GHz
 .include $ROOT/cells/ro_sel.sp
 .include $ROOT/cells/cnt12.sp
 .include $ROOT/cells/tm_drv.sp
+* periods, counts and window times of both copies
 .param Ts=1.36n Ns=100 Tf=384.615p Nf=400 td=1n
 .param tos={td+20*Ts+0.75*Ts} tcs={tos+Ns*Ts} tes={tcs+10*Ts}
 .param tof={td+65*Tf+0.75*Tf} tcf={tof+Nf*Tf} tef={tcf+10*Tf}
 .param tread=195n tstop=210n
+
+* supplies, one set a copy
 Venv venv 0 {vdd}
 Vcs vcs 0 {vdd}
 Vss_ vss_s 0 {vdd}
@@ -23,15 +16,18 @@ Vts vts 0 {vdd}
 Vcf vcf 0 {vdd}
 Vsf vss_f 0 {vdd}
 Vtf vtf 0 {vdd}
-* preset: high until 5 ns, released 20 ns before the gates open
+
+* preset released 20 ns before the gates open
 Vrst rsti 0 pwl(0 {vdd} 4.9n {vdd} 5.1n 0)
 Rrst rsti rstr 100
 Xbrst rst rstr venv 0 sg13g2_buf_2
-* static controls: sel = 0 (N ring), tm = 0, P ring tap resting low
+
+* static controls, P tap resting low
 Xbsel sel 0 venv 0 sg13g2_buf_2
 Xbtm tm 0 venv 0 sg13g2_buf_2
 Xtapp tapp venv venv 0 sg13g2_inv_2
-* ---- 0.736 GHz copy
+
+* 0.736 GHz copy
 Vcks cksi 0 pulse(0 {vdd} {td} 20p 20p {Ts/2-20p} {Ts})
 Rcks cksi cksr 100
 Vens ensi 0 pwl(0 0 1.9n 0 2.1n {vdd} {tes-100p} {vdd} {tes+100p} 0)
@@ -57,7 +53,8 @@ Xrs8 rs8 qs8 venv 0 sg13g2_inv_1
 Xrs9 rs9 qs9 venv 0 sg13g2_inv_1
 Xrs10 rs10 qs10 venv 0 sg13g2_inv_1
 Xrs11 rs11 qs11 venv 0 sg13g2_inv_1
-* ---- 2.6 GHz copy
+
+* 2.6 GHz copy
 Vckf ckfi 0 pulse(0 {vdd} {td} 20p 20p {Tf/2-20p} {Tf})
 Rckf ckfi ckfr 100
 Venf enfi 0 pwl(0 0 1.9n 0 2.1n {vdd} {tef-50p} {vdd} {tef+50p} 0)
@@ -83,11 +80,13 @@ Xrf8 rf8 qf8 venv 0 sg13g2_inv_1
 Xrf9 rf9 qf9 venv 0 sg13g2_inv_1
 Xrf10 rf10 qf10 venv 0 sg13g2_inv_1
 Xrf11 rf11 qf11 venv 0 sg13g2_inv_1
+
 .save v(qs0) v(qs1) v(qs2) v(qs3) v(qs4) v(qs5) v(qs6) v(qs7) v(qs8) v(qs9) v(qs10) v(qs11)
 .save v(qf0) v(qf1) v(qf2) v(qf3) v(qf4) v(qf5) v(qf6) v(qf7) v(qf8) v(qf9) v(qf10) v(qf11)
 .save v(xcs.gclk) v(xcf.gclk) i(vcs) i(vss_) i(vts) i(vcf) i(vsf) i(vtf)
 .tran 100p {tstop}
-* codes read with the rings stopped
+
+* codes, read with the rings stopped
 .meas tran bs0 find v(qs0) at={tread}
 .meas tran bs1 find v(qs1) at={tread}
 .meas tran bs2 find v(qs2) at={tread}
@@ -114,7 +113,8 @@ Xrf11 rf11 qf11 venv 0 sg13g2_inv_1
 .meas tran bf11 find v(qf11) at={tread}
 .meas tran code_typ param='(bs0>vdd/2)+2*(bs1>vdd/2)+4*(bs2>vdd/2)+8*(bs3>vdd/2)+16*(bs4>vdd/2)+32*(bs5>vdd/2)+64*(bs6>vdd/2)+128*(bs7>vdd/2)+256*(bs8>vdd/2)+512*(bs9>vdd/2)+1024*(bs10>vdd/2)+2048*(bs11>vdd/2)'
 .meas tran code_2g6 param='(bf0>vdd/2)+2*(bf1>vdd/2)+4*(bf2>vdd/2)+8*(bf3>vdd/2)+16*(bf4>vdd/2)+32*(bf5>vdd/2)+64*(bf6>vdd/2)+128*(bf7>vdd/2)+256*(bf8>vdd/2)+512*(bf9>vdd/2)+1024*(bf10>vdd/2)+2048*(bf11>vdd/2)'
-* falling edges at gclk: the N-th fall must exist and be the last one
+
+* the N-th fall at gclk must be the last one
 .meas tran tns when v(xcs.gclk)={vdd/2} fall={Ns}
 .meas tran tls when v(xcs.gclk)={vdd/2} fall=last
 .meas tran tnf when v(xcf.gclk)={vdd/2} fall={Nf}
@@ -125,14 +125,16 @@ Xrf11 rf11 qf11 venv 0 sg13g2_inv_1
 .meas tran expected_2g6 param='Nf'
 .meas tran edges_2g6 param='abs(tnf-tlf)<1p ? Nf : -1'
 .meas tran count_err_2g6 param='abs(code_2g6+1-edges_2g6)'
-* active power of selector + icg + counter while counting (window less 5 ns at each end)
+
+* active power while counting
 .meas tran ics avg i(vcs) from={tos+5n} to={tcs-5n}
 .meas tran iss avg i(vss_) from={tos+5n} to={tcs-5n}
 .meas tran icf avg i(vcf) from={tof+5n} to={tcf-5n}
 .meas tran isf avg i(vsf) from={tof+5n} to={tcf-5n}
 .meas tran p_active_typ_uw param='-(ics+iss)*vdd*1e6'
 .meas tran p_active_2g6_uw param='-(icf+isf)*vdd*1e6'
-* held: gate closed, ring stopped, code held (0.736 GHz copy: code 99)
+
+* holding current with the code held
 .meas tran ihc avg i(vcs) from={tread} to={tstop}
 .meas tran ihs avg i(vss_) from={tread} to={tstop}
 .meas tran iht avg i(vts) from={tread} to={tstop}

@@ -1,26 +1,15 @@
-conversion_stall: the whole circuit on transistors, clk_ref stopped 2 us inside the N window
-* As benches/conversion.sp: the controller's RTL (build/rtl/codmon_ctrl.vvp) in Icarus through
-* d_cosim, kit buffers at transistor level into the macro, q pins loaded by kit cell inputs,
-* code pins by an estimated route and a SoC input; bench inputs through 100 ohm, 200 ps edges.
-* clk_ref: 50 MHz, rising edges at 10 ns + k x 20 ns, stopped low (run = 0) at the times below.
-*   rst_n low until 45 ns; start (sel = 0) 100 ns to 160 ns; the gate opens at 270 ns;
-*   clk_ref stopped 485 to 2485 ns (2 us, 215 ns into the window); the gate closes and done
-*   rises near 2.95 us.
-*   Second start at 3100 ns (gate from 3270 ns); clk_ref stopped from 3485 ns on; rst_n low
-*   from 3600 ns: the ring must stop without a clock.
-* Expected: the counter keeps counting through the stop (code near 2078), valid 0, done 1;
-* the ring stops within a few ns of rst_n falling.
+* conversion_stall: whole circuit with clk_ref stopped in the N window
 .include $ROOT/cells/codmon_ana.sp
 
 vana vdd 0 {vdd}
 vio vio 0 {vdd}
 
-* clk_ref: a running clock times run, switched only while the clock is low
+* clk_ref, stopped while run is 0
 vclkp clk_p 0 pulse(0 {vdd} 9.9n 200p 200p 9.8n 20n)
 vrun  run   0 pwl(0 1 485n 1 485.2n 0 2485n 0 2485.2n 1 3485n 1 3485.2n 0)
 bclk  clk_s 0 v = v(clk_p) * v(run)
 
-* Pins: sources through 100 ohm, 200 ps edges
+* pins through 100 ohm, 200 ps edges
 vrst  rst_s   0 pwl(0 0 45n 0 45.2n {vdd} 3600n {vdd} 3600.2n 0)
 vstart start_s 0 pwl(0 0 100n 0 100.2n {vdd} 160n {vdd} 160.2n 0
 +                    3100n 0 3100.2n {vdd} 3160n {vdd} 3160.2n 0)
@@ -32,11 +21,11 @@ rstart start_s start    100
 rsel  sel_s   sel       100
 rtm   tm_s    test_mode 100
 
-* The macro
+* macro and pad load
 Xana en_n en_p sel_o gate cnt_rst tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 test_out vdd 0 codmon_ana
 Cpad test_out 0 0.5p
 
-* q pins: each loaded by one kit cell input (the controller's input cell), then bridged
+* q pins, one kit cell input each
 Xlq0  lq0  q0  vio 0 sg13g2_buf_1
 Xlq1  lq1  q1  vio 0 sg13g2_buf_1
 Xlq2  lq2  q2  vio 0 sg13g2_buf_1
@@ -50,23 +39,23 @@ Xlq9  lq9  q9  vio 0 sg13g2_buf_1
 Xlq10 lq10 q10 vio 0 sg13g2_buf_1
 Xlq11 lq11 q11 vio 0 sg13g2_buf_1
 
-* Analog to digital: one threshold at vdd/2 (an unknown band would make a clock edge two
-* posedges in Verilog), 10 ps delay
+* Bridge the inputs at one threshold, vdd/2, because an unknown band would turn one clock
+* edge into two posedges in Verilog.
 .model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 Ain [clk_ref rst_n start sel test_mode q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 +   [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
 +    d_q1 d_q0] adc_in
 
-* The controller: d_cosim maps the module's ports in declaration order, inputs to the first
-* vector and outputs to the second, each bus MSB first. Output delay 200 ps (a flop and
-* its output cell; a shorter one makes ngspice cut steps at every output change).
+* controller in Icarus, ports in declaration order, buses MSB first
+* The 200 ps output delay stands for a flop and its output cell; a shorter one makes ngspice
+* cut its step at every output change.
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/codmon_ctrl.vvp"] delay=200p
 Actrl [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
 +      d_q1 d_q0]
 +     [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
 +      d_c3 d_c2 d_c1 d_c0 d_csel d_valid d_done] ctrl
 
-* Digital to analog: 50 ps ramps
+* outputs as 50 ps ramps
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-12
 + t_rise=50p t_fall=50p)
 Aout [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
@@ -74,16 +63,14 @@ Aout [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 
 +    [b_en_n b_en_p b_sel_o b_gate b_crst b_tmo code11 code10 code9 code8 code7 code6 code5 code4
 +     code3 code2 code1 code0 code_sel valid done] dac_out
 
-* The controller's outputs into the macro: kit buffers at transistor level (port order X A VDD
-* VSS). code, code_sel, valid and done go to the SoC, not to the macro: their bridges drive the
-* pins' routes and SoC inputs below.
+* kit output buffers into the macro
 Xen_n  en_n     b_en_n  vio 0 sg13g2_buf_2
 Xen_p  en_p     b_en_p  vio 0 sg13g2_buf_2
 Xsel_o sel_o    b_sel_o vio 0 sg13g2_buf_2
 Xgate  gate     b_gate  vio 0 sg13g2_buf_2
 Xcrst  cnt_rst  b_crst  vio 0 sg13g2_buf_2
 Xtm    tm       b_tmo   vio 0 sg13g2_buf_2
-* Estimated wires from the controller's cells to the macro's inputs (about 50 um each)
+* estimated wires, about 50 um each
 XWen_n en_n 0 cparasitic c=8f
 XWen_p en_p 0 cparasitic c=8f
 XWsel sel_o 0 cparasitic c=8f
@@ -91,7 +78,7 @@ XWgate gate 0 cparasitic c=8f
 XWrst cnt_rst 0 cparasitic c=8f
 XWtm tm 0 cparasitic c=8f
 
-* Code pins: an estimated route (20 fF) and a SoC input (a kit cell) each
+* code pins, a 20 fF route and a SoC input each
 Xs0 s0 code0 vio 0 sg13g2_buf_1
 Xs1 s1 code1 vio 0 sg13g2_buf_1
 Xs2 s2 code2 vio 0 sg13g2_buf_1
@@ -129,7 +116,7 @@ XWdone done 0 cparasitic c=20f
 .option method=gear reltol=3e-3
 .tran 50p 3700n
 
-* First measurement: capture register about 50 ns after done rises
+* first measurement, read 50 ns after done
 .meas tran t_done when v(done)={0.5*vdd} rise=1
 .meas tran code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)
 + +32*v(code5)+64*v(code6)+128*v(code7)+256*v(code8)+512*v(code9)+1024*v(code10)
@@ -138,7 +125,7 @@ XWdone done 0 cparasitic c=20f
 .meas tran code_sel find par('v(code_sel)/vdd') at=3000n
 .meas tran done find par('v(done)/vdd') at=3000n
 .meas tran ring_on_in_stop find par('v(en_n)/vdd') at=1500n
-* Second start: rst_n falls with clk_ref stopped; the ring's last edge after it
+* reset with clk_ref stopped
 .meas tran t_rst when v(rst_n)={0.5*vdd} fall=1
 .meas tran t_en_off when v(en_n)={0.5*vdd} fall=last
 .meas tran t_ring_last when v(xana.rclk)={0.5*vdd} cross=last

@@ -1,24 +1,8 @@
-codmon_ctrl in ngspice through d_cosim (Icarus): measurement sequence, capture, test mode
-* The controller's RTL (rtl/codmon_ctrl.sv, compiled to build/rtl/codmon_ctrl.vvp) runs in
-* Icarus through d_cosim. Bench sources (100 ohm, 200 ps edges) drive the pins through
-* adc_bridge; every output leaves through dac_bridge into a kit sg13g2_buf_2 at transistor
-* level; each q pin is loaded by a kit sg13g2_buf_1 input before its adc_bridge.
-* Scenario (clk_ref 50 MHz, rising edges at 10 ns + k x 20 ns):
-*   0-45 ns      rst_n low
-*   100 ns       start (sel = 0, N ring): the q sources imitate the counter: preset (4095)
-*                until 272 ns, then 200 falling ring edges 3.1 ns apart (first edge
-*                4095 -> 0, so q11 falls once, early in COUNT), held at code 199
-*   1060 ns      sel = 1; 1100 ns start (P ring): q preset to 4095 again and no edge
-*                follows (a dead ring): expect code 4095 and valid = 0
-*   2000 ns      test_mode rises (sel = 1); 2400 ns sel falls in test mode; 2800 ns
-*                test_mode falls
-* Expected: gate 640 ns; cnt_rst fall to cnt_gate rise 20 ns; done falls 2 to 3 cycles
-* after start; code 199 with valid 1 and code_sel 0, then code 4095 with valid 0 and
-* code_sel 1; the gate opens 8 to 9 cycles after a test_mode rise or a sel change.
+* ctrl_cosim: controller through d_cosim, sequence, capture and test mode
 
 Vdd vdd 0 {vdd}
 
-* Pins: sources through 100 ohm, 200 ps edges
+* pins through 100 ohm, 200 ps edges
 Vclk  clk_s  0 PULSE(0 {vdd} 9.9n 200p 200p 9.8n 20n)
 Vrst  rst_s  0 PWL(0 0 45n 0 45.2n {vdd})
 Vstart start_s 0 PWL(0 0 100n 0 100.2n {vdd} 200n {vdd} 200.2n 0
@@ -31,9 +15,7 @@ Rstart start_s start    100
 Rsel  sel_s   sel       100
 Rtm   tm_s    test_mode 100
 
-* q[11:0]: each bit is a PWL (preset before the first edge at 272 ns, last rise of the bits
-* set in 199, preset again at 1150 ns) in series with a PULSE train (the whole toggles of an
-* up-count at one ring edge every 3.1 ns: bit k toggles every 2^k edges)
+* counter stand-in, 200 edges 3.1 ns apart, then a dead ring
 Vqs0  qs0  qp0  PWL(0 {vdd} 272n {vdd} 272.2n 0 888.9n 0 889.1n {vdd})
 Vqp0  qp0  0    PULSE(0 {vdd} 275.1n 200p 200p 2.9n 6.2n 99)
 Vqs1  qs1  qp1  PWL(0 {vdd} 272n {vdd} 272.2n 0 885.8n 0 886.0n {vdd})
@@ -65,7 +47,7 @@ Rq8  qs8  q8  100
 Rq9  qs9  q9  100
 Rq10 qs10 q10 100
 Rq11 qs11 q11 100
-* each q pin loaded by one kit cell input (the controller's input cell)
+* q pins, one kit cell input each
 Xlq0  lq0  q0  vdd 0 sg13g2_buf_1
 Xlq1  lq1  q1  vdd 0 sg13g2_buf_1
 Xlq2  lq2  q2  vdd 0 sg13g2_buf_1
@@ -79,18 +61,16 @@ Xlq9  lq9  q9  vdd 0 sg13g2_buf_1
 Xlq10 lq10 q10 vdd 0 sg13g2_buf_1
 Xlq11 lq11 q11 vdd 0 sg13g2_buf_1
 
-* Analog to digital: one threshold at vdd/2 (no unknown band: 0 -> x -> 1 would be two
-* posedges for Verilog), 10 ps delay
+* Bridge the inputs at one threshold, vdd/2, because an unknown band would turn one clock
+* edge into two posedges in Verilog.
 .model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 Ain [clk_ref rst_n start sel test_mode q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 +   [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
 +    d_q1 d_q0] adc_in
 
-* The controller. d_cosim maps the module's ports in declaration order, inputs to the first
-* vector and outputs to the second, each bus MSB first. Output delay 10 ps (default 1 ns).
-* ngspice 45 folds this line to lower case, the sim_args path included: the project root
-* must have no capital letters, otherwise Icarus reports "Unable to open input file" and the
-* outputs stay 0 (the measures below then fail) or the run stalls.
+* controller in Icarus, ports in declaration order, buses MSB first
+* Keep capitals out of the project's path, because ngspice 45 folds this line to lower case,
+* the sim_args path included, and Icarus then cannot open its input file.
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/codmon_ctrl.vvp"]
 + delay=10p
 Actrl [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
@@ -98,7 +78,7 @@ Actrl [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 
 +     [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
 +      d_c3 d_c2 d_c1 d_c0 d_csel d_valid d_done] ctrl
 
-* Digital to analog: 50 ps ramps into the kit buffers
+* outputs as 50 ps ramps
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-12
 + t_rise=50p t_fall=50p)
 Aout [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
@@ -106,7 +86,7 @@ Aout [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 
 +    [b_en_n b_en_p b_sel_o b_gate b_crst b_tmo b_c11 b_c10 b_c9 b_c8 b_c7 b_c6 b_c5 b_c4
 +     b_c3 b_c2 b_c1 b_c0 b_csel b_valid b_done] dac_out
 
-* Outputs: kit buffers at transistor level (port order X A VDD VSS)
+* kit output buffers
 Xen_n    en_n     b_en_n  vdd 0 sg13g2_buf_2
 Xen_p    en_p     b_en_p  vdd 0 sg13g2_buf_2
 Xsel_o   sel_o    b_sel_o vdd 0 sg13g2_buf_2
@@ -135,7 +115,7 @@ Xdone    done     b_done  vdd 0 sg13g2_buf_2
 + v(code10) v(code11) v(code_sel) v(valid) v(done)
 .tran 200p 2900n
 
-* Measurement 1 (N ring): gate width, preset release to gate, ring on span, gate close to done
+* N measurement timing
 .meas tran t_gate1 trig v(cnt_gate) val={0.5*vdd} rise=1 targ v(cnt_gate) val={0.5*vdd} fall=1
 .meas tran t_rst_gate1 trig v(cnt_rst) val={0.5*vdd} fall=1 td=200n
 + targ v(cnt_gate) val={0.5*vdd} rise=1
@@ -145,8 +125,7 @@ Xdone    done     b_done  vdd 0 sg13g2_buf_2
 .meas tran rst_to_gate_ns param='t_rst_gate1*1e9'
 .meas tran ring_on_ns param='t_ring1*1e9'
 .meas tran gate_to_done_ns param='t_done_rise*1e9'
-* Capture register, read at 1000 ns (after measurement 1) and 1990 ns (after measurement 2);
-* code = sum of 2^k v(code_k)/vdd, an integer when every bit sits at a rail
+* capture register after each measurement
 .meas tran m1_code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)
 + +32*v(code5)+64*v(code6)+128*v(code7)+256*v(code8)+512*v(code9)+1024*v(code10)
 + +2048*v(code11))/vdd') at=1000n
@@ -159,20 +138,20 @@ Xdone    done     b_done  vdd 0 sg13g2_buf_2
 .meas tran m2_code_sel find par('v(code_sel)/vdd') at=1990n
 .meas tran m2_valid find par('v(valid)/vdd') at=1990n
 .meas tran m2_done find par('v(done)/vdd') at=1990n
-* Measurement 2 (P ring): done's fall after the start pin's rise, gate width again
+* P measurement timing
 .meas tran t_done_fall trig v(start) val={0.5*vdd} rise=2 targ v(done) val={0.5*vdd} fall=1
 .meas tran t_gate2 trig v(cnt_gate) val={0.5*vdd} rise=2 targ v(cnt_gate) val={0.5*vdd} fall=2
 .meas tran done_fall_ns param='t_done_fall*1e9'
 .meas tran done_fall_cycles param='t_done_fall/20n'
 .meas tran gate2_ns param='t_gate2*1e9'
-* Test-mode entry (sel = 1): test_mode pin to tm and to the gate
+* test-mode entry
 .meas tran t_tm_on trig v(test_mode) val={0.5*vdd} rise=1 targ v(tm) val={0.5*vdd} rise=1
 .meas tran t_tm_gate trig v(test_mode) val={0.5*vdd} rise=1
 + targ v(cnt_gate) val={0.5*vdd} rise=3
 .meas tran tm_on_ns param='t_tm_on*1e9'
 .meas tran tm_gate_ns param='t_tm_gate*1e9'
 .meas tran tm_gate_cycles param='t_tm_gate/20n'
-* sel falls in test mode: ring swap (en_p off, en_n on), preset release to gate, pin to gate
+* sel change in test mode
 .meas tran t_sel_en_n trig v(sel) val={0.5*vdd} fall=1 targ v(en_n) val={0.5*vdd} rise=2
 .meas tran t_sel_en_p trig v(sel) val={0.5*vdd} fall=1 targ v(en_p) val={0.5*vdd} fall=2
 .meas tran t_sel_rst_gate trig v(cnt_rst) val={0.5*vdd} fall=1 td=2400n
@@ -183,7 +162,7 @@ Xdone    done     b_done  vdd 0 sg13g2_buf_2
 .meas tran sel_rst_to_gate_ns param='t_sel_rst_gate*1e9'
 .meas tran sel_gate_ns param='t_sel_gate*1e9'
 .meas tran sel_gate_cycles param='t_sel_gate/20n'
-* Test-mode exit: tm low, ring off, gate closed, done still 0
+* test-mode exit
 .meas tran t_tm_off trig v(test_mode) val={0.5*vdd} fall=1 targ v(tm) val={0.5*vdd} fall=1
 .meas tran t_tm_ring_off trig v(test_mode) val={0.5*vdd} fall=1
 + targ v(en_n) val={0.5*vdd} fall=2

@@ -1,36 +1,15 @@
-codmon_ctrl through d_cosim with a counting ring model: stopped clk_ref, start at test-mode exit
-* The controller's RTL runs in Icarus through d_cosim together with a behavioural ring pair,
-* clock gate and 12-bit ripple counter (benches/blocks/ctrl_ring.sv, built with the controller
-* into build/rtl/ctrl_ring.vvp); the ring keeps counting while en and the gate stay high,
-* whatever clk_ref does. The N ring runs at 787 MHz (code 503), the P ring at 703 MHz.
-* Bench sources (100 ohm, 200 ps edges) drive the pins through adc_bridge; every output leaves
-* through dac_bridge into a kit sg13g2_buf_2 at transistor level.
-* clk_ref: 50 MHz, rising edges at 10 ns + k x 20 ns, stopped low (run = 0) at the times below.
-*   0-45 ns        rst_n low
-*   m1  100 ns     start, N ring, clk_ref running
-*   m2  1100 ns    start; clk_ref stopped 1485 to 3485 ns (2 us, 215 ns into the window)
-*   m3  4100 ns    start; clk_ref stopped 4485 to 10485 ns (6 us)
-*   m4  11100 ns   start; clk_ref stopped 11485 to 20485 ns (9 us)
-*   m5  21100 ns   test_mode rises; 21600 ns test_mode falls and start rises together
-*   m6  22600 ns   test_mode rises; 23080 ns start rises; 23100 ns test_mode falls
-*   m7  24100 ns   test_mode rises; 24400 ns start rises (in test mode); 24500 ns test_mode falls
-*   m8  25500 ns   start; clk_ref stopped 25885 ns; rst_n low 26100 to 26400 ns; clk_ref
-*                  runs again at 26485 ns
-* Expected: m1 code 503 with valid 1; m2, m3 and m4 codes 2078, 1132 and 3494 (the ring kept
-* counting) with valid 0; m5 and m6 each a measurement (done 1, code 503, valid 1); m7 no
-* measurement (done 0); m8 en_n falls within a few ns of rst_n with clk_ref stopped, and the
-* controller is reset (done 0, valid 0, gate closed).
+* ctrl_stall: controller with a counting ring model, stopped clk_ref
 
 Vdd vdd 0 {vdd}
 
-* clk_ref: a running clock times run, switched only while the clock is low
+* clk_ref, stopped while run is 0
 Vclkp clk_p 0 PULSE(0 {vdd} 9.9n 200p 200p 9.8n 20n)
 Vrun  run   0 PWL(0 1 1485n 1 1485.2n 0 3485n 0 3485.2n 1 4485n 1 4485.2n 0 10485n 0 10485.2n 1
 +                 11485n 1 11485.2n 0 20485n 0 20485.2n 1 25885n 1 25885.2n 0 26485n 0
 +                 26485.2n 1)
 Bclk  clk_s 0 V = v(clk_p) * v(run)
 
-* Pins: sources through 100 ohm, 200 ps edges
+* pins through 100 ohm, 200 ps edges
 Vrst  rst_s  0 PWL(0 0 45n 0 45.2n {vdd} 26100n {vdd} 26100.2n 0 26400n 0 26400.2n {vdd})
 Vstart start_s 0 PWL(0 0 100n 0 100.2n {vdd} 200n {vdd} 200.2n 0
 +                    1100n 0 1100.2n {vdd} 1200n {vdd} 1200.2n 0
@@ -50,19 +29,19 @@ Rstart start_s start    100
 Rsel  sel_s   sel       100
 Rtm   tm_s    test_mode 100
 
-* Analog to digital: one threshold at vdd/2, 10 ps delay
+* inputs bridged at vdd/2
 .model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 Ain [clk_ref rst_n start sel test_mode] [d_clk d_rst d_start d_sel d_tm] adc_in
 
-* The controller with its ring and counter: ports in declaration order, inputs to the first
-* vector and outputs to the second, each bus MSB first. The path must be in lower case.
+* controller with its ring and counter in Icarus
+* The path must be in lower case, because ngspice 45 folds this line.
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_ring.vvp"]
 + delay=10p
 Actrl [d_clk d_rst d_start d_sel d_tm]
 +     [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
 +      d_c3 d_c2 d_c1 d_c0 d_csel d_valid d_done] ctrl
 
-* Digital to analog: 50 ps ramps into the kit buffers
+* outputs as 50 ps ramps
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-12
 + t_rise=50p t_fall=50p)
 Aout [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
@@ -70,7 +49,7 @@ Aout [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 
 +    [b_en_n b_en_p b_sel_o b_gate b_crst b_tmo b_c11 b_c10 b_c9 b_c8 b_c7 b_c6 b_c5 b_c4
 +     b_c3 b_c2 b_c1 b_c0 b_csel b_valid b_done] dac_out
 
-* Outputs: kit buffers at transistor level (port order X A VDD VSS)
+* kit output buffers
 Xen_n    en_n     b_en_n  vdd 0 sg13g2_buf_2
 Xen_p    en_p     b_en_p  vdd 0 sg13g2_buf_2
 Xsel_o   sel_o    b_sel_o vdd 0 sg13g2_buf_2
@@ -99,7 +78,7 @@ Xdone    done     b_done  vdd 0 sg13g2_buf_2
 + v(code11) v(code_sel) v(valid) v(done)
 .tran 1n 26800n
 
-* Capture register after each measurement; code = sum of 2^k v(code_k)/vdd
+* capture register after each measurement
 .meas tran m1_code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)
 + +32*v(code5)+64*v(code6)+128*v(code7)+256*v(code8)+512*v(code9)+1024*v(code10)
 + +2048*v(code11))/vdd') at=1050n
@@ -120,7 +99,7 @@ Xdone    done     b_done  vdd 0 sg13g2_buf_2
 + +2048*v(code11))/vdd') at=21050n
 .meas tran m4_valid find par('v(valid)/vdd') at=21050n
 .meas tran m4_done find par('v(done)/vdd') at=21050n
-* Starts at test mode's fall: done 1 with a new code, then no measurement for the early start
+* starts at test mode's fall
 .meas tran m5_code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)
 + +32*v(code5)+64*v(code6)+128*v(code7)+256*v(code8)+512*v(code9)+1024*v(code10)
 + +2048*v(code11))/vdd') at=22550n
@@ -133,7 +112,7 @@ Xdone    done     b_done  vdd 0 sg13g2_buf_2
 .meas tran m6_done find par('v(done)/vdd') at=24050n
 .meas tran m7_done find par('v(done)/vdd') at=25450n
 .meas tran m7_en_n find par('v(en_n)/vdd') at=25450n
-* Reset with clk_ref stopped: rst_n to en_n, then the controller's state
+* reset with clk_ref stopped
 .meas tran m8_en_n_stopped find par('v(en_n)/vdd') at=26050n
 .meas tran t_rst_ring_off trig v(rst_n) val={0.5*vdd} td=26000n fall=1
 + targ v(en_n) val={0.5*vdd} td=26000n fall=1

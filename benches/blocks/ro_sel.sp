@@ -1,21 +1,19 @@
-ro_sel block bench: 10-90 % edge at out for each sel, and the unselected input blocked
-* Ring-tap stand-in: 1.3 GHz square wave (the fastest ring) through 100 ohm into a kit inv_2;
-* a resting tap is a kit inv_2 with its input high (ring off). Four copies:
-*   x0: sel = 0, in_n toggling -> out0 toggles (edge for sel = 0)
-*   x1: sel = 1, in_p toggling -> out1 toggles (edge for sel = 1)
-*   x2: sel = 0, in_p toggling, in_n resting -> out2 must stay put (in_p blocked)
-*   x3: sel = 1, in_n toggling, in_p resting -> out3 must stay put (in_n blocked)
-* Each out drives an icg clk input (gate open, gclk into 4 fF) plus 5 fF of wire.
+* ro_sel bench: selector edges and the blocked input
 .include $ROOT/cells/ro_sel.sp
 .include $ROOT/cells/icg.sp
+* 1.3 GHz, the fastest ring
 .param T=769.2p
 Venv venv 0 {vdd}
 Vdut vdut 0 {vdd}
+
+* ring-tap stand-ins, toggling and resting
 Vck cki 0 pulse(0 {vdd} 1n 20p 20p {T/2-20p} {T})
 Rck cki ckr 100
 Xtapb tapb ckr venv 0 sg13g2_inv_2
 Xtapa tapa tapb venv 0 sg13g2_inv_2
 Xtapz tapz venv venv 0 sg13g2_inv_2
+
+* four copies: each sel, each input blocked
 Xs0 sel0 0 venv 0 sg13g2_buf_2
 Xs1 sel1 venv venv 0 sg13g2_buf_2
 Xgon gon venv venv 0 sg13g2_buf_2
@@ -23,6 +21,8 @@ X0 tapa tapz sel0 out0 vdut 0 ro_sel
 X1 tapz tapa sel1 out1 vdut 0 ro_sel
 X2 tapz tapa sel0 out2 vdut 0 ro_sel
 X3 tapa tapz sel1 out3 vdut 0 ro_sel
+
+* clock gate and wire loads
 Xg0 out0 gon g0 venv 0 icg
 Xg1 out1 gon g1 venv 0 icg
 Xg2 out2 gon g2 venv 0 icg
@@ -35,6 +35,7 @@ Xwg0 g0 0 cparasitic c=4f
 Xwg1 g1 0 cparasitic c=4f
 Xwg2 g2 0 cparasitic c=4f
 Xwg3 g3 0 cparasitic c=4f
+
 .save v(tapa) v(out0) v(out1) v(out2) v(out3) i(vdut)
 .tran 10p 10n
 .meas tran t_rise_sel0 trig v(out0) val={0.1*vdd} rise=4 targ v(out0) val={0.9*vdd} rise=4

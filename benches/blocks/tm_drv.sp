@@ -1,17 +1,20 @@
-tm_drv block bench: tout = tm AND q5 into the pad's 0.5 pF, tm = 1, q5 at 13 MHz
-* q5 comes from a tff output stand-in (kit inv_1) with 4 fF of wire, the source through 100 ohm.
-* tm = 1 (kit buf_2) until 170 ns, then 0: the last window reads the driver's resting current.
+* tm_drv bench: test pin into the pad at 13 MHz
 .include $ROOT/cells/tm_drv.sp
 .param T=76.92n
 Venv venv 0 {vdd}
 Vdut vdut 0 {vdd}
+
+* q5 from a flip-flop output stand-in
 Vq cqi 0 pulse({vdd} 0 5n 100p 100p {T/2-100p} {T})
 Rq cqi cqr 100
 Xq5 q5 cqr venv 0 sg13g2_inv_1
 Xwq q5 0 cparasitic c=4f
+
+* tm high until 170 ns, then the resting current
 Vtm tmi 0 pwl(0 {vdd} 170n {vdd} 170.2n 0)
 Rtm tmi tmr 100
 Xtm tm tmr venv 0 sg13g2_buf_2
+
 X1 tm q5 tout vdut 0 tm_drv
 Cpad tout 0 0.5p
 .save v(q5) v(tout) i(vdut)

@@ -5,9 +5,9 @@ code comes from a ring oscillator whose delay cells have one active device polar
 ratioed inverter: an NMOS pull-down, or a PMOS pull-up, against an rppd resistor), counted by a
 12-bit ripple counter during 32 cycles (640 ns) of a 50 MHz reference. Power-management
 firmware places the die on the corner map from the code pair and sets the supply under dynamic
-voltage scaling; a tester reads the selected ring divided by 64 on a test pin. The design is on
-IHP SG13G2 sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). The technique follows
-Lidholm, "Fully Digital Process Variation Sensor for High Performance System-on-a-Chip"
+voltage scaling, and a tester reads the selected ring divided by 64 on a test pin. The design
+is on IHP SG13G2 sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). The technique
+follows Lidholm, "Fully Digital Process Variation Sensor for High Performance System-on-a-Chip"
 (Linkoping University), sections 3.1.2 and 3.1.3.
 
 ```
@@ -23,102 +23,38 @@ Lidholm, "Fully Digital Process Variation Sensor for High Performance System-on-
      pins: clk_ref rst_n start sel test_mode ─► code[11:0] code_sel valid done
 ```
 
-## Pins
+code is the number of falling ring edges in the window minus one, so f_code = (code + 1)/640 ns.
+Firmware uses a code only when valid = 1 and it lies in 200 to 3500. The pins, timing and
+figures are in the datasheet (doc/datasheet.md).
 
-| pin | dir | meaning |
-|---|---|---|
-| vdd, vss | supply | 1.2 V (1.08 to 1.32 V), one domain |
-| clk_ref | in | 50 MHz reference, the time base of every code |
-| rst_n | in | asynchronous assert, synchronous release: rings off, counter preset, done = valid = 0. The assert needs no clock and turns the rings off at once, so rst_n must be asserted before clk_ref is stopped and held until clk_ref runs again; otherwise the selected ring keeps running while clk_ref is stopped. A start held high while rst_n is released starts a measurement |
-| start | in | asynchronous; a rising edge starts one measurement; ignored while one runs or in test mode. It must stay high for at least two clk_ref cycles, and low for at least two before each rising edge. A start that rises together with or after the fall of test_mode starts a measurement |
-| sel | in | 0 = N ring, 1 = P ring; stable from 1 cycle before start to 3 cycles after. In test mode the selected ring follows sel: test_out is the new ring's from the 9th clk_ref edge after sel moves |
-| test_mode | in | asynchronous tester pin: aborts any measurement, the selected ring free-runs, test_out = q5 |
-| code[11:0], code_sel, valid | out | capture register, loaded once per measurement; never change while done = 1 |
-| done | out | falls within 3 reference cycles of start; rises one cycle after capture |
-| test_out | out | f_osc/64 in test mode, 0 otherwise; drives the pad's core-side input (0.5 pF) |
+## Running
 
-code = falling ring edges in the window minus one, so f_code = (code + 1)/640 ns. valid = 1 when
-the first edge arrived, the counter did not wrap and clk_ref did not stop inside the window;
-firmware uses a code only when valid = 1 and it lies in 200 to 3500. The wrap and the stop are
-watched on the ring side of the controller, clocked by the counter's own q11 and q3, so they hold
-whatever clk_ref does. A stop longer than 64 ring periods (49 ns at 1.3 GHz, 204 ns at code 200)
-clears valid. The watchdog also clears valid for a ring above 2.4 GHz (code 1535), 1.8 times the
-fastest ring of any corner (doc/logic.md).
+You need the machine's EDA tools (ngspice 45 with OSDI, Icarus Verilog 13, the IHP SG13G2 kit
+under $PDK_ROOT) and **signoff**, the sign-off command, which judges every row of the
+specification. The last line of `signoff run` is the verdict, and only a last line of
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
+signoff/pending.
 
-## Setting up, running, testing
+    make demo      # main job: the whole circuit on transistors at tt, both codes and frequencies
+    make check     # CI's test command: the tests, the layout rule script, then signoff run
 
-The project needs the machine's EDA tools (ngspice 45 with OSDI, Icarus Verilog 13, the IHP
-SG13G2 kit under $PDK_ROOT) and **signoff**, the sign-off command: `signoff run` judges every
-row of the specification. Its last line is the verdict, and only **SIGNOFF PASS** is signed
-off; SIGNOFF OPEN means that all that failed is on signoff/pending.
-
-    python3 -m pip install pytest numpy klayout matplotlib   # set up (1 of 2)
-    make           # set up (2 of 2): the controller for co-simulation and ro_pair's GDS
-    make demo      # main job: the whole circuit at tt, both codes and frequencies, f_code
-    make logic     # the controller's self-checking bench and reset test in Icarus
-    make check     # the tests, the layout rule script, then signoff run on ro_pair.toml and codmon.toml
-
-`bash .ci/run` does all of it, installing what it uses, and prints signoff/pending.
-
-## Layout of the project
-
-- cells/: one block a file, hand-written SPICE with the reason for each size beside the device:
-  ratioed_n, ro_n, ratioed_p, ro_p, ro_pair, ro_sel, icg, tff, cnt12, tm_drv, codmon_ana.
-- layout/ro_pair.py: the ring pair's layout (KLayout script placing the kit's PCells; `make layout`
-  writes build/layout/ro_pair.gds). doc/ro_pair_layout.md has its floorplan and extracted figures.
-- rtl/codmon_ctrl.sv: the controller (synthesisable SystemVerilog).
-- model/codmon_model.sv: the real-number model of both rings, the selector, the clock gate, the
-  counter and the test pin, for the SoC's DVS simulations (its use is in doc/datasheet.md);
-  model/dvs_example.sv runs it with the controller in a short DVS loop (`make dvs-example`).
-- flow/: the controller through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2, sg13g2_stdcell)
-  to a routed design, timed at the slow and fast corners with a 5 % derate. flow/run.sh runs
-  it in build/flow and prints routing violations, worst setup and hold slack and the power at
-  typical; it is the bench `flow` of signoff/codmon.toml, and `make flow` also draws
-  doc/codmon_ctrl_flow.png. doc/flow.md has its clocks, exceptions, figures and run time.
-- benches/: ngspice decks for the specification's rows (code, conversion, testmode, startup,
-  powerdown); command benches that build their own decks from signoff's corner files
-  (command.py): the model bench (model.py: fit points and mismatch samples from
-  model_ring.sp, the code deck as transistor reference, the model in Icarus around the
-  controller with model_tb.sv), the rppd spread bench (rppd.py, ring frequencies at rppd typ,
-  bcs and wcs) and the thermometer bench (thermometer.py: the P ring at 0.75 V and five
-  temperatures); the measurement code that reads their waveforms (measure.py and the
-  *_post.py scripts), block benches (benches/blocks/, run with scripts/run_block.sh), and the
-  controller's self-checking bench around the model and its reset test (benches/logic/, in
-  Icarus, run by run_logic.py and `make logic`).
-- signoff/: codmon.limits.toml (the locked specification, a copy), codmon.toml (benches, cells
-  and the project's own rows), ro_pair.limits.toml and ro_pair.toml (the drawn pair's DRC, LVS,
-  extraction and start-up row; a copy of the lock and its configuration), pending (every item
-  not met yet, with its reason).
-- scripts/: run_block.sh, crossings.sh (make crossings), ring_analysis.py (make analysis),
-  node_caps.py (each ring node's extracted capacitance), layout_rules.py (LU.b and the
-  wide-metal spacing rules measured on the drawn pair, run by make check), weak_stage.sh (one
-  ratioed stage 3 sigma weak at the slow, hot, low-supply crossing), corner_map.py (the corner
-  map table from a run's spec/values.csv), thermometer_sweep.py (make thermometer-sweep),
-  datasheet_plots.py (the datasheet's plots from a run's folder), ring_budgets.py (the ring
-  budget attempts on copies of the cells, doc/ring_budgets.md).
-- tests/: pytest tests of the measurement code and scripts (tests/cases/ holds their inputs);
-  tests/faults/ holds the planted faults, patches that signoff applies to a copy.
-- doc/: design_review.rst (the design review's findings and what covers each), failures.md
-  (each design failure: symptom, cause, fix), crossings.md (the crossings record),
-  ro_pair_layout.md (the drawn pair), flow.md (the controller's flow), logic.md (the
-  controller's benches, their cases and figures), thermometer.md (the thermometer mode),
-  ring_budgets.md (the ring budgets' attempts and the change taken), datasheet.md (the
-  datasheet).
+Both commands do their own set-up (`make setup`, the pip install of pytest, numpy and klayout)
+and build (`make all`, the controller for co-simulation and ro_pair's GDS). `bash .ci/run` is
+the CI job (doc/ci.md). The other make targets and the scripts are listed in doc/tools.md.
 
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 6fb3a23
 (2026-12-25, 8 cores, 30.7 minutes, 221 CPU-minutes): `make check` ran the 197 tests, the
 layout rule script, `signoff run` on signoff/ro_pair.toml (**SIGNOFF PASS**) and on
-signoff/codmon.toml (**SIGNOFF OPEN**, not signed off). Every row of the specification was met;
-the two project rows of the thermometer mode failed and are on signoff/pending, as are the
-architecture's budgets not yet met. doc/datasheet.md has every row with its figure, margin and
-source, the corner maps, the model's fits and the thermometer curve. The ring pair ran from its
-extracted layout in every bench, the selector, counter, clock gate and test-pin driver from
-their schematics; signoff's status column says "on the schematic" for every row of codmon.toml
-although the rings ran extracted. An earlier clean-clone run, of ef6198a (the same circuits),
-gave the same figures and failed only on the planted narrow-footer fault, which the wider N
-pull-downs no longer made miss its row (doc/failures.md).
+signoff/codmon.toml (**SIGNOFF OPEN**, not signed off). Every row of the specification was met.
+The two project rows of the thermometer mode failed and are on signoff/pending, as are the
+architecture's budgets not yet met. The ring pair ran from its extracted layout in every bench,
+and the selector, counter, clock gate and test-pin driver from their schematics. signoff's
+status column says "on the schematic" for every row of codmon.toml although the rings ran
+extracted. An earlier clean-clone run, of ef6198a (the same circuits), gave the same figures and
+failed only on the planted narrow-footer fault, which the wider N pull-downs no longer made miss
+its row (doc/failures.md).
 
 | figure | limit | result |
 |---|---|---|
@@ -133,138 +69,41 @@ pull-downs no longer made miss its row (doc/failures.md).
 | logic bench failures, unknown bits after reset | 0, 0 | 0, 0 |
 | flow: violations, setup slack, hold slack | 0, at least 0, at least 0 | 0, 1.781 ns, 0.072 ns |
 | ring frequency at tt, N and P (project rows) | 0.7 to 0.9 GHz | 0.728, 0.701 GHz |
+| selectivity from ring frequencies, N and P (project goals) | at least 3 | 4.51, 3.53 |
+| rppd at bcs and wcs, code shift at tt (rppd_spread) | | 6.6 to 8.0 % |
 
-## CI
+doc/datasheet.md has every row with its figure, margin and source, the corner maps, the model's
+fits and the thermometer curve. The run's times and the simulation settings behind them are in
+doc/ci.md.
 
-`make check` runs signoff with the machine's cores and half as many again as jobs
-(`nproc * 3 / 2`); set `JOBS` to override it. CI must stay within 150 core-minutes with the
-drawn core, the model, the logic and the flow added. The levers below were each kept only after
-a reference run showed that it moved no figure: the code within one count of a 5 ps-step run of
-the same bench and corner, and every other figure within a tenth of its margin to its limit.
+## Documents
 
-Times are CPU (user) seconds or minutes of one ngspice run, measured on this 8-core machine
-while other simulations shared it (load 10 to 16), much as CI's twelve jobs share it. Figures are
-from the schematic. The runs after are `signoff sim signoff/codmon.toml BENCH --corner C` on
-the benches as committed (for one code point, with `--at temp=T --at vdd=1.2 --samples 0`); the
-runs before are the same command on the decks of commit 922f11c. The code bench's variants and
-its 5 ps reference are ngspice runs of the deck that signoff writes for the code bench, with
-only the options and the step changed.
+| page | contents |
+|---|---|
+| doc/datasheet.md | the datasheet: pins, timing, corner map, every row with its figure |
+| doc/cells.md | the transistor cells and the reasons for their sizes |
+| doc/benches.md | the benches, their window sequences and how codes are counted |
+| doc/logic.md | the controller's pins, states and timing rules, and its benches in Icarus |
+| doc/ro_pair_layout.md | the drawn ring pair: floorplan, sign-off, extracted figures |
+| doc/flow.md | the controller through the OpenROAD flow: clocks, exceptions, figures, run time |
+| doc/thermometer.md | the thermometer mode |
+| doc/crossings.md | the benches at the specification's crossings |
+| doc/ring_budgets.md | the ring budgets' attempts and the change taken |
+| doc/failures.md | each design failure: symptom, cause, fix |
+| doc/design_review.rst | the design review's findings and what covers each |
+| doc/ci.md | the CI job, its time budget, and the simulation levers kept and tried |
+| doc/tools.md | make targets and scripts |
 
-### Levers kept
+## Files
 
-| bench | lever | before | after |
-|---|---|---|---|
-| code | window sequence without idle ring time: ring on and preset for one cycle, the P window right after the N window (1420 ns instead of 1600 ns) | 208 s | 177 s, with the next two |
-| code | trapezoidal integration at the same 15 ps maximum step | code 504/450, f -0.32 %/-0.25 % (gear, 15 ps) | code 505/450, f -0.09 %/-0.08 % |
-| code | KLU instead of Sparse 1.3 | 238 s | 177 s, same figures |
-| conversion | run ends after the second read (1800 ns instead of 2000 ns); start follows the reset synchroniser and the first done | 20.8 min (tt), 17.8 min (ss), 21.1 min (ff) | 10.5 min (tt), 9.1 min (ss), 10.6 min (ff), with the next two |
-| conversion, testmode | no kit cell on the code pins, which load only a bridge | 27 sg13g2_buf_1 | 12 (the q pins' loads stay) |
-| conversion, testmode | KLU, and xtrtol = 7 (ngspice lowers trtol to 1 for XSPICE devices) | step about 30 ps in each ring period | step at its 50 ps maximum |
-| testmode | each phase ends after four pin periods of its ring at ss with 13 % in hand (sel at 800 ns, end 1580 ns instead of 900 ns and 1800 ns), with the two levers above | 21.5 min (tt) | 7.8 min (tt), 7.0 min (ss), 10.0 min (ff) |
-| startup | 30 ns a ring, 10 ps step, only the measured nodes saved | 52 s (tt), 49 s (ss) | 17 s (tt), 16 s (ss) |
-| powerdown | 100 ns count, current averaged over 250 to 300 ns, 50 ps maximum step | 320 s (ff) | 85 s (ff) |
-| code | both windows at once, each ring through its own copy of the selector, clock gate and first flip-flop (720 ns instead of 1420 ns) | 246 s, codes 471/432, f 735.627/675.507 MHz | 185 s, the same codes and frequencies (tt, both decks side by side on the loaded machine, on the cells of 7d80875's run); alone the new deck took 186 s at tt, against 167 to 186 s for the old one, so it saves no time on a quiet machine |
-| rppd | ring frequencies from 30 ns runs instead of three code runs | three code runs (about 9 core-minutes) | three 30 ns runs (under a minute) |
-| code, model | 20 ps maximum step with looser Newton tolerances (reltol 5e-3, vntol 1e-4, abstol 1e-10), on the extracted pair; the model's ring runs take the same step | 184 s at tt (15 ps) | 135 s at tt; the tolerances alone (15 ps) gave 168 s with every frequency within 1e-5 of the 15 ps run |
-
-The code bench's reference is the same bench at a 5 ps step with gear integration: code_n 505,
-code_p 450, f_n 788.65 MHz, f_p 705.17 MHz at tt, 27 C, 1.2 V, and code_n 538, code_p 489,
-f_n 840.96 MHz, f_p 765.02 MHz at ff, 27 C, 1.2 V. With the levers kept, the code bench gives
-505 and 450 at tt (f 0.09 % and 0.08 % low), and 537 and 488 at ff (0.11 % and 0.09 % low).
-
-The 20 ps step was checked the same way on the extracted pair, as ngspice runs of the decks that
-signoff wrote for the clean-clone run of cebef80, with only the options and the step changed
-(2026-12-25, alone or up to seven runs at once). Codes N/P at 27 C and 1.2 V, the 5 ps gear run
-in brackets: tt 470/432 (471/432), ff 505/470 (505/471), sf 449/453 (449/454), fs 491/410
-(492/410), and ss at -40 C 418/383 (419/383). Every code is within one count. The frequencies
-are 0.08 % to 0.21 % low, against 0.07 % to 0.09 % at 15 ps. One count moves selectivity_p by
-about 0.2, because its denominator (ff against sf) is 17 counts: it is 3.53 from the 20 ps
-codes, 3.59 from the 5 ps codes and 3.75 from the 15 ps codes of that run, while the
-frequencies give 3.65, 3.64 and 3.64.
-
-Figures of the whole-circuit benches before and after (N measurement, then P):
-
-| run | code | err_pct | p_active_uw | f_osc (MHz) | count_err, valid, sel_err |
-|---|---|---|---|---|---|
-| conversion tt, before | 498, 445 | 0.0588, 0.1144 | 369.44, 336.76 | 780.15, 696.08 | 0, 0; not read |
-| conversion tt, after | 492, 443 | 0.1214, 0.1437 | 368.62, 339.81 | 769.38, 692.75 | 0, 0; 1, 1; 0, 0 |
-| conversion ss, before | 381, 344 | 0.1332, 0.0026 | 232.13, 224.15 | 597.67, 539.05 | 0, 0; not read |
-| conversion ss, after | 382, 344 | 0.2330, 0.0611 | 232.48, 224.45 | 597.05, 539.39 | 0, 0; 1, 1; 0, 0 |
-| conversion ff, before | 554, 513 | 0.0770, 0.0228 | 638.48, 538.69 | 867.86, 802.94 | 0, 0; not read |
-| conversion ff, after | 549, 511 | 0.0895, 0.0176 | 651.50, 553.81 | 858.61, 799.86 | 0, 0; 1, 1; 0, 0 |
-
-A change of err_pct up to one count (0.2 % at tt, 0.26 % at ss) follows the ring's phase at the
-gate's edges, so f_osc and the code are compared as well. At tt the N ring runs 1.4 % slower
-with the 50 ps step than with the 30 ps one, which moves its code by 6 (a tenth of the code's
-margin is 30); at ff it runs 1.1 % slower and its code moves by 5; at ss, where the rings are
-slowest, the frequencies agree within 0.1 %. The active power moves by 3 uW at tt, where its
-row applies (a tenth of its margin is 23 uW).
-
-Test mode at tt gave err_pct 0.0023 and 0.0026 before and 0.0037 and 0.0010 after, at ss
-0.0011 and 0.0003 after, and at ff 0.0024 and 0.0037 after (0.0043 at most over every corner in
-the run of ab8bb7d), with 64 edges at gclk and at the selector's output in every pin period.
-A first run at ss with sel at 760 ns and the end at 1500 ns put the fifth counted test_out rise
-at 737 ns (N) and 1469 ns (P); the run kept moves sel at 800 ns and ends at 1580 ns, and its
-fifth rises came at 737 ns and 1509 ns. Start-up kept t_start_ns within 0.01 ns and the level
-figures within 0.4 mV of the 5 ps, 115 ns run at tt and ss. Power-down gave i_off_ua 1.408
-against 1.429.
-
-The code bench with the levers kept also ran at 1.2 V without a convergence failure: code_n
-and code_p 450 and 401 at ss, -40 C; 535 and 496 at ff, 125 C; 537 and 488 at ff, 27 C; 480
-and 472 at sf, 27 C; 529 and 429 at fs, 27 C. These give selectivity 7.1 (N) and 3.69 (P) from
-codes, 6.28 and 3.69 from frequencies (6.33, 3.69, 6.31 and 3.69 in the run of ab8bb7d).
-At tt and 1.2 V it gave 493 and 444 at -40 C and 507 and 459 at 125 C, and the first two
-mismatch samples gave 502 and 450, 504 and 454; the other 28 samples were not run.
-The whole-circuit benches were not run at sf and fs with the levers.
-
-### Levers tried and not kept
-
-| bench | lever | result |
-|---|---|---|
-| code | gear with trtol = 1 and a 50 ps maximum step | 394 s wall; code_p 446 against 450 |
-| code | trapezoidal at 17.5 ps on KLU | codes equal to the 15 ps run at tt and ff; 198 s at tt and 172 s at ff against 177 s and 186 s, within the spread of the machine's load, so no clear saving |
-| code | trapezoidal at 20 ps on KLU (schematic pair, before the core was drawn) | 156 s; 504/450 at tt, but code_n 536 against 538 at ff |
-| code | trapezoidal at 25 ps on KLU | 128 s; code_n 503 against 505 at tt |
-| code | reltol = 3e-3 (gear and trapezoidal at 15 ps) | same figures, no time saved (192 s and 200 s) |
-| conversion | the q pins' load cells replaced by their 2.3 fF input capacitance | operating point failed (doc/failures.md) |
-| conversion | trapezoidal on KLU at 50 ps | 11.9 min against 10.5 min; err_pct of P 0.2239 against 0.1144 |
-| conversion | maximum step 70 ps or 100 ps with xtrtol = 7 (300 ns runs) | half the time points, twice the iterations each: no time saved |
-| conversion | abstol, vntol or reltol looser (300 ns runs) | no time saved |
-
-### Times of the clean-clone run
-
-The clean-clone run of 6fb3a23 (2026-12-25, the extracted pair with 38 um P strips, the code
-and model benches at the 20 ps step) took 30.7 minutes on 8 cores and 221 CPU-minutes in all
-(`time` of `bash .ci/run`: 219.9 user, 1.1 system), with nothing else on the machine. signoff
-ran twelve simulations at once, so each ran slower than alone. Wall seconds of each run, from
-the first to the last file that it wrote (the controller's symbolic link not counted):
-
-| bench | runs | least (s) | median (s) | most (s) | sum (min) |
-|---|---|---|---|---|---|
-| code | 45 | 153 | 189 | 232 | 140.1 |
-| conversion | 5 | 785 | 913 | 967 | 74.2 |
-| testmode | 5 | 769 | 816 | 845 | 67.8 |
-| model | 3 | 297 | 301 | 314 | 15.2 |
-| flow | 1 | 187 | 187 | 187 | 3.1 |
-| thermometer | 5 | 7 | 52 | 60 | 3.1 |
-| powerdown | 1 | 160 | 160 | 160 | 2.7 |
-| startup | 5 | 23 | 25 | 28 | 2.1 |
-| rppd | 1 | 36 | 36 | 36 | 0.6 |
-| logic | 1 | 5 | 5 | 5 | 0.1 |
-
-ro_pair.toml took about a minute, and the three faults of codmon.toml 181 s (the first-stage
-fault reruns the model bench at tt, ss and ff). The earlier clean-clone runs, at the 15 ps step
-on the 40 um P strips, took 43.0 minutes and 298 CPU-minutes (cebef80, machine otherwise idle)
-and 48.8 minutes and 319 CPU-minutes (f6df933).
-
-### Estimate
-
-Alone on this machine: code 135 s at tt (the 20 ps deck, 2026-12-25), model 285 s at ff (at the
-15 ps step; its ring runs now take the 20 ps step as well), conversion 9.1 to 10.6 min and
-testmode 7.0 to 10.0 min (the runs of 7d80875; those decks have not changed), startup 17 s,
-powerdown 85 s, the flow 110 s of CPU, thermometer 7 to 60 s a corner. The 221 CPU-minutes of
-the clean-clone run are over the 150 core-minutes budgeted for the whole of CI: the code bench
-takes about 100 of them (45 runs, 30 of them mismatch samples), conversion and test mode about
-95, the model bench and its fault about 27. A 2-core machine running three jobs would need
-about 221 / 2 = 111 minutes for the simulations alone, under CI's 120 but with little in hand.
-The budget stays on signoff/pending (ci_budget).
+| folder | contents |
+|---|---|
+| cells/ | one block a file, hand-written SPICE: ratioed_n, ro_n, ratioed_p, ro_p, ro_pair, ro_sel, icg, tff, cnt12, tm_drv, codmon_ana |
+| layout/ | ro_pair.py, the ring pair's layout as a KLayout script placing the kit's PCells (`make layout`) |
+| rtl/ | codmon_ctrl.sv, the controller |
+| model/ | codmon_model.sv, the real-number model for the SoC's DVS simulations, and dvs_example.sv |
+| flow/ | the controller through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) to a routed design, the bench `flow` (doc/flow.md) |
+| benches/ | ngspice decks, command benches, the measurement code, block benches and the controller's benches |
+| signoff/ | codmon.limits.toml (the locked specification, a copy) and codmon.toml (benches, cells and the project's own rows); ro_pair.limits.toml and ro_pair.toml (the drawn pair's DRC, LVS, extraction and start-up row); pending (every item not met yet, with its reason) |
+| scripts/ | analysis and run scripts (doc/tools.md) |
+| tests/ | pytest tests with their inputs (tests/cases/), and the planted faults (tests/faults/), patches that signoff applies to a copy |

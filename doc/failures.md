@@ -167,7 +167,7 @@ bridge, were removed.
 "Reducing trtol to 1 for xspice 'A' devices", and the step stayed at 28 to 36 ps through each
 ring period under the 50 ps maximum. Cause: ngspice sets trtol to its xtrtol option (default 1)
 whenever XSPICE devices are in the netlist. Fix: xtrtol = 7 (ngspice's trtol default) in the
-conversion and testmode decks, with KLU; see the CI section of README.md for the figures before
+conversion and testmode decks, with KLU; doc/ci.md has the figures before
 and after.
 
 **Test-mode edge count read 65 and 63 at ff with no edge lost.** Seen: the clean-clone CI run of

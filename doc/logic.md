@@ -1,4 +1,113 @@
-# Controller benches
+# Controller
+
+The controller (rtl/codmon_ctrl.sv, module codmon_ctrl) is synthesisable SystemVerilog. It
+synchronises the pins, runs the measurement sequence on the 50 MHz reference clk_ref, drives
+the transistor top (doc/cells.md) and holds the last code in its capture register. Every time
+on this page is in clk_ref cycles of 20 ns unless it says otherwise.
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| clk_ref | in | 50 MHz reference |
+| rst_n | in | asynchronous assert, synchronous release through a 2-flop reset synchroniser: rings off, counter preset (cnt_rst = 1), done = valid = 0, code = 0 |
+| start | in | asynchronous, 2-flop synchroniser; a rising edge in IDLE or HOLD starts one measurement, a rising edge during a measurement or in test mode is ignored |
+| sel | in | 0 = N ring, 1 = P ring; 2-flop synchroniser, the same stage count as start |
+| test_mode | in | asynchronous tester pin, 2-flop synchroniser; aborts any measurement and runs the selected ring with test_out = q5 |
+| q[11:0] | in | the counter's bits; q[3] and q[11] also clock the ring side |
+| en_n, en_p | out | ring enables, en_n = ring_on & ~sel_o and en_p = ring_on & sel_o |
+| sel_o | out | the selected ring, to the selector |
+| cnt_gate | out | the counter's clock gate |
+| cnt_rst | out | the counter's preset |
+| tm | out | test mode, gates q5 onto test_out |
+| code[11:0], code_sel, valid | out | capture register, loaded only while done = 0 |
+| done | out | 1 from one cycle after HOLD entry until the next start |
+
+Every output comes straight from a flop. One flop (sel_o) holds the selected ring, and en_n and
+en_p are flops loaded on the same edge from the same next values.
+
+## States
+
+| state | cycles | ring | cnt_rst | cnt_gate | what happens |
+|---|---|---|---|---|---|
+| IDLE | | off | 0 | 0 | the counter is not preset and holds its code |
+| SETUP | 6 | selected ring on | 1 in cycles 1 to 5, 0 in cycle 6 | 0 | the preset is released a whole cycle before the gate opens |
+| COUNT | 32 | on | 0 | 1 | t_enable = 32 x 20 ns = 640 ns |
+| STOP | 1 | on | 0 | 0 | the last pulse is not cut |
+| HOLD | | off | 0 | 0 | on entry code <= q, code_sel <= the selected ring and valid is loaded; done rises one cycle later and stays 1 until the next start |
+| TSETUP | 6 | selected ring on | 1 in cycles 1 to 5, 0 in cycle 6 | 0 | test-mode entry, as SETUP; tm = 1 |
+| TRUN | | on | 0 | 1 | test mode with the gate open; tm = 1, test_out = f_osc/64 |
+
+In test mode the selected-ring flop follows the synchronised sel, so a change of sel runs the
+entry sequence again for the new ring. Leaving test mode returns to IDLE with done = 0, the
+rings off and the gate closed, and the capture register keeps its contents.
+
+valid is 1 when q11 fell exactly once (the first counted edge, 4095 to 0) and the clock
+watchdog did not trip. A dead ring (no fall), a wrap (a second fall) or a stopped clk_ref gives
+0.
+
+## Timing rules
+
+| rule | value |
+|---|---|
+| start high | at least 2 cycles |
+| start low before each rising edge | at least 2 cycles |
+| sel stable | from 1 cycle before the rising edge of start to 3 cycles after it |
+| done falls | on the 3rd rising edge after start rises at the pin (2 to 3 cycles) |
+| gate opens in test mode | on the 9th rising edge after a test_mode rise or a sel change at the pin (8 to 9 cycles; one more if the first synchroniser flop goes metastable) |
+| rst_n and a stopped clk_ref | rst_n must be asserted before clk_ref is stopped and held until clk_ref runs again |
+| start at the fall of test_mode | a start that rises at the pin with or after the fall of test_mode starts a measurement |
+
+The assert of rst_n needs no clock, so it turns the rings off at once. If clk_ref is stopped
+without it, the selected ring keeps running (about 370 uW) for as long as clk_ref is stopped.
+
+A start at the fall of test_mode is caught because the cycle in which the synchronised
+test_mode falls takes a synchronised start rise of that cycle or of the cycle before, since one
+synchroniser may resolve a cycle before the other.
+
+## Ring side
+
+Two small parts are clocked by the counter's own bits, so that they hold whatever clk_ref does.
+Both are cleared (ring_arm = 0) while the preset is applied and for the whole of test mode.
+
+The wrap count counts q11's falls on q11's own falling edge and saturates at 2, so that no
+fall is lost to sampling, not even at the end of the window.
+
+The watchdog's heartbeat is the cycle counter's two low bits, a Gray count that steps on every
+rising clk_ref edge of SETUP and COUNT and is 00 on the edge that opens the gate. On every q3
+rise (every 16 ring periods) the heartbeat passes a 2-flop synchroniser, cleared to 10, and is
+compared with the value read on the rise before. quiet counts the compares in a row that find it
+unchanged and stops at 3. stall is 3 in a row, the last two compares included, which are still
+in the synchroniser when the counter stops. A stop of clk_ref that holds the heartbeat for 64
+ring periods or more anywhere in the window spans 4 q3 rises, so it is flagged however long it
+lasts. 64 ring periods are 49 ns at 1.3 GHz and 204 ns at code 200. The first read comes 9 ring edges after the gate opens and, for codes of 100 or more,
+before the heartbeat first reaches 10. The watchdog's limits are given under Clock watchdog below.
+
+Both parts are static a few ring periods after the gate closes, so HOLD entry, a whole cycle
+later, reads them without synchronisers.
+
+## Clock gates
+
+Only the input synchronisers run on every clk_ref edge. The reset synchroniser, the sequencer's
+flops, the cycle counter and the capture register each take clk_ref through a latch-and-AND
+clock gate (sg13g2_lgcp_1 in synthesis), opened for an edge only when that edge changes them.
+
+| flops | gate open when |
+|---|---|
+| sequencer | its next value differs from the present one |
+| cycle counter | its next value differs from the present one |
+| capture register | HOLD entry |
+| reset synchroniser | until its release has passed, and again from the assert of rst_n |
+
+A flop that is not clocked keeps its value, which is what it would load, so the outputs are
+those of the same flops clocked on every edge.
+
+The flow (doc/flow.md) times three clocks, asynchronous to each other: clk_ref (20 ns) with
+its gated branches, q[3] rising (12.0 ns at the fastest ring) and q[11] falling. The HOLD-entry
+reads of the watchdog and of the q11 fall count are static by construction and are false
+paths. The heartbeat enters the q3 domain through its synchroniser.
+
+## Benches
 
 The controller (rtl/codmon_ctrl.sv) is checked in Icarus by two benches under benches/logic/.
 The self-checking bench (ctrl_tb.sv) runs the controller around the real-number model of both
@@ -15,7 +124,7 @@ error (the benches stop themselves after a fixed number of clk_ref cycles) or do
 its figure line exactly once. The simulations' own output goes to stderr and to ctrl_tb.log
 and reset_tb.log in the run's folder (build/logic/ under `make logic`).
 
-## How a measurement is checked
+### How a measurement is checked
 
 The bench samples every output 1 ns after each rising clk_ref edge. A measurement is launched on
 the 3rd rising edge after start rises at the pin, and every sample from two edges before the
@@ -36,7 +145,7 @@ The loaded code_sel must name the measured ring. Where the ring counts, the code
 1 of f x 640 ns - 1, where f is worked out from the model's own parameters at the bench's
 1.2 V and 27 C (735.62 MHz for the N ring, so 469.80, and 675.51 MHz for the P ring, so 431.33).
 
-## Checks at every edge
+### Checks at every edge
 
 | check | what must hold |
 |---|---|
@@ -47,7 +156,7 @@ The loaded code_sel must name the measured ring. Where the ring counts, the code
 | test_out_idle | from the 3rd edge after test_mode falls, tm and test_out are 0 and test_out does not rise |
 | test_mode_pin | from the 3rd edge after test_mode rises, tm is 1 |
 
-## Cases
+### Cases
 
 Each case is a task of ctrl_tb.sv. Start edges lie at 0.5 to 17 ns after a rising clk_ref edge,
 as listed, so that the synchronisers see them at known edges.
@@ -83,7 +192,7 @@ The R5 case r5_start_straddles_edge is the only one that takes the controller's 
 synchronised a cycle before test_mode's fall. A start that rises with or after that fall at the
 pin reaches the sequencer no earlier than the fall, so those cases pass without that path.
 
-## Clock watchdog
+### Clock watchdog
 
 The watchdog (rtl/codmon_ctrl.sv, ring side) samples the heartbeat, the cycle counter's two
 Gray-coded low bits, on every rise of q3, once every 16 ring periods, and clears valid once
@@ -95,7 +204,8 @@ are still in the synchroniser when the counter stops, and valid counts them too,
 the window's last cycle is caught like any other.
 
 Each heartbeat value lasts 20 ns while clk_ref runs. At the fastest ring of the design
-(1.33 GHz) q3 rises 12.0 ns apart, so no more than two rises read one value. Down to code 171
+(1.33 GHz) q3 rises 12.0 ns apart, so no more than two rises read one value. At code 200 they
+come 51 ns apart. Down to code 171
 (q3 rises 60 ns apart) the Gray count moves one to three steps between rises and every rise
 reads a new value. A ring above 2.4 GHz (code 1535) puts four rises in one 20 ns value, and
 valid then reads 0 without a stop.
@@ -130,7 +240,7 @@ in the window's last cycle, where its last compares were still in its synchronis
 counter stopped. The present one gives up rings above 2.4 GHz, 1.8 times the fastest ring of
 the design, and below code 171, under the 200 that firmware accepts.
 
-## Reset test
+### Reset test
 
 reset_tb.sv drives rst_n low in four states and counts the output bits (en_n, en_p, sel_o,
 cnt_gate, cnt_rst, tm, code, code_sel, valid, done: 21 in all) that are X or Z. It counts them
@@ -144,7 +254,7 @@ again with defined inputs.
 | test_mode_unknown | in test mode, then sel and test_mode X | stopped low | 0, 1, 1 |
 | done_rst_n_unknown | done = 1 after a measurement, inputs X, rst_n passes through X | running | 0, 0, 0 |
 
-## Figures
+### Figures
 
 `signoff sim signoff/codmon.toml logic`, run on the sources of this page's commit
 (2026-12-25), gave `failures = 0` and `reset_unknowns = 0` (rows logic_bench and logic_reset
@@ -164,7 +274,7 @@ twice" instead of "q11 fell exactly once". Applied with `patch -p1` to a copy of
 sources, benches/logic/run_logic.py gave `failures = 1` from the line
 `FAIL dr8_dead_ring: valid 1, expected 0`, so the row logic_bench misses.
 
-## Limits of the benches
+### Limits of the benches
 
 The simulation has no delays inside the controller and no metastable flops. The pin rules'
 windows are exercised by placing pin edges on either side of a clock edge, not by a flop that

@@ -1,0 +1,147 @@
+# Cells
+
+The transistor part of Codmon is hand-written SPICE under cells/, one block a file. Each device
+carries the reason for its size in a short comment; this page gives how each block works, its
+ports and the longer reasons. The sizing history is in doc/ring_budgets.md and
+doc/failures.md. Every device is an sg13_lv device at the minimum length of 0.13 um.
+
+| cell | contains | ports |
+|---|---|---|
+| ratioed_n | N-sensitive ratioed inverter | in out vdd vgn vss |
+| ratioed_p | P-sensitive ratioed inverter | in out vdd vgp vss |
+| ro_n | N-sensitive ring oscillator | en out vdd vss |
+| ro_p | P-sensitive ring oscillator | en out vdd vss |
+| ro_pair | both rings side by side, the block that has a layout | en_n en_p out_n out_p vdd vss |
+| ro_sel | ring selector and restoring buffer | in_n in_p sel out vdd vss |
+| icg | clock gate | clk gate gclk vdd vss |
+| tff | toggle flip-flop with asynchronous preset | clk rst q qb vdd vss |
+| cnt12 | 12-bit ripple counter behind the clock gate | clk gate rst q0 .. q11 vdd vss |
+| tm_drv | test-pin gate and pad driver | tm q5 tout vdd vss |
+| codmon_ana | transistor top: ring pair, selector, counter, test-pin driver | en_n en_p sel_o cnt_gate cnt_rst tm q0 .. q11 test_out vdd vss |
+
+## Ratioed inverters
+
+The delay cells follow Lidholm, "Fully Digital Process Variation Sensor for High Performance
+System-on-a-Chip" (Linkoping University), section 3.1.2, Figure 3.1.2 (a) and (b). A ratioed
+inverter has one active device polarity only.
+
+In ratioed_n an NMOS pull-down works against an rppd resistor to vdd. The fall is set by the
+NMOS (the own device), the rise by rppd times the node load (a fixed share), and the next
+stage's NMOS threshold sets where the rise is seen (the own device again). vgn is the ring's
+footer rail, the NMOS source. ratioed_p is the twin: a PMOS pull-up from the header rail vgp
+against rppd to vss, with vdd as the PMOS body.
+
+The pull-down of ratioed_n is two repeated instances of 0.4 by 0.13 um in parallel. At the
+minimum length the ring's NMOS sensitivity is near 7.5 % a corner. Each instance has its own
+mismatch draw, so the 2 nm of L per instance (1.5 % of current) averages over 10 devices a
+ring. sigma(Vth) is 3.9 mV um / sqrt(0.052 um2) = 17 mV per instance (Pelgrom). With the drawn
+wiring, one stage 3 sigma weak at ss, 1.08 V, 125 C and rppd bcs reads 0.174 V low, within the
+0.2 V level budget.
+
+The pull-up of ratioed_p is two repeated instances of 1 by 0.13 um. The PMOS gives about 3.6
+times less current than an NMOS of the same size, so at L = 0.3 um a stage strong enough for the
+level budget would run near 0.25 GHz. At the minimum length the ring runs near 0.77 GHz and its
+PMOS sensitivity is near 8.5 % a corner. The minimum length breaks the L >= 0.3 um rule, which
+is why the device is two instances with their own mismatch draws. sigma(Vth) is 2.2 mV um /
+sqrt(0.13 um2) = 6 mV per instance.
+
+Both loads are rppd strips 0.5 um wide (the minimum width, least body capacitance) by 38 um:
+76 squares, 19.8 kohm at 260 ohm/sq, body to vss. They set the N ring near 0.75 GHz and draw
+about 55 uA per low stage. The strips are drawn straight (b = 0), so the layout's strips are the
+schematic's.
+
+## Rings
+
+ro_n is five ratioed_n stages, a reshaper that restores rail-to-rail swing and closes the loop,
+an NMOS footer for power-down and a buffered tap. The loop is a0, five stages, a5, the reshaper
+inverter, b, the enable NAND2 of b and en, and back to a0: seven inversions. The other device
+(PMOS) makes two edges a period, b rising and a0 rising. The reshaper's PMOS are several times
+wider than its NMOS, so those edges are short and the inverter's threshold sits high, far above
+the stages' V_OL (level budget, DR4).
+
+| device | size | reason |
+|---|---|---|
+| footer XMF | 4 um, 4 fingers | carries the 2 to 3 low stages (about 160 uA) with about 10 mV on vgn; off, the stages float high through rppd with no static current |
+| reshaper inverter | PMOS 12 um, NMOS 2 um | threshold near 0.7 V, 0.4 V above the stages' V_OL; b rises in a few ps |
+| NAND2 | b on the NMOS nearest the output and on a 4 um PMOS; en on the bottom NMOS and a 0.5 um PMOS | fast a0 rise; the small PMOS holds a0 high while the ring is off |
+| tap | from a3, first inverter PMOS 1 um against NMOS 0.3 um | no load on the reshaper's PMOS edges; the skewed inverter reads V_OL as low, the second drives the selector and its wire |
+| row-end dummies | a shorted copy of a stage's pair beyond each end | the end stages see the same neighbours as the inner ones |
+
+ro_p is the twin: five ratioed_p stages, a reshaper (inverter, then enable NAND2), a PMOS header
+driven from en through an inverter inside the cell, and a buffered tap. The other device (NMOS)
+makes b falling and a0 falling. The reshaper's NMOS are several times wider than its PMOS, which
+also puts the inverter's threshold low, far below the stages' V_OH.
+
+| device | size | reason |
+|---|---|---|
+| header XMH | 8 um, 4 fingers | carries the 2 to 3 high stages (about 150 uA) with about 20 mV on vgp; off, the stages rest low through rppd |
+| reshaper inverter | NMOS 6 um, PMOS 2 um | threshold near 0.45 V, well below V_OH; b falls in a few ps |
+| NAND2 | b on a 4 um NMOS nearest the output and a 2 um PMOS; en on a 4 um NMOS and a 0.5 um PMOS | fast a0 fall; the stack is not the slow side |
+| tap | from a3, first inverter skewed low | reads V_OH as high |
+| row-end dummies | as in ro_n, on vdd | |
+
+In ro_pair each ring has its own enable and only the selected one runs. Dummy load strips at
+both ends of the array give every strip the same neighbours.
+
+## Selector
+
+ro_sel is a transmission-gate multiplexer of the two ring taps followed by a restoring buffer
+of two inverters. sel = 0 passes in_n and sel = 1 passes in_p; sel is inverted inside. The
+inputs are the rings' buffered taps (a driver like inv_2). out drives the clock gate's clk input
+and about 5 fF of wire with a 10 to 90 % edge of at most 100 ps. The sizes give near-equal rise
+and fall, so the ring's duty cycle reaches the counter almost unchanged. Each gate is about
+2 kohm with both devices on, so the RC on the shared node stays well under 10 ps. The output
+stage gives 90 ps at ss, 1.08 V, 125 C, the slowest crossing.
+
+## Clock gate
+
+icg gives gclk = clk AND (gate latched while clk is low), so only whole pulses pass, and gate
+may be asynchronous to clk. The latch is a clocked inverter (on at clk = 0) from gate to l1, an
+inverter from l1 to en, and a clocked keeper (on at clk = 1) from en back to l1, so en is frozen
+for the whole high phase of clk. The output is nand(clk, en) then an inverter, sized so that
+gclk keeps the duty of clk, because a short high phase starves the first flip-flop's master.
+The gate passes 1.3 GHz at 35 to 65 % duty and 2.6 GHz at 50 % duty at ss, 1.08 V, -40 C.
+
+| device | reason |
+|---|---|
+| clock inverter (0.42/0.64 um) | drives two latch clock gates (about 1 um); the clk load is power |
+| latch input stack (1.0 and 0.64 um) | must flip l1 and en within a 110 ps low phase, before the keeper engages at ss, -40 C |
+| enable inverter (0.64/1.0 um) | fanout about 1.5, so en settles before the keeper engages |
+| keeper (0.3 um) | weak, because the latch input is off whenever it is on |
+| NAND pull-down stack (1.4 um) | gclk rises as fast as it falls, so the duty is kept; en settles half a period early |
+| output inverter (0.64/1.4 um) | drives tff0's clock (about 4 fF) and the wire; a PMOS twice the NMOS keeps the high phase |
+
+## Flip-flop and counter
+
+tff is a static falling-edge toggle flip-flop, a clocked-inverter (C2MOS) master-slave with an
+asynchronous preset. rst = 1 presets q = 1 and qb = 0. The toggle loop has three stages: CI1 (on
+at clk = 1) from qi to mB, CI3 (on at clk = 0) from mB to sB, and an inverter from sB to qi, so
+qi takes its old value inverted on each falling clk edge. Each latch node is held by a clocked
+keeper whenever its input stage is off, so there is no dynamic node. CI2 (on at clk = 0) is a
+clocked nand(mA, rstb) onto mB, and CI4 (on at clk = 1) a clocked nor(qi, rst) onto sB. With
+rst = 1 they force mB = 1 (at clk = 0 the slave then takes sB = 0) and sB = 0 (at clk = 1), so
+qi = q = 1 at either clock level and the preset never fights a driven node. One local clkn is
+used, because clocked inverters are free of 0-0 and 1-1 clock overlap races. q and qb are
+buffered outside the loop. In each clocked inverter the clock devices sit next to the output.
+The cell is sized for a 2.6 GHz toggle at 35 to 65 % duty at ss,
+1.08 V, -40 C. The preset inverter is small, because the preset is released 20 ns before the
+first edge.
+
+cnt12 counts falling edges. icg forms the window; tff0 is clocked by gclk and tff k+1 by q k (a
+falling q k is the carry). rst presets every bit to 1 (4095), so the first falling edge of gclk
+gives 0 and code = edges - 1. The wire loads are estimates for a row of abutted cells plus the
+route of each bit to the reader; q5 carries 1 fF more for its route to tm_drv.
+
+## Test-pin driver
+
+tm_drv gives tout = tm AND q5 and drives the pad's core-side input (0.5 pF) with 10 to 90 %
+edges of at most 1 ns at ss, 1.08 V, -40 C. q5 is also a counter bit, so it sees only one small
+NAND input (about 1 fF). The NAND is followed by three inverters that taper by about 3 to 3.5 a
+stage up to the pad load.
+
+## Transistor top
+
+codmon_ana holds the ring pair, the selector, the 12-bit counter with its clock gate, and the
+test-pin driver. The controller (rtl/codmon_ctrl.sv, doc/logic.md) drives en_n, en_p, sel_o,
+cnt_gate, cnt_rst and tm, and reads q0 to q11. The selected ring's clock from the selector to
+the counter is about 20 um of Metal2, estimated at 3 fF.
