@@ -12,11 +12,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: setup all layout demo test logic watchdog-sweep check blocks stall crossings analysis flow noise thermometer-sweep dvs-example clean
 
+all: $(VVP) layout
+
 # Python packages that the project imports
 setup:
 	python3 -m pip install -q --disable-pip-version-check pytest numpy klayout
-
-all: $(VVP) layout
 
 layout: $(GDS)
 

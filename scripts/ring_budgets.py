@@ -49,7 +49,7 @@ def wires(ring, extracted=EXTRACTED):
     return lines
 
 
-# Device lines of the cells, as committed
+# Device lines of the cells before the change taken (doc/ring_budgets.md)
 N_STAGE = "XM1B out in vgn vss sg13_lv_nmos w=0.3u l=0.13u ng=1"
 P_STAGE = "XM1B out in vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1"
 N_LOAD = "XR1 vdd out vss rppd w=0.5u l=38u b=0"

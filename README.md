@@ -3,12 +3,12 @@
 Codmon reads the speed of a die's NMOS and PMOS devices as two independent 12-bit codes. Each
 code comes from a ring oscillator whose delay cells have one active device polarity only (a
 ratioed inverter: an NMOS pull-down, or a PMOS pull-up, against an rppd resistor), counted by a
-12-bit ripple counter during 32 cycles (640 ns) of a 50 MHz reference. Power-management
-firmware places the die on the corner map from the code pair and sets the supply under dynamic
-voltage scaling, and a tester reads the selected ring divided by 64 on a test pin. The design
-is on IHP SG13G2 sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). The technique
-follows Lidholm, "Fully Digital Process Variation Sensor for High Performance System-on-a-Chip"
-(Linkoping University), sections 3.1.2 and 3.1.3.
+12-bit ripple counter during 32 cycles (640 ns) of a 50 MHz reference. Power-management firmware
+places the die on the corner map from the code pair and sets the supply under dynamic voltage
+scaling, and a tester reads the selected ring divided by 64 on a test pin. The design is on IHP
+SG13G2 sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). The technique follows Lidholm,
+"Fully Digital Process Variation Sensor for High Performance System-on-a-Chip" (Linkoping
+University), sections 3.1.2 and 3.1.3.
 
 ```
                       codmon_ana (transistors)
@@ -23,17 +23,32 @@ follows Lidholm, "Fully Digital Process Variation Sensor for High Performance Sy
      pins: clk_ref rst_n start sel test_mode ─► code[11:0] code_sel valid done
 ```
 
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V), one domain |
+| clk_ref | in | 50 MHz reference, the time base of every code |
+| rst_n | in | asynchronous assert, synchronous release: rings off, counter preset, done = valid = 0. The assert needs no clock and turns the rings off at once, so rst_n must be asserted before clk_ref is stopped and held until clk_ref runs again, otherwise the selected ring keeps running while clk_ref is stopped. A start held high while rst_n is released starts a measurement |
+| start | in | asynchronous; a rising edge starts one measurement, ignored while one runs or in test mode. It must stay high for at least two clk_ref cycles, and low for at least two before each rising edge. A start that rises with or after the fall of test_mode starts a measurement |
+| sel | in | 0 = N ring, 1 = P ring, stable from 1 cycle before start to 3 cycles after. In test mode the selected ring follows sel, and test_out is the new ring's from the 9th clk_ref edge after sel moves |
+| test_mode | in | asynchronous tester pin: aborts any measurement, the selected ring free-runs, test_out = q5 |
+| code[11:0], code_sel, valid | out | capture register, loaded once per measurement, never changed while done = 1 |
+| done | out | falls within 3 reference cycles of start, rises one cycle after capture |
+| test_out | out | f_osc/64 in test mode, 0 otherwise; drives the pad's core-side input (0.5 pF) |
+
 code is the number of falling ring edges in the window minus one, so f_code = (code + 1)/640 ns.
-Firmware uses a code only when valid = 1 and it lies in 200 to 3500. The pins, timing and
-figures are in the datasheet (doc/datasheet.md).
+valid = 1 when the first edge arrived, the counter did not wrap and clk_ref did not stop inside
+the window. Firmware uses a code only when valid = 1 and it lies in 200 to 3500. The timing
+and every figure are in the datasheet (doc/datasheet.md), and the controller's states and
+watchdog in doc/logic.md.
 
 ## Running
 
 You need the machine's EDA tools (ngspice 45 with OSDI, Icarus Verilog 13, the IHP SG13G2 kit
 under $PDK_ROOT) and **signoff**, the sign-off command, which judges every row of the
-specification. The last line of `signoff run` is the verdict, and only a last line of
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
-signoff/pending.
+specification. The last line of `signoff run` is the verdict, and only a last line of **SIGNOFF
+PASS** is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
     make demo      # main job: the whole circuit on transistors at tt, both codes and frequencies
     make check     # CI's test command: the tests, the layout rule script, then signoff run
@@ -45,16 +60,15 @@ the CI job (doc/ci.md). The other make targets and the scripts are listed in doc
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 6fb3a23
-(2026-12-25, 8 cores, 30.7 minutes, 221 CPU-minutes): `make check` ran the 197 tests, the
-layout rule script, `signoff run` on signoff/ro_pair.toml (**SIGNOFF PASS**) and on
-signoff/codmon.toml (**SIGNOFF OPEN**, not signed off). Every row of the specification was met.
-The two project rows of the thermometer mode failed and are on signoff/pending, as are the
-architecture's budgets not yet met. The ring pair ran from its extracted layout in every bench,
-and the selector, counter, clock gate and test-pin driver from their schematics. signoff's
-status column says "on the schematic" for every row of codmon.toml although the rings ran
-extracted. An earlier clean-clone run, of ef6198a (the same circuits), gave the same figures and
-failed only on the planted narrow-footer fault, which the wider N pull-downs no longer made miss
-its row (doc/failures.md).
+(2026-12-25, 8 cores, 30.7 minutes, 221 CPU-minutes): `make check` ran the 197 tests, the layout
+rule script, `signoff run` on signoff/ro_pair.toml (**SIGNOFF PASS**) and on signoff/codmon.toml
+(**SIGNOFF OPEN**, not signed off). Every row of the specification was met. The two project rows
+of the thermometer mode failed and are on signoff/pending, as are the architecture's budgets not
+yet met. The ring pair ran from its extracted layout in every bench, and the selector, counter,
+clock gate and test-pin driver from their schematics. signoff's status column says "on the
+schematic" for every row of codmon.toml although the rings ran extracted. An earlier clean-clone
+run, of ef6198a (the same circuits), gave the same figures and failed only on the planted
+narrow-footer fault, which the wider N pull-downs no longer made miss its row (doc/failures.md).
 
 | figure | limit | result |
 |---|---|---|

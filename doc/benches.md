@@ -1,14 +1,14 @@
 # Benches
 
-The rows of the specification are measured by plain ngspice decks under benches/, run by
-signoff at each corner (`signoff sim signoff/codmon.toml BENCH --corner C`). A deck's figures
-are read from its waveforms by the post-scripts benches/*_post.py, which use benches/measure.py.
-The decks write their waveforms with wrdata, wr_singlescale and wr_vecnames. Each function of
+The rows of the specification are measured by plain ngspice decks under benches/, run by signoff
+at each corner (`signoff sim signoff/codmon.toml BENCH --corner C`). A deck's figures are read
+from its waveforms by the post-scripts benches/*_post.py, which use benches/measure.py. The
+decks write their waveforms with wrdata, wr_singlescale and wr_vecnames. Each function of
 measure.py reads like its equation and raises MeasureError when its input cannot carry the
-figure, and a post-script then exits non-zero and prints no figure.
-Every bench input comes from an ideal source through 100 ohm with 200 ps edges, as the
-controller's output buffers would drive it. clk_ref is 50 MHz with rising edges at
-10 ns + k x 20 ns. The controller's own benches in Icarus are described in doc/logic.md.
+figure, and a post-script then exits non-zero and prints no figure. Every bench input comes from
+an ideal source through 100 ohm with 200 ps edges, as the controller's output buffers would
+drive it. clk_ref is 50 MHz with rising edges at 10 ns + k x 20 ns. The controller's own benches
+in Icarus are described in doc/logic.md.
 
 ## How codes are counted
 
@@ -54,9 +54,9 @@ corner.
 | 710 ns | rings off, one cycle after the gate closes |
 | 720 ns | end of the run |
 
-The N path's gclk falls once as the ring starts, while the counter is still preset. Its idle
-tap rests high, so the clock gate's latch closes with whatever state the operating point gave
-it. The bench therefore counts falling edges only from the gate's rise on.
+The N path's gclk falls once as the ring starts, while the counter is still preset. Its idle tap
+rests high, so the clock gate's latch closes with whatever state the operating point gave it.
+The bench therefore counts falling edges only from the gate's rise on.
 
 The deck runs trapezoidal integration on KLU with a 20 ps maximum step. The step, not the
 truncation error, sets the ring's frequency error: 0.08 to 0.21 % slow against a 5 ps gear run
@@ -68,11 +68,11 @@ and move no frequency by more than 1e-5. doc/ci.md has the runs behind these set
 
 The conversion bench (benches/conversion.sp, benches/conversion_post.py) runs the whole circuit
 on transistors for one N measurement and then one P measurement. The controller's RTL
-(rtl/codmon_ctrl.sv, built to build/rtl/codmon_ctrl.vvp) runs in Icarus through d_cosim. Each
-of its outputs into the macro passes a kit sg13g2_buf_2 at transistor level, so no bridge drives
-an analog block. code, code_sel, valid and done go to the SoC, not to the macro, so their
-bridges drive them unloaded, since a load on an ideal bridge moves no figure. Each q pin is
-loaded by one kit cell input, the controller's input cell. test_out drives the pad's 0.5 pF.
+(rtl/codmon_ctrl.sv, built to build/rtl/codmon_ctrl.vvp) runs in Icarus through d_cosim. Each of
+its outputs into the macro passes a kit sg13g2_buf_2 at transistor level, so no bridge drives an
+analog block. code, code_sel, valid and done go to the SoC, not to the macro, so their bridges
+drive them unloaded, since a load on an ideal bridge moves no figure. Each q pin is loaded by
+one kit cell input, the controller's input cell. test_out drives the pad's 0.5 pF.
 
 | time | event |
 |---|---|
@@ -91,10 +91,10 @@ outputs to the second, each bus MSB first. The 200 ps output delay stands for a 
 output cell; a shorter one makes ngspice cut its step at every output change.
 
 The deck runs with reltol = 3e-3. Every figure compares the run's waveforms with each other (the
-code with the ring that it counted), and a looser tolerance moves them together; it cuts the
-run by a third. ngspice sets trtol to 1 whenever XSPICE devices are present, which held the step
-near 30 ps through every ring period, so the deck sets xtrtol = 7 and the step rests at its
-50 ps maximum. A larger maximum step does not pay, because each step then takes more Newton
+code with the ring that it counted), and a looser tolerance moves them together; it cuts the run
+by a third. ngspice sets trtol to 1 whenever XSPICE devices are present, which held the step
+near 30 ps through every ring period, so the deck sets xtrtol = 7 and the step rests at its 50
+ps maximum. A larger maximum step does not pay, because each step then takes more Newton
 iterations.
 
 ## testmode
@@ -127,11 +127,11 @@ bounds after it by a whole period.
 ## startup
 
 The start-up bench (benches/startup.sp) runs the ring pair with its loads (the selector, then
-the counter's clock gate and first flip-flop). en_n rises at 5 ns and falls at 35 ns; en_p
-rises at 40 ns and falls at 70 ns; sel moves at 37 ns. The level budget (DR4) allows a low level
-of at most 0.2 V for an inner N stage and a high level of at least vdd - 0.2 V for an inner P
-stage. The reshaper inputs are measured too, because their margin to the reshaper's threshold is
-where a lock-up would start.
+the counter's clock gate and first flip-flop). en_n rises at 5 ns and falls at 35 ns; en_p rises
+at 40 ns and falls at 70 ns; sel moves at 37 ns. The level budget (DR4) allows a low level of at
+most 0.2 V for an inner N stage and a high level of at least vdd - 0.2 V for an inner P stage.
+The reshaper inputs are measured too, because their margin to the reshaper's threshold is where
+a lock-up would start.
 
 ## powerdown
 
@@ -166,11 +166,11 @@ copies side by side, each on its own supplies (all at vdd).
 | s | 0.736 GHz, the N ring at tt on the extracted pair (code 470) | Ns = 100 | 99 |
 | f | 2.6 GHz, twice the fastest ring, the first flip-flop's limit | Nf = 400 | 399 |
 
-The stand-in is a square wave (20 ps edges) through 100 ohm into a kit nand2_1 (the ring
-enable) and a kit inv_2 (the ring's buffered tap). The gate (a kit buf_2) switches at 3/4 of a
-source period, half a low phase away from every latch closing of the clock gate, so exactly N
-whole pulses pass. edges = N only if gclk's N-th fall is also its last, so the bench checks a
-count and not a time. The preset is released 20 ns before the gates open. After the window the
+The stand-in is a square wave (20 ps edges) through 100 ohm into a kit nand2_1 (the ring enable)
+and a kit inv_2 (the ring's buffered tap). The gate (a kit buf_2) switches at 3/4 of a source
+period, half a low phase away from every latch closing of the clock gate, so exactly N whole
+pulses pass. edges = N only if gclk's N-th fall is also its last, so the bench checks a count
+and not a time. The preset is released 20 ns before the gates open. After the window the
 stand-in stops (ring off), the held codes are read, and the supply current is averaged with the
 counters holding their codes (p_active over the window less 5 ns at each end; i_hold with the
 0.736 GHz copy holding code 99).
@@ -198,8 +198,8 @@ benches/blocks/tm_drv.sp drives the test-pin driver into the pad's 0.5 pF with t
 ### ring_noise
 
 benches/blocks/ring_noise.sp (`make noise`) estimates the code's noise from .noise of one
-ratioed stage of each ring, biased at its switching point and loaded by the next stage and
-2.5 fF of wire, and the steepest slope of an inner stage in a running ring. White jitter at 12
+ratioed stage of each ring, biased at its switching point and loaded by the next stage and 2.5
+fF of wire, and the steepest slope of an inner stage in a running ring. White jitter at 12
 crossings a period is accumulated over the 640 ns window.
 
 ### ctrl_cosim
@@ -223,8 +223,8 @@ preset again at 1150 ns) in series with a pulse train of the whole toggles of an
 toggles every 2^k edges). The first edge takes the count from 4095 to 0, so q11 falls once,
 early in COUNT. The expected results are a 640 ns gate, 20 ns from the fall of cnt_rst to the
 rise of cnt_gate, done falling 2 to 3 cycles after start, code 199 with valid 1 and code_sel 0,
-then code 4095 with valid 0 and code_sel 1, and the gate opening 8 to 9 cycles after a
-test_mode rise or a sel change.
+then code 4095 with valid 0 and code_sel 1, and the gate opening 8 to 9 cycles after a test_mode
+rise or a sel change.
 
 ngspice 45 folds the d_cosim model line to lower case, the sim_args path included. The project
 root must therefore have no capital letters, otherwise Icarus reports "Unable to open input
@@ -234,10 +234,10 @@ file" and the outputs stay 0 (the measures then fail) or the run stalls.
 
 benches/blocks/ctrl_stall.sp runs the controller in Icarus through d_cosim together with a
 behavioural ring pair, clock gate and ripple counter (benches/blocks/ctrl_ring.sv, built with
-the controller into build/rtl/ctrl_ring.vvp). The ring keeps counting while en and the gate
-stay high, whatever clk_ref does. The N ring runs at 787 MHz (code 503) and the P ring at
-703 MHz. clk_ref is a running clock multiplied by a run signal that is switched only while the
-clock is low.
+the controller into build/rtl/ctrl_ring.vvp). The ring keeps counting while en and the gate stay
+high, whatever clk_ref does. The N ring runs at 787 MHz (code 503) and the P ring at 703 MHz.
+clk_ref is a running clock multiplied by a run signal that is switched only while the clock is
+low.
 
 | measurement | time | stimulus | expected |
 |---|---|---|---|
@@ -279,8 +279,8 @@ The rppd, thermometer and model benches are Python commands that build their own
 signoff's corner files (benches/command.py). The model bench (benches/model.py) takes fit points
 and mismatch samples from short runs of benches/model_ring.sp, uses the code deck as its
 transistor reference, and runs the model in Icarus around the controller with
-benches/model_tb.sv; its use is in doc/datasheet.md. The rppd bench (benches/rppd.py) runs the model's
-ring deck at rppd typ, bcs and wcs and gives each ring's code from its frequency, f x 640 ns - 1.
-The shift of a code is the shift of its ring's frequency, so the window is not simulated. The
-thermometer bench (benches/thermometer.py) runs the P ring at 0.75 V and five temperatures, and
-is described in doc/thermometer.md.
+benches/model_tb.sv; its use is in doc/datasheet.md. The rppd bench (benches/rppd.py) runs the
+model's ring deck at rppd typ, bcs and wcs and gives each ring's code from its frequency, f x
+640 ns - 1. The shift of a code is the shift of its ring's frequency, so the window is not
+simulated. The thermometer bench (benches/thermometer.py) runs the P ring at 0.75 V and five
+temperatures, and is described in doc/thermometer.md.

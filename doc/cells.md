@@ -2,8 +2,8 @@
 
 The transistor part of Codmon is hand-written SPICE under cells/, one block a file. Each device
 carries the reason for its size in a short comment; this page gives how each block works, its
-ports and the longer reasons. The sizing history is in doc/ring_budgets.md and
-doc/failures.md. Every device is an sg13_lv device at the minimum length of 0.13 um.
+ports and the longer reasons. The sizing history is in doc/ring_budgets.md and doc/failures.md.
+Every device is an sg13_lv device at the minimum length of 0.13 um.
 
 | cell | contains | ports |
 |---|---|---|
@@ -33,10 +33,10 @@ against rppd to vss, with vdd as the PMOS body.
 
 The pull-down of ratioed_n is two repeated instances of 0.4 by 0.13 um in parallel. At the
 minimum length the ring's NMOS sensitivity is near 7.5 % a corner. Each instance has its own
-mismatch draw, so the 2 nm of L per instance (1.5 % of current) averages over 10 devices a
-ring. sigma(Vth) is 3.9 mV um / sqrt(0.052 um2) = 17 mV per instance (Pelgrom). With the drawn
-wiring, one stage 3 sigma weak at ss, 1.08 V, 125 C and rppd bcs reads 0.174 V low, within the
-0.2 V level budget.
+mismatch draw, so the 2 nm of L per instance (1.5 % of current) averages over 10 devices a ring.
+sigma(Vth) is 3.9 mV um / sqrt(0.052 um2) = 17 mV per instance (Pelgrom). With the drawn wiring,
+one stage 3 sigma weak at ss, 1.08 V, 125 C and rppd bcs reads 0.174 V low, within the 0.2 V
+level budget.
 
 The pull-up of ratioed_p is two repeated instances of 1 by 0.13 um. The PMOS gives about 3.6
 times less current than an NMOS of the same size, so at L = 0.3 um a stage strong enough for the
@@ -45,9 +45,9 @@ PMOS sensitivity is near 8.5 % a corner. The minimum length breaks the L >= 0.3 
 is why the device is two instances with their own mismatch draws. sigma(Vth) is 2.2 mV um /
 sqrt(0.13 um2) = 6 mV per instance.
 
-Both loads are rppd strips 0.5 um wide (the minimum width, least body capacitance) by 38 um:
-76 squares, 19.8 kohm at 260 ohm/sq, body to vss. They set the N ring near 0.75 GHz and draw
-about 55 uA per low stage. The strips are drawn straight (b = 0), so the layout's strips are the
+Both loads are rppd strips 0.5 um wide (the minimum width, least body capacitance) by 38 um: 76
+squares, 19.8 kohm at 260 ohm/sq, body to vss. They set the N ring near 0.75 GHz and draw about
+55 uA per low stage. The strips are drawn straight (b = 0), so the layout's strips are the
 schematic's.
 
 ## Rings
@@ -85,13 +85,13 @@ both ends of the array give every strip the same neighbours.
 
 ## Selector
 
-ro_sel is a transmission-gate multiplexer of the two ring taps followed by a restoring buffer
-of two inverters. sel = 0 passes in_n and sel = 1 passes in_p; sel is inverted inside. The
-inputs are the rings' buffered taps (a driver like inv_2). out drives the clock gate's clk input
-and about 5 fF of wire with a 10 to 90 % edge of at most 100 ps. The sizes give near-equal rise
-and fall, so the ring's duty cycle reaches the counter almost unchanged. Each gate is about
-2 kohm with both devices on, so the RC on the shared node stays well under 10 ps. The output
-stage gives 90 ps at ss, 1.08 V, 125 C, the slowest crossing.
+ro_sel is a transmission-gate multiplexer of the two ring taps followed by a restoring buffer of
+two inverters. sel = 0 passes in_n and sel = 1 passes in_p; sel is inverted inside. The inputs
+are the rings' buffered taps (a driver like inv_2). out drives the clock gate's clk input and
+about 5 fF of wire with a 10 to 90 % edge of at most 100 ps. The sizes give near-equal rise and
+fall, so the ring's duty cycle reaches the counter almost unchanged. Each gate is about 2 kohm
+with both devices on, so the RC on the shared node stays well under 10 ps. The output stage
+gives 90 ps at ss, 1.08 V, 125 C, the slowest crossing.
 
 ## Clock gate
 
@@ -99,8 +99,8 @@ icg gives gclk = clk AND (gate latched while clk is low), so only whole pulses p
 may be asynchronous to clk. The latch is a clocked inverter (on at clk = 0) from gate to l1, an
 inverter from l1 to en, and a clocked keeper (on at clk = 1) from en back to l1, so en is frozen
 for the whole high phase of clk. The output is nand(clk, en) then an inverter, sized so that
-gclk keeps the duty of clk, because a short high phase starves the first flip-flop's master.
-The gate passes 1.3 GHz at 35 to 65 % duty and 2.6 GHz at 50 % duty at ss, 1.08 V, -40 C.
+gclk keeps the duty of clk, because a short high phase starves the first flip-flop's master. The
+gate passes 1.3 GHz at 35 to 65 % duty and 2.6 GHz at 50 % duty at ss, 1.08 V, -40 C.
 
 | device | reason |
 |---|---|
@@ -118,14 +118,13 @@ asynchronous preset. rst = 1 presets q = 1 and qb = 0. The toggle loop has three
 at clk = 1) from qi to mB, CI3 (on at clk = 0) from mB to sB, and an inverter from sB to qi, so
 qi takes its old value inverted on each falling clk edge. Each latch node is held by a clocked
 keeper whenever its input stage is off, so there is no dynamic node. CI2 (on at clk = 0) is a
-clocked nand(mA, rstb) onto mB, and CI4 (on at clk = 1) a clocked nor(qi, rst) onto sB. With
-rst = 1 they force mB = 1 (at clk = 0 the slave then takes sB = 0) and sB = 0 (at clk = 1), so
-qi = q = 1 at either clock level and the preset never fights a driven node. One local clkn is
-used, because clocked inverters are free of 0-0 and 1-1 clock overlap races. q and qb are
-buffered outside the loop. In each clocked inverter the clock devices sit next to the output.
-The cell is sized for a 2.6 GHz toggle at 35 to 65 % duty at ss,
-1.08 V, -40 C. The preset inverter is small, because the preset is released 20 ns before the
-first edge.
+clocked nand(mA, rstb) onto mB, and CI4 (on at clk = 1) a clocked nor(qi, rst) onto sB. With rst
+= 1 they force mB = 1 (at clk = 0 the slave then takes sB = 0) and sB = 0 (at clk = 1), so qi =
+q = 1 at either clock level and the preset never fights a driven node. One local clkn is used,
+because clocked inverters are free of 0-0 and 1-1 clock overlap races. q and qb are buffered
+outside the loop. In each clocked inverter the clock devices sit next to the output. The cell is
+sized for a 2.6 GHz toggle at 35 to 65 % duty at ss, 1.08 V, -40 C. The preset inverter is
+small, because the preset is released 20 ns before the first edge.
 
 cnt12 counts falling edges. icg forms the window; tff0 is clocked by gclk and tff k+1 by q k (a
 falling q k is the carry). rst presets every bit to 1 (4095), so the first falling edge of gclk

@@ -1,9 +1,9 @@
 # Controller
 
 The controller (rtl/codmon_ctrl.sv, module codmon_ctrl) is synthesisable SystemVerilog. It
-synchronises the pins, runs the measurement sequence on the 50 MHz reference clk_ref, drives
-the transistor top (doc/cells.md) and holds the last code in its capture register. Every time
-on this page is in clk_ref cycles of 20 ns unless it says otherwise.
+synchronises the pins, runs the measurement sequence on the 50 MHz reference clk_ref, drives the
+transistor top (doc/cells.md) and holds the last code in its capture register. Every time on
+this page is in clk_ref cycles of 20 ns unless it says otherwise.
 
 ## Pins
 
@@ -42,9 +42,8 @@ In test mode the selected-ring flop follows the synchronised sel, so a change of
 entry sequence again for the new ring. Leaving test mode returns to IDLE with done = 0, the
 rings off and the gate closed, and the capture register keeps its contents.
 
-valid is 1 when q11 fell exactly once (the first counted edge, 4095 to 0) and the clock
-watchdog did not trip. A dead ring (no fall), a wrap (a second fall) or a stopped clk_ref gives
-0.
+valid is 1 when q11 fell exactly once (the first counted edge, 4095 to 0) and the clock watchdog
+did not trip. A dead ring (no fall), a wrap (a second fall) or a stopped clk_ref gives 0.
 
 ## Timing rules
 
@@ -61,8 +60,8 @@ watchdog did not trip. A dead ring (no fall), a wrap (a second fall) or a stoppe
 The assert of rst_n needs no clock, so it turns the rings off at once. If clk_ref is stopped
 without it, the selected ring keeps running (about 370 uW) for as long as clk_ref is stopped.
 
-A start at the fall of test_mode is caught because the cycle in which the synchronised
-test_mode falls takes a synchronised start rise of that cycle or of the cycle before, since one
+A start at the fall of test_mode is caught because the cycle in which the synchronised test_mode
+falls takes a synchronised start rise of that cycle or of the cycle before, since one
 synchroniser may resolve a cycle before the other.
 
 ## Ring side
@@ -70,8 +69,8 @@ synchroniser may resolve a cycle before the other.
 Two small parts are clocked by the counter's own bits, so that they hold whatever clk_ref does.
 Both are cleared (ring_arm = 0) while the preset is applied and for the whole of test mode.
 
-The wrap count counts q11's falls on q11's own falling edge and saturates at 2, so that no
-fall is lost to sampling, not even at the end of the window.
+The wrap count counts q11's falls on q11's own falling edge and saturates at 2, so that no fall
+is lost to sampling, not even at the end of the window.
 
 The watchdog's heartbeat is the cycle counter's two low bits, a Gray count that steps on every
 rising clk_ref edge of SETUP and COUNT and is 00 on the edge that opens the gate. On every q3
@@ -80,8 +79,9 @@ compared with the value read on the rise before. quiet counts the compares in a 
 unchanged and stops at 3. stall is 3 in a row, the last two compares included, which are still
 in the synchroniser when the counter stops. A stop of clk_ref that holds the heartbeat for 64
 ring periods or more anywhere in the window spans 4 q3 rises, so it is flagged however long it
-lasts. 64 ring periods are 49 ns at 1.3 GHz and 204 ns at code 200. The first read comes 9 ring edges after the gate opens and, for codes of 100 or more,
-before the heartbeat first reaches 10. The watchdog's limits are given under Clock watchdog below.
+lasts. 64 ring periods are 49 ns at 1.3 GHz and 204 ns at code 200. The first read comes 9 ring
+edges after the gate opens and, for codes of 100 or more, before the heartbeat first reaches 10.
+The watchdog's limits are given under Clock watchdog below.
 
 Both parts are static a few ring periods after the gate closes, so HOLD entry, a whole cycle
 later, reads them without synchronisers.
@@ -102,10 +102,10 @@ clock gate (sg13g2_lgcp_1 in synthesis), opened for an edge only when that edge 
 A flop that is not clocked keeps its value, which is what it would load, so the outputs are
 those of the same flops clocked on every edge.
 
-The flow (doc/flow.md) times three clocks, asynchronous to each other: clk_ref (20 ns) with
-its gated branches, q[3] rising (12.0 ns at the fastest ring) and q[11] falling. The HOLD-entry
-reads of the watchdog and of the q11 fall count are static by construction and are false
-paths. The heartbeat enters the q3 domain through its synchroniser.
+The flow (doc/flow.md) times three clocks, asynchronous to each other: clk_ref (20 ns) with its
+gated branches, q[3] rising (12.0 ns at the fastest ring) and q[11] falling. The HOLD-entry
+reads of the watchdog and of the q11 fall count are static by construction and are false paths.
+The heartbeat enters the q3 domain through its synchroniser.
 
 ## Benches
 
@@ -115,14 +115,14 @@ rings and the counter (model/codmon_model.sv) with a 50 MHz clk_ref, and prints 
 with one line for each failed check, naming its case. The reset test (reset_tb.sv) runs the
 controller alone and prints `reset_unknowns = N`. benches/logic/run_logic.py compiles and runs
 both and prints the two figures. signoff runs it as the command bench `logic` for the rows
-logic_bench and logic_reset (each at most 0), and you run it with `make logic`. The benches
-live under benches/ because signoff runs them as a bench beside the decks, while tests/ holds
-the pytest tests of the scripts.
+logic_bench and logic_reset (each at most 0), and you run it with `make logic`. The benches live
+under benches/ because signoff runs them as a bench beside the decks, while tests/ holds the
+pytest tests of the scripts.
 
 run_logic.py prints no figure and exits with 1 when a bench does not compile, stops with an
-error (the benches stop themselves after a fixed number of clk_ref cycles) or does not print
-its figure line exactly once. The simulations' own output goes to stderr and to ctrl_tb.log
-and reset_tb.log in the run's folder (build/logic/ under `make logic`).
+error (the benches stop themselves after a fixed number of clk_ref cycles) or does not print its
+figure line exactly once. The simulations' own output goes to stderr and to ctrl_tb.log and
+reset_tb.log in the run's folder (build/logic/ under `make logic`).
 
 ### How a measurement is checked
 
@@ -140,10 +140,10 @@ launch to a few edges after done rises is compared with the sequence below.
 | 39 | 0 | 0 | 0 | 0 | loaded |
 | 40 on | 0 | 0 | 0 | 1 | loaded |
 
-From the launch on, the other ring's enable and tm stay 0 and sel_o names the measured ring.
-The loaded code_sel must name the measured ring. Where the ring counts, the code must lie within
-1 of f x 640 ns - 1, where f is worked out from the model's own parameters at the bench's
-1.2 V and 27 C (735.62 MHz for the N ring, so 469.80, and 675.51 MHz for the P ring, so 431.33).
+From the launch on, the other ring's enable and tm stay 0 and sel_o names the measured ring. The
+loaded code_sel must name the measured ring. Where the ring counts, the code must lie within 1
+of f x 640 ns - 1, where f is worked out from the model's own parameters at the bench's 1.2 V
+and 27 C (735.62 MHz for the N ring, so 469.80, and 675.51 MHz for the P ring, so 431.33).
 
 ### Checks at every edge
 
@@ -196,28 +196,27 @@ pin reaches the sequencer no earlier than the fall, so those cases pass without 
 
 The watchdog (rtl/codmon_ctrl.sv, ring side) samples the heartbeat, the cycle counter's two
 Gray-coded low bits, on every rise of q3, once every 16 ring periods, and clears valid once
-three compares in a row find the heartbeat unchanged. Its figure of merit is the longest
-clk_ref gap inside the window that it lets pass, in ring periods, because each ring period of a
-gap is one count too many in the code. Four q3 rises fall inside any gap of 64 ring periods,
-so every gap of 64 ring periods or more in any window cycle clears valid. The last two compares
-are still in the synchroniser when the counter stops, and valid counts them too, so a gap in
-the window's last cycle is caught like any other.
+three compares in a row find the heartbeat unchanged. Its figure of merit is the longest clk_ref
+gap inside the window that it lets pass, in ring periods, because each ring period of a gap is
+one count too many in the code. Four q3 rises fall inside any gap of 64 ring periods, so every
+gap of 64 ring periods or more in any window cycle clears valid. The last two compares are still
+in the synchroniser when the counter stops, and valid counts them too, so a gap in the window's
+last cycle is caught like any other.
 
-Each heartbeat value lasts 20 ns while clk_ref runs. At the fastest ring of the design
-(1.33 GHz) q3 rises 12.0 ns apart, so no more than two rises read one value. At code 200 they
-come 51 ns apart. Down to code 171
-(q3 rises 60 ns apart) the Gray count moves one to three steps between rises and every rise
-reads a new value. A ring above 2.4 GHz (code 1535) puts four rises in one 20 ns value, and
-valid then reads 0 without a stop.
+Each heartbeat value lasts 20 ns while clk_ref runs. At the fastest ring of the design (1.33
+GHz) q3 rises 12.0 ns apart, so no more than two rises read one value. At code 200 they come 51
+ns apart, and down to code 171 (q3 rises 60 ns apart) the Gray count moves one to three steps
+between rises and every rise reads a new value. A ring above 2.4 GHz (code 1535) puts four rises
+in one 20 ns value, and valid then reads 0 without a stop.
 
-The watchdog of commit 24dabbf sampled a heartbeat that toggled on every clk_ref edge on each
-q1 fall (every 4 ring periods) and cleared valid after 16 unchanged compares in a row, with 8
-flops clocked four times as often. `make watchdog-sweep` compares the two. It runs
+The watchdog of commit 24dabbf sampled a heartbeat that toggled on every clk_ref edge on each q1
+fall (every 4 ring periods) and cleared valid after 16 unchanged compares in a row, with 8 flops
+clocked four times as often. `make watchdog-sweep` compares the two. It runs
 benches/logic/watchdog_sweep.sv, the controller around a behavioural ring and ripple counter,
 once for each ring frequency: 30 measurements without a stop at ring phases across one ring
 period, and, at four frequencies, the shortest gap to the next rising clk_ref edge (in 0.25 ns
-steps) that clears valid in each of the 32 window cycles. It ran on this page's commit and,
-with WATCHDOG_RTL set to the rtl/codmon_ctrl.sv of commit 24dabbf, on the earlier watchdog:
+steps) that clears valid in each of the 32 window cycles. It ran on this page's commit and, with
+WATCHDOG_RTL set to the rtl/codmon_ctrl.sv of commit 24dabbf, on the earlier watchdog:
 
 | ring | code | runs with valid = 1 without a stop | the same, 24dabbf | shortest flagged gap (ring periods) | the same, 24dabbf |
 |---|---|---|---|---|---|
@@ -233,19 +232,19 @@ with WATCHDOG_RTL set to the rtl/codmon_ctrl.sv of commit 24dabbf, on the earlie
 | 2.7 GHz | 1727 | 0 of 30 | 30 of 30 | | |
 | 3.0 GHz | 1919 | 0 of 30 | 30 of 30 | | |
 
-At every frequency and in every window cycle the present watchdog clears valid at a gap at
-least 3.6 ring periods shorter than the earlier one (1.33 GHz, window cycle 11), so it flags
-every stop that the earlier one flagged. The earlier one let gaps of up to 74 ring periods pass
-in the window's last cycle, where its last compares were still in its synchroniser when the
-counter stopped. The present one gives up rings above 2.4 GHz, 1.8 times the fastest ring of
-the design, and below code 171, under the 200 that firmware accepts.
+At every frequency and in every window cycle the present watchdog clears valid at a gap at least
+3.6 ring periods shorter than the earlier one (1.33 GHz, window cycle 11), so it flags every
+stop that the earlier one flagged. The earlier one let gaps of up to 74 ring periods pass in the
+window's last cycle, where its last compares were still in its synchroniser when the counter
+stopped. The present one gives up rings above 2.4 GHz, 1.8 times the fastest ring of the design,
+and below code 171, under the 200 that firmware accepts.
 
 ### Reset test
 
 reset_tb.sv drives rst_n low in four states and counts the output bits (en_n, en_p, sel_o,
-cnt_gate, cnt_rst, tm, code, code_sel, valid, done: 21 in all) that are X or Z. It counts them
-1 ns after rst_n falls, after 3 clk_ref edges in reset, and 4 and 20 edges after rst_n rises
-again with defined inputs.
+cnt_gate, cnt_rst, tm, code, code_sel, valid, done: 21 in all) that are X or Z. It counts them 1
+ns after rst_n falls, after 3 clk_ref edges in reset, and 4 and 20 edges after rst_n rises again
+with defined inputs.
 
 | scenario | before reset | clk_ref when rst_n falls | inputs at release (start, sel, test_mode) |
 |---|---|---|---|
@@ -256,30 +255,30 @@ again with defined inputs.
 
 ### Figures
 
-`signoff sim signoff/codmon.toml logic`, run on the sources of this page's commit
-(2026-12-25), gave `failures = 0` and `reset_unknowns = 0` (rows logic_bench and logic_reset
-met). The self-checking bench made 27875 checks over 2185 rising clk_ref edges (61.0 us of
-simulated time), and both benches took 2.5 s of CPU time together (`make logic`).
+`signoff sim signoff/codmon.toml logic`, run on the sources of this page's commit (2026-12-25),
+gave `failures = 0` and `reset_unknowns = 0` (rows logic_bench and logic_reset met). The
+self-checking bench made 27875 checks over 2185 rising clk_ref edges (61.0 us of simulated
+time), and both benches took 2.5 s of CPU time together (`make logic`).
 
-The whole circuit on transistors with this controller co-simulated through d_cosim,
-`signoff sim signoff/codmon.toml conversion --corner tt` (2026-12-25), gave codes 464 (N) and
-426 (P), count_err 0, valid 1, code_sel 0 and 1, sel_err 0, and 353.73 and 330.08 uW of
-active power. The same command on the sources of commit 24dabbf gave the same figures to the
-last digit. Those runs were on the ring pair before its P strips went to 38 um and its N
-pull-downs to 0.4 um; in the clean-clone run of 6fb3a23 the same bench at tt gave 458 (N) and
-441 (P), count_err 0, valid 1, sel_err 0, and 356.85 and 341.87 uW.
+The whole circuit on transistors with this controller co-simulated through d_cosim, `signoff sim
+signoff/codmon.toml conversion --corner tt` (2026-12-25), gave codes 464 (N) and 426 (P),
+count_err 0, valid 1, code_sel 0 and 1, sel_err 0, and 353.73 and 330.08 uW of active power. The
+same command on the sources of commit 24dabbf gave the same figures to the last digit. Those
+runs were on the ring pair before its P strips went to 38 um and its N pull-downs to 0.4 um; in
+the clean-clone run of 6fb3a23 the same bench at tt gave 458 (N) and 441 (P), count_err 0, valid
+1, sel_err 0, and 356.85 and 341.87 uW.
 
 The planted fault tests/faults/ctrl_valid_wrong_count.patch loads valid as "q11 did not fall
 twice" instead of "q11 fell exactly once". Applied with `patch -p1` to a copy of the same
-sources, benches/logic/run_logic.py gave `failures = 1` from the line
-`FAIL dr8_dead_ring: valid 1, expected 0`, so the row logic_bench misses.
+sources, benches/logic/run_logic.py gave `failures = 1` from the line `FAIL dr8_dead_ring: valid
+1, expected 0`, so the row logic_bench misses.
 
 ### Limits of the benches
 
 The simulation has no delays inside the controller and no metastable flops. The pin rules'
 windows are exercised by placing pin edges on either side of a clock edge, not by a flop that
-resolves late. The clock gates are the behavioural latch and AND of codmon_clock_gate; the
-kit's sg13g2_lgcp_1 takes their place only in the flow.
+resolves late. The clock gates are the behavioural latch and AND of codmon_clock_gate; the kit's
+sg13g2_lgcp_1 takes their place only in the flow.
 
 dr7_flop_outputs sees an output that moves off a rising clk_ref edge or twice in one time step.
 An output decoded from flops alone moves in the same step as they do, so it is not seen here.

@@ -27,7 +27,8 @@ thermometer-sweep`) also need matplotlib (`python3 -m pip install matplotlib`).
 | thermometer-sweep | the P ring's code against temperature at supplies from 0.6 to 1.32 V, tt, extracted pair (results in build/thermometer/, recorded in doc/thermometer.md, figure doc/thermometer.png) |
 | clean | removes build/ |
 
-Only demo, test, logic and check are part of CI's work; the others run outside CI.
+The targets watchdog-sweep, blocks, stall, crossings, analysis and thermometer-sweep run outside
+CI.
 
 ## Scripts
 
@@ -55,17 +56,17 @@ build/blocks/DECK_PROCESS_VDDV_TEMPC_RES/.
 
 The script runs the shortest benches at the crossings that the specification's ranges allow:
 slow and hot at low supply with rppd at bcs (levels, DR4), fast and hot at low supply, fast and
-cold at high supply with rppd at bcs (the fastest ring and counter), rppd at bcs and wcs
-against ss and ff, and the skewed corners at low supply, cold and hot. Each line gives the deck,
-the crossing, then its figures or FAILED. By default 4 runs go at once, each on one ngspice
-thread. PATTERN, a grep pattern, picks crossings (for example '^sf ').
+cold at high supply with rppd at bcs (the fastest ring and counter), rppd at bcs and wcs against
+ss and ff, and the skewed corners at low supply, cold and hot. Each line gives the deck, the
+crossing, then its figures or FAILED. By default 4 runs go at once, each on one ngspice thread.
+PATTERN, a grep pattern, picks crossings (for example '^sf ').
 
 ### ring_analysis.py
 
-For each ring (ro_n, ro_p) at 27 C and 1.2 V the script runs the ring alone, its tap loaded by
-a kit inverter, at the kit's five corners and at split corners built from the kit's own corner
-library (cornerMOSlv.lib), with the NMOS parameters from one corner and the PMOS parameters
-from another. It writes build/analysis/ and prints a table of these figures:
+For each ring (ro_n, ro_p) at 27 C and 1.2 V the script runs the ring alone, its tap loaded by a
+kit inverter, at the kit's five corners and at split corners built from the kit's own corner
+library (cornerMOSlv.lib), with the NMOS parameters from one corner and the PMOS parameters from
+another. It writes build/analysis/ and prints a table of these figures:
 
 | figure | meaning |
 |---|---|
