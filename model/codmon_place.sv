@@ -48,86 +48,94 @@ package codmon_place;
     return 0.5 * (corner_speed(c, N) + corner_speed(c, P));
   endfunction
 
-  // Place a die from its codes, the supply they were read at and the die temperature.
-  // A die is the blend of tt and two neighbouring corners, and its frequency is linear in
-  // the blend's weights, so each triangle gives the weights from a 2 x 2 solve; the triangle
-  // whose weights are both positive brackets the die, and off the map the least negative
-  // one extends its triangle. Speeds and band are in percent against tt at 1.2 V and 27 C.
+  // Speeds of a die from its ring frequencies. A die is the blend of tt and two neighbouring
+  // corners, and its frequency is linear in the blend's weights, so each triangle gives the
+  // weights from a 2 x 2 solve; the triangle whose weights are both positive brackets the
+  // die, and off the map the least negative one extends its triangle.
+  task automatic speeds(input real m_n, input real m_p, input real vdd, input real temp,
+                       output real speed_n, output real speed_p, output integer a,
+                       output integer b, output real x, output real y);
+    real hz_n[0:CORNERS-1], hz_p[0:CORNERS-1];
+    real d_n, d_p, a_n, a_p, b_n, b_p, det, u, v, best;
+
+    for (int c = 0; c < CORNERS; c++) begin
+      hz_n[c] = corner_hz(c, N, vdd, temp);
+      hz_p[c] = corner_hz(c, P, vdd, temp);
+    end
+    d_n = m_n - hz_n[TT];
+    d_p = m_p - hz_p[TT];
+    best = -1.0e9;
+    for (int k = 0; k < 4; k++) begin
+      a_n = hz_n[outer(k)] - hz_n[TT];
+      a_p = hz_p[outer(k)] - hz_p[TT];
+      b_n = hz_n[outer(k + 1)] - hz_n[TT];
+      b_p = hz_p[outer(k + 1)] - hz_p[TT];
+      det = a_n * b_p - a_p * b_n;
+      u = (d_n * b_p - d_p * b_n) / det;
+      v = (a_n * d_p - a_p * d_n) / det;
+      if (((u < v) ? u : v) > best) begin
+        best = (u < v) ? u : v;
+        a = outer(k);
+        b = outer(k + 1);
+        x = u;
+        y = v;
+      end
+    end
+    speed_n = 100.0 * (x * corner_speed(a, N) + y * corner_speed(b, N));
+    speed_p = 100.0 * (x * corner_speed(a, P) + y * corner_speed(b, P));
+  endtask
+
+  // Place a die from its codes, the supply they were read at and the die temperature: both
+  // rings' speed and their skew in percent against tt at 1.2 V and 27 C, the band that holds
+  // the die's speed, and a corner label
   task automatic place(input integer code_n, input integer code_p, input real vdd,
                        input real temp, output real speed_n, output real speed_p,
                        output real band, output real skew, output string label);
-    real    m_n, m_p, t_n, t_p, a_n, a_p, b_n, b_p, det, x, y, best, best_x, best_y;
-    real    rppd, sigma, slope_v, slope_t, q, w_tt;
-    integer a, b, best_k, first, second;
+    real    m_n, m_p, x, y, u, v, w_tt, e_n, e_p, s_n, s_p, sigma_n, sigma_p;
+    integer a, b, c, d, first, second;
 
     // Measured frequencies
     m_n = (code_n + 1) / T_WINDOW;
     m_p = (code_p + 1) / T_WINDOW;
 
-    // Bracketing triangle and weights
-    t_n = corner_hz(TT, N, vdd, temp);
-    t_p = corner_hz(TT, P, vdd, temp);
-    best = -1.0e9;
-    best_k = 0;
-    best_x = 0.0;
-    best_y = 0.0;
-    for (int k = 0; k < 4; k++) begin
-      a = outer(k);
-      b = outer(k + 1);
-      a_n = corner_hz(a, N, vdd, temp) - t_n;
-      a_p = corner_hz(a, P, vdd, temp) - t_p;
-      b_n = corner_hz(b, N, vdd, temp) - t_n;
-      b_p = corner_hz(b, P, vdd, temp) - t_p;
-      det = a_n * b_p - a_p * b_n;
-      x = ((m_n - t_n) * b_p - (m_p - t_p) * b_n) / det;
-      y = (a_n * (m_p - t_p) - a_p * (m_n - t_n)) / det;
-      if (((x < y) ? x : y) > best) begin
-        best = (x < y) ? x : y;
-        best_k = k;
-        best_x = x;
-        best_y = y;
-      end
-    end
-    a = outer(best_k);
-    b = outer(best_k + 1);
-
     // Speeds and skew
-    speed_n = 100.0 * (best_x * corner_speed(a, N) + best_y * corner_speed(b, N));
-    speed_p = 100.0 * (best_x * corner_speed(a, P) + best_y * corner_speed(b, P));
+    speeds(m_n, m_p, vdd, temp, speed_n, speed_p, a, b, x, y);
     skew = speed_n - speed_p;
 
-    // Band: rppd's shift, mismatch, model error, supply and temperature accuracy, one count
-    rppd = 0.0;
-    sigma = 0.0;
-    slope_v = 0.0;
-    slope_t = 0.0;
-    for (int r = 0; r < 2; r++)
-      for (int s = BCS; s <= WCS; s++)
-        if (rppd_shift(r, s) > rppd) rppd = rppd_shift(r, s);
-        else if (-rppd_shift(r, s) > rppd) rppd = -rppd_shift(r, s);
-    for (int c = 0; c < CORNERS; c++)
-      for (int r = 0; r < 2; r++) begin
-        if (coef(c, r, SIGMA) > sigma) sigma = coef(c, r, SIGMA);
-        q = coef(c, r, K_V) + 2.0 * coef(c, r, K_VV) * (vdd - V0) + coef(c, r, K_VT) * (temp - T0);
-        if (q > slope_v) slope_v = q;
-        q = coef(c, r, K_T) + 2.0 * coef(c, r, K_TT) * (temp - T0) + coef(c, r, K_VT) * (vdd - V0);
-        if (q > slope_t) slope_t = q;
-        else if (-q > slope_t) slope_t = -q;
-      end
-    q = (code_n < code_p) ? 1.0 / (code_n + 1) : 1.0 / (code_p + 1);
-    band = 100.0 * ((1.0 + 0.01 * ((speed_n > speed_p) ? speed_n : speed_p))
-                    * (rppd + MISMATCH_SIGMAS * sigma + MODEL_ERR + slope_v * V_ACCURACY
-                       + slope_t * T_ACCURACY)
-                    + q);
+    // Band: the die placed again with the rings as far off as rppd, mismatch, the model's
+    // error and one count can take them, the supply at the edge of its accuracy that takes
+    // the speed the same way (the rings are faster at a higher supply at every corner), and
+    // the temperature at either edge of its accuracy
+    sigma_n = 0.0;
+    sigma_p = 0.0;
+    for (int k = 0; k < CORNERS; k++) begin
+      if (coef(k, N, SIGMA) > sigma_n) sigma_n = coef(k, N, SIGMA);
+      if (coef(k, P, SIGMA) > sigma_p) sigma_p = coef(k, P, SIGMA);
+    end
+    e_n = MISMATCH_SIGMAS * sigma_n + MODEL_ERR + 1.0 / (code_n + 1);
+    e_p = MISMATCH_SIGMAS * sigma_p + MODEL_ERR + 1.0 / (code_p + 1);
+    band = 0.0;
+    for (int dt = -1; dt <= 1; dt += 2) begin
+      speeds(m_n / ((1.0 + rppd_shift(N, BCS)) * (1.0 + e_n)),
+             m_p / ((1.0 + rppd_shift(P, BCS)) * (1.0 + e_p)),
+             vdd + V_ACCURACY, temp + dt * T_ACCURACY, s_n, s_p, c, d, u, v);
+      if (speed_n - s_n > band) band = speed_n - s_n;
+      if (speed_p - s_p > band) band = speed_p - s_p;
+      speeds(m_n / ((1.0 + rppd_shift(N, WCS)) * (1.0 - e_n)),
+             m_p / ((1.0 + rppd_shift(P, WCS)) * (1.0 - e_p)),
+             vdd - V_ACCURACY, temp + dt * T_ACCURACY, s_n, s_p, c, d, u, v);
+      if (s_n - speed_n > band) band = s_n - speed_n;
+      if (s_p - speed_p > band) band = s_p - speed_p;
+    end
 
     // Label: the slower of the two corners that weigh most
-    w_tt = 1.0 - best_x - best_y;
-    if (best_x >= best_y) begin
+    w_tt = 1.0 - x - y;
+    if (x >= y) begin
       first = a;
-      second = (w_tt > best_y) ? TT : b;
+      second = (w_tt > y) ? TT : b;
     end else begin
       first = b;
-      second = (w_tt > best_x) ? TT : a;
+      second = (w_tt > x) ? TT : a;
     end
     label = corner_name((common_speed(first) < common_speed(second)) ? first : second);
   endtask

@@ -37,35 +37,90 @@ package codmon_table;
     return -1;
   endfunction
 
-  function automatic real pick(input integer k, input real c0, input real c1,
-                               input real c2, input real c3, input real c4,
-                               input real c5, input real c6);
-    case (k)
-      0: return c0;
-      1: return c1;
-      2: return c2;
-      3: return c3;
-      4: return c4;
-      5: return c5;
-      6: return c6;
-      default: return 0.0;
-    endcase
-  endfunction
-
   // Coefficient k of ring r at corner c: F (Hz), K_V (1/V), K_T (1/C), K_VV (1/V2),
   // K_TT (1/C2), K_VT (1/V C), SIGMA (relative, mismatch)
   function automatic real coef(input integer c, input integer r, input integer k);
-    case (c * 2 + r)
-      0: return pick(k, 7.2750705e+08, 7.1687177e-01, 2.6767895e-04, -6.5773381e-01, -1.4775710e-06, -1.3512034e-03, 6.1285000e-03);  // tt N
-      1: return pick(k, 7.0058994e+08, 7.3647672e-01, 2.3048280e-04, -5.9913930e-01, 2.3120365e-07, -1.3952257e-03, 4.6500000e-03);  // tt P
-      2: return pick(k, 6.6874577e+08, 9.2164433e-01, 3.3236656e-04, -8.5345342e-01, -1.2638301e-06, -1.8222552e-03, 6.6473371e-03);  // ss N
-      3: return pick(k, 6.3145420e+08, 9.3530801e-01, 2.7337271e-04, -6.8877250e-01, 6.6733164e-07, -1.6071234e-03, 4.0987351e-03);  // ss P
-      4: return pick(k, 7.7990508e+08, 5.7256217e-01, 1.7038905e-04, -4.7464649e-01, -1.5843067e-06, -9.8080819e-04, 6.2119850e-03);  // ff N
-      5: return pick(k, 7.6451169e+08, 5.8861285e-01, 1.8436469e-04, -4.5869377e-01, 1.7279197e-07, -1.0509047e-03, 5.2920590e-03);  // ff P
-      6: return pick(k, 6.9558149e+08, 7.3191740e-01, 2.3124233e-04, -6.6936126e-01, -1.3235598e-06, -1.4114665e-03, 6.0702363e-03);  // sf N
-      7: return pick(k, 7.3658173e+08, 7.1340698e-01, 2.5763784e-04, -5.7462454e-01, 1.9040060e-07, -1.3563835e-03, 4.8175392e-03);  // sf P
-      8: return pick(k, 7.6183493e+08, 7.0517909e-01, 2.7443015e-04, -6.5542139e-01, -1.6410248e-06, -1.3248549e-03, 6.2491578e-03);  // fs N
-      9: return pick(k, 6.6613863e+08, 7.6907901e-01, 2.0038668e-04, -6.3404997e-01, 3.0312608e-07, -1.4492965e-03, 4.4373782e-03);  // fs P
+    case ((c * 2 + r) * 8 + k)
+      // tt N
+      0: return 7.2750705e+08;
+      1: return 7.1687177e-01;
+      2: return 2.6767895e-04;
+      3: return -6.5773381e-01;
+      4: return -1.4775710e-06;
+      5: return -1.3512034e-03;
+      6: return 6.1285000e-03;
+      // tt P
+      8: return 7.0058994e+08;
+      9: return 7.3647672e-01;
+      10: return 2.3048280e-04;
+      11: return -5.9913930e-01;
+      12: return 2.3120365e-07;
+      13: return -1.3952257e-03;
+      14: return 4.6500000e-03;
+      // ss N
+      16: return 6.6874577e+08;
+      17: return 9.2164433e-01;
+      18: return 3.3236656e-04;
+      19: return -8.5345342e-01;
+      20: return -1.2638301e-06;
+      21: return -1.8222552e-03;
+      22: return 6.6473371e-03;
+      // ss P
+      24: return 6.3145420e+08;
+      25: return 9.3530801e-01;
+      26: return 2.7337271e-04;
+      27: return -6.8877250e-01;
+      28: return 6.6733164e-07;
+      29: return -1.6071234e-03;
+      30: return 4.0987351e-03;
+      // ff N
+      32: return 7.7990508e+08;
+      33: return 5.7256217e-01;
+      34: return 1.7038905e-04;
+      35: return -4.7464649e-01;
+      36: return -1.5843067e-06;
+      37: return -9.8080819e-04;
+      38: return 6.2119850e-03;
+      // ff P
+      40: return 7.6451169e+08;
+      41: return 5.8861285e-01;
+      42: return 1.8436469e-04;
+      43: return -4.5869377e-01;
+      44: return 1.7279197e-07;
+      45: return -1.0509047e-03;
+      46: return 5.2920590e-03;
+      // sf N
+      48: return 6.9558149e+08;
+      49: return 7.3191740e-01;
+      50: return 2.3124233e-04;
+      51: return -6.6936126e-01;
+      52: return -1.3235598e-06;
+      53: return -1.4114665e-03;
+      54: return 6.0702363e-03;
+      // sf P
+      56: return 7.3658173e+08;
+      57: return 7.1340698e-01;
+      58: return 2.5763784e-04;
+      59: return -5.7462454e-01;
+      60: return 1.9040060e-07;
+      61: return -1.3563835e-03;
+      62: return 4.8175392e-03;
+      // fs N
+      64: return 7.6183493e+08;
+      65: return 7.0517909e-01;
+      66: return 2.7443015e-04;
+      67: return -6.5542139e-01;
+      68: return -1.6410248e-06;
+      69: return -1.3248549e-03;
+      70: return 6.2491578e-03;
+      // fs P
+      72: return 6.6613863e+08;
+      73: return 7.6907901e-01;
+      74: return 2.0038668e-04;
+      75: return -6.3404997e-01;
+      76: return 3.0312608e-07;
+      77: return -1.4492965e-03;
+      78: return 4.4373782e-03;
       default: return 0.0;
     endcase
   endfunction

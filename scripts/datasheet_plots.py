@@ -87,29 +87,29 @@ def corner_map(vals, cloud, key, temp, path):
 
 
 def supply_curves(run, path):
-    """The model's codes against supply at 27 C at tt, ss and ff."""
+    """The model's codes against supply at 27 C at every corner, from the model bench's fits,
+    with the ring runs on the fit's grid at 27 C."""
     plt = pyplot()
     fig, ax = plt.subplots(figsize=(4.6, 3.6), dpi=110)
     vdd = np.linspace(1.08, 1.32, 25)
-    for c in ("tt", "ss", "ff"):
-        folder = os.path.join(run, "spec", "model", c)
+    for c in CORNERS:
+        folders = glob.glob(os.path.join(run, "**", "spec", "model", c), recursive=True)
+        if len(folders) != 1:
+            raise PlotError(f"{len(folders)} model bench folders for {c} under {run}, need 1")
+        fit = figures(os.path.join(folders[0], "fit.txt"))
         for k, ring in enumerate("np"):
-            pts = []
-            for v, t in model.FIT_POINTS:
-                f = model.ring_frequencies(open(os.path.join(folder, f"fit_{v}_{t}",
-                                                             "run.log")).read())[k]
-                pts.append((v, t, f))
-            f0, k_v, k_t, k_vt = model.fit(pts)
-            code = f0 * (1 + k_v * (vdd - 1.2)) * 640e-9 - 1
+            coef = [fit[f"{name}_{ring}"] for name in model.COEFS]
+            code = model.surface(coef, vdd, 27.0) * 640e-9 - 1
             ax.plot(vdd, code, "-" if ring == "n" else "--", color=COLOURS[c],
                     label=f"{c} {ring.upper()}")
-        ref = figures(os.path.join(folder, "command.log"))
-        ax.plot([1.2, 1.2], [ref["code_n_ref"], ref["code_p_ref"]], "x", color=COLOURS[c])
+            for v in (1.08, 1.2, 1.32):
+                log = open(os.path.join(folders[0], f"ring_{v}_27", "run.log")).read()
+                ax.plot(v, model.ring_frequencies(log)[k] * 640e-9 - 1, "x", color=COLOURS[c])
     ax.set_xlabel("supply (V)")
     ax.set_ylabel("code")
-    ax.set_title("Code against supply at 27 C: model fitted per corner;\n"
-                 "x: transistor reference at 1.2 V", fontsize=9)
-    ax.legend(fontsize=7, ncol=2)
+    ax.set_title("Code against supply at 27 C: model table per corner;\n"
+                 "x: ring runs of the extracted pair", fontsize=9)
+    ax.legend(fontsize=6, ncol=3)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path)

@@ -104,22 +104,15 @@ def table_text(sets, shifts, source):
               "  function automatic integer sheet_index(input string name);"]
     lines += [f'    if (name == "{s}") return {s.upper()};' for s in SHEETS]
     lines += ["    return -1;", "  endfunction", "",
-              "  function automatic real pick(input integer k, input real c0, input real c1,",
-              "                               input real c2, input real c3, input real c4,",
-              "                               input real c5, input real c6);",
-              "    case (k)",
-              "      0: return c0;", "      1: return c1;", "      2: return c2;", "      3: return c3;",
-              "      4: return c4;", "      5: return c5;", "      6: return c6;",
-              "      default: return 0.0;", "    endcase", "  endfunction", "",
               "  // Coefficient k of ring r at corner c: F (Hz), K_V (1/V), K_T (1/C), K_VV (1/V2),",
               "  // K_TT (1/C2), K_VT (1/V C), SIGMA (relative, mismatch)",
               "  function automatic real coef(input integer c, input integer r, input integer k);",
-              "    case (c * 2 + r)"]
+              "    case ((c * 2 + r) * 8 + k)"]
     for ci, corner in enumerate(CORNERS):
         for ri, ring in enumerate("np"):
-            v = sets[corner][ring]
-            nums = ", ".join(f"{x:.7e}" for x in v)
-            lines.append(f"      {2 * ci + ri}: return pick(k, {nums});  // {corner} {ring.upper()}")
+            lines.append(f"      // {corner} {ring.upper()}")
+            for k, x in enumerate(sets[corner][ring]):
+                lines.append(f"      {(2 * ci + ri) * 8 + k}: return {x:.7e};")
     lines += ["      default: return 0.0;", "    endcase", "  endfunction", "",
               "  // Relative frequency shift of ring r with rppd at sheet corner s (rppd bench, tt)",
               "  function automatic real rppd_shift(input integer r, input integer s);"]
@@ -153,13 +146,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=os.path.join(ROOT, "build", "model_table"))
     parser.add_argument("--out", default=os.path.join(ROOT, "model", "codmon_table.sv"))
+    parser.add_argument("--reuse", action="store_true",
+                        help="write the table from the runs already in --build")
     args = parser.parse_args()
     runs = [("model", c) for c in CORNERS] + [("rppd", "tt")]
-    for bench, corner in runs:
-        os.makedirs(os.path.join(args.build, f"{bench}_{corner}"), exist_ok=True)
-    with ThreadPoolExecutor(len(runs)) as pool:
-        outs = list(pool.map(lambda r: sim(r[0], r[1], os.path.join(args.build, f"{r[0]}_{r[1]}")),
-                             runs))
+    outs = [os.path.join(args.build, f"{bench}_{corner}") for bench, corner in runs]
+    if not args.reuse:
+        for out in outs:
+            os.makedirs(out, exist_ok=True)
+        with ThreadPoolExecutor(len(runs)) as pool:
+            list(pool.map(lambda r: sim(r[0][0], r[0][1], r[1]), zip(runs, outs)))
     try:
         fits = {c: figures(found(o, "fit.txt", "fit"))
                 for (_, c), o in zip(runs[:-1], outs[:-1])}

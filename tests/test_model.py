@@ -240,3 +240,50 @@ def test_model_thermometer_line(tmp_path):
                                  table=make_table(tmp_path))["code_p"]
         expected = 347.5e6 * (1 + 2.595e-3 * (temp - 27)) * 640e-9 - 1
         assert abs(code_p - expected) <= 1
+
+
+# ---------------------------------------------------------------- table generator
+
+def fit_lines(f=7e8, sigma=0.6, sigma8=None):
+    lines = [f"{name}_{ring} = {value}" for ring in "np"
+             for name, value in zip(model.COEFS, [f, 0.7, 2e-4, -0.6, -1e-6, -1e-3])]
+    lines += [f"sigma_{ring}_pct = {sigma}" for ring in "np"]
+    if sigma8 is not None:
+        lines += [f"sigma8_{ring}_pct = {sigma8}" for ring in "np"]
+    return model_table.figures("\n".join(lines))
+
+
+def test_table_scales_eight_samples_to_thirty():
+    fits = {c: fit_lines(sigma=0.5) for c in model_table.CORNERS}
+    fits["tt"] = fit_lines(sigma=0.6, sigma8=0.4)
+    sets = model_table.corner_sets(fits)
+    assert sets["tt"]["n"][-1] == pytest.approx(0.006)
+    assert sets["ss"]["p"][-1] == pytest.approx(0.005 * 0.6 / 0.4)
+    assert sets["ff"]["n"][:6] == pytest.approx([7e8, 0.7, 2e-4, -0.6, -1e-6, -1e-3])
+
+
+def test_table_fails_on_missing_repeated_or_garbled_figure():
+    fits = {c: fit_lines() for c in model_table.CORNERS}
+    with pytest.raises(model_table.TableError, match="sigma8"):
+        model_table.corner_sets(fits)
+    fits["tt"] = fit_lines(sigma8=0.4)
+    fits["sf"]["k_v_n"].append("0.8")
+    with pytest.raises(model_table.TableError, match="2 'k_v_n' lines"):
+        model_table.corner_sets(fits)
+    fits["sf"]["k_v_n"] = ["x"]
+    with pytest.raises(model_table.TableError, match="not a number"):
+        model_table.corner_sets(fits)
+    del fits["fs"]
+    with pytest.raises(model_table.TableError, match="fits for"):
+        model_table.corner_sets(fits)
+
+
+def test_rppd_shifts_read_signed():
+    values = model_table.figures("shift_n_bcs_pct = 8.034\nshift_pct = 8.034\nshift_n_wcs_pct = "
+                                 "-6.813\nshift_pct = 6.813\nshift_p_bcs_pct = 7.702\n"
+                                 "shift_p_wcs_pct = -6.604\n")
+    shifts = model_table.rppd_shifts(values)
+    assert shifts["n"]["bcs"] == pytest.approx(0.08034)
+    assert shifts["p"]["wcs"] == pytest.approx(-0.06604)
+    with pytest.raises(model_table.TableError):
+        model_table.rppd_shifts(model_table.figures("shift_n_bcs_pct = 8.0\n"))

@@ -24,7 +24,7 @@ sg13g2_stdcell). Only one ring runs at a time.
 | test_mode | in | asynchronous tester pin: aborts a measurement, the selected ring runs, test_out = f_osc/64 |
 | code[11:0] | out | the last code, held in a capture register |
 | code_sel | out | the ring that made the code (0 = N, 1 = P) |
-| valid | out | 1 when the code had its first edge, did not wrap and clk_ref did not stop |
+| valid | out | 1 when the code had its first edge, did not wrap and clk_ref did not stop for 64 ring periods or more (a shorter gap, under 65 to 87 ns at tt, is not seen and reads up to 13 % high with valid = 1) |
 | done | out | 1 while the capture register holds a finished measurement |
 | test_out | out | f_osc/64 in test mode, 0 otherwise; drives 0.5 pF |
 
@@ -120,7 +120,11 @@ from its extracted layout, with the rest of the macro on its schematics.
 | powerdown_current | at most 5 uA | 1.45 uA | 3.55 uA | ff | extracted, whole circuit |
 | test_mode | at most 0.5 % | 0.016 % | 0.484 % | fs | extracted, whole circuit |
 | startup | at most 100 ns | 4.75 ns | 95.2 ns | ss | extracted pair with its loads |
-| model_agreement | at most 2 % | 0.601 % | 1.40 % | ff | model against the extracted code bench |
+| model_agreement | at most 2 % | 0.292 % | 1.71 % | ss | model table against the extracted pair: codes at the corner's own supply and temperature, frequencies at 1.14 V, 85 C and 1.26 V, -7 C |
+| model_agreement_sf, model_agreement_fs | at most 2 % | 0.213 %, 0.235 % | 1.79 %, 1.77 % | sf, fs | the same |
+| place_fast | 0 placements | 0 | | | placement check in Icarus, 55080 placements |
+| place_speed_err | at most 14.5 % | 13.803 % | 0.70 % | ff die, 1.32 V, 125 C, rppd bcs | the same |
+| place_skew_err | at most 3.8 % | 3.423 % | 0.38 % | | the same |
 | logic_bench | 0 failures | 0 | | | RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | | | RTL in Icarus |
 | flow_violations | 0 | 0 | | | routed netlist (ORFS) |
@@ -182,25 +186,98 @@ noise is therefore far below its quantisation of one count.
 
 ## Real-number model
 
-The model bench fits the model at every corner from 30 ns runs of the extracted ring pair with
-its loads: four fit points at 1.14 and 1.26 V and -7 and 61 C, and eight fixed-seed mismatch
-samples at 1.2 V and 27 C. It then runs the controller around the fitted model in Icarus at
-1.2 V and 27 C and compares its codes with the code bench's on transistors at the same point,
-read at the first counter stage.
+model/codmon_model.sv models both rings, the selector, the clock gate, the ripple counter and
+the test pin. It has the analog macro's pins toward the controller and two real inputs, vdd (V)
+and temp (C), so a supply ramp moves the code as it happens. Each ring's frequency is
 
-| corner | F_N (MHz) | K_V_N (1/V) | K_T_N (1/C) | K_VT_N | sigma_N | F_P (MHz) | K_V_P | K_T_P | K_VT_P | sigma_P | codes, model | codes, transistors | error |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 724.64 | 0.712 | 2.47e-4 | -1.45e-3 | 0.70 % | 699.26 | 0.730 | 2.28e-4 | -1.38e-3 | 0.22 % | 463, 447 | 465, 448 | 0.43 %, 0.22 % |
-| ss | 665.63 | 0.924 | 3.21e-4 | -1.96e-3 | 0.76 % | 630.57 | 0.942 | 2.89e-4 | -1.61e-3 | 0.20 % | 425, 403 | 427, 403 | 0.47 %, 0.00 % |
-| ff | 777.05 | 0.570 | 1.60e-4 | -1.02e-3 | 0.71 % | 763.57 | 0.585 | 1.84e-4 | -9.62e-4 | 0.25 % | 496, 487 | 499, 488 | 0.60 %, 0.20 % |
+    f = F (1 + K_V dV + K_T dT + K_VV dV^2 + K_TT dT^2 + K_VT dV dT) (1 + s_rppd) (1 + sigma z)
 
-A grid of 30 supply and temperature points (1.08 to 1.32 V, -40 to 125 C) at tt, run outside CI
-on the extracted pair of 7d80875 (40 um P strips, 0.3 um N pull-downs), put the bilinear fit
-within 2 % of the ring's frequency everywhere; the largest error was at 1.08 V and -40 C. It
-was not run again on the present pair. The sigmas come from eight samples and carry their
-spread (about 25 %); the 30-sample code bench gives 0.64 % and 0.42 %, and the P ring's
-eight-sample figure, 0.22 %, is about half of that. The model's defaults take the tt fit with
-the 30-sample sigmas.
+with dV = vdd - 1.2 V and dT = temp - 27 C. F and the K terms are the corner's set, s_rppd is
+the rppd bench's shift at the sheet corner, and z is a standard normal draw made once an
+instance from its SEED (SEED = 0 gives the nominal die). You choose the set with the parameters
+CORNER (tt, ss, ff, sf or fs) and RPPD (typ, bcs or wcs). The sets are the package
+codmon_table in model/codmon_table.sv, which `make model-table` writes from one model bench run
+at each corner and the rppd bench at tt. The model runs in Icarus Verilog 13 (`iverilog -g2012
+model/codmon_table.sv model/codmon_model.sv ...`).
+
+The model bench fits each ring at its corner by least squares to 30 ns runs of the extracted
+ring pair with its loads, on a grid of 1.08, 1.2 and 1.32 V by -40, 27 and 125 C. It then
+compares the table's model with the transistors: the codes that the controller reads from the
+model in Icarus against the code bench's, at the corner's own supply and temperature, and the
+model's frequencies against ring runs at two points off the grid, 1.14 V, 85 C (in the DVS
+range) and 1.26 V, -7 C. model.err_pct is the worst of the six comparisons. From the runs that
+wrote the table (`make model-table`, 2026-12-25):
+
+| corner | F_N (MHz) | K_V_N (1/V) | K_VV_N (1/V2) | sigma_N | F_P (MHz) | K_V_P (1/V) | K_VV_P (1/V2) | sigma_P | fit residual N, P | codes, model | codes, transistors | worst error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 727.51 | 0.717 | -0.658 | 0.61 % | 700.59 | 0.736 | -0.599 | 0.47 % | 0.21, 0.13 % | 465, 448 | 465, 448 | 0.079 % |
+| ss (1.08 V, -40 C) | 668.75 | 0.922 | -0.853 | 0.66 % | 631.45 | 0.935 | -0.689 | 0.41 % | 0.17, 0.15 % | 356, 343 | 356, 342 | 0.292 % |
+| ff (1.32 V, 125 C) | 779.91 | 0.573 | -0.475 | 0.62 % | 764.51 | 0.589 | -0.459 | 0.53 % | 0.09, 0.10 % | 524, 523 | 524, 524 | 0.191 % |
+| sf (1.2 V, 27 C) | 695.58 | 0.732 | -0.669 | 0.61 % | 736.58 | 0.713 | -0.575 | 0.48 % | 0.19, 0.12 % | 444, 471 | 444, 470 | 0.213 % |
+| fs (1.2 V, 27 C) | 761.83 | 0.705 | -0.655 | 0.62 % | 666.14 | 0.769 | -0.634 | 0.44 % | 0.23, 0.14 % | 487, 426 | 487, 425 | 0.235 % |
+
+The temperature terms (K_T, K_TT, K_VT) are in the table file. The frequency comparisons off
+the grid were 0.001 to 0.10 % at 1.14 V, 85 C. The fit's worst residual on its own grid is
+0.23 %.
+
+The mismatch sigma comes from 30 fixed-seed samples at tt and eight at each other corner. Each
+other corner's eight-sample sigma is scaled by the ratio of tt's 30-sample sigma to the sigma of
+tt's first eight samples (0.88 for N, 2.10 for P), so every corner carries the 30-sample spread.
+rppd at bcs and wcs shifts the rings by +8.03 % and -6.81 % (N) and +7.70 % and -6.60 % (P) at
+tt (rppd bench).
+
+The model keeps the thermometer line of the previous release at vdd = V_THERM (0.75 V): there
+the P ring follows 347.5 MHz at 27 C and +0.2595 % per C, the tt line at every corner.
+
+## Die placement
+
+Firmware places a die with the task place() of package codmon_place (model/codmon_place.sv),
+written in plain arithmetic so that you can port it. Its inputs are both codes, the supply at
+which they were read and the die temperature. It returns each ring's speed in percent against
+tt at 1.2 V and 27 C, the band that holds that speed, the skew (N speed less P speed) and a
+corner label.
+
+The procedure is as follows.
+
+1. Read both codes with valid = 1 at a supply that you know to within 10 mV and a die
+   temperature known to within 2 C. The codes must be read at the same supply.
+2. Turn each code into a frequency, (code + 1) / 640 ns.
+3. Evaluate the five corners' curves at the supply and temperature. A die between corners is
+   a blend of tt and two neighbouring outer corners (ss-sf, sf-ff, ff-fs, fs-ss), and its
+   frequencies are linear in the blend's weights. Each triangle gives the weights from a 2 x 2
+   solve; the triangle whose two weights are both positive brackets the die. Outside the map
+   the triangle with the least negative weight is extended.
+4. The speeds are the weights applied to the corners' speeds at 1.2 V and 27 C. The solve is
+   exact, so no iteration on the normalisation is needed.
+5. The band is found by placing the die again with both frequencies moved as far as rppd,
+   3 sigma of mismatch, the model's 2 % bar and one count can move them, with the supply 10 mV
+   off in the direction that moves the speed the same way and the temperature 2 C off either
+   way. The larger difference to the speed, over both rings and both directions, is the band.
+6. Set the supply for the slow end, speed less band. If you want a corner label, it is the
+   slower of the two corners that weigh most in the triangle, so a wrong label errs toward more
+   supply.
+
+The placement holds only for a supply known to 10 mV. Each further millivolt of supply error
+moves the frequency by 0.034 to 0.150 % (ff at 1.32 V and 125 C to ss at 1.08 V and -40 C), so widen the band by that.
+
+The band is dominated by rppd. rppd moves both rings by about the same factor, so it moves the
+die along the ss-tt-ff line and leaves the skew nearly unchanged. The common speed therefore
+carries the rppd band, while the skew is known to about 3.8 %. Where the corners draw closest
+(ff at 1.32 V and 125 C), a 1 % change of both frequencies moves the placed speed by 1.41 %.
+The band over the placement check runs from 7.9 to 19.0 %. At 0.72 % of frequency per
+10 mV (tt, 1.2 V), a band of 11 % costs about 150 mV of supply margin, which is more than half
+of the DVS range. The rppd spread is recorded on signoff/pending (rppd_share).
+
+The placement check (bench place, benches/place_tb.sv) runs the controller around the model in
+Icarus for 17 dies: the five corners and dies at 25, 50 and 75 % along each edge of the map.
+Each die is read at 1.08, 1.2 and 1.32 V, at -40, 27 and 125 C, with rppd at typ, bcs and wcs
+and 30 fixed mismatch draws, and placed with the supply reported 10 mV low and high and the
+temperature 2 C low and high. That gives 55080 placements. In `signoff sim signoff/codmon.toml place --corner tt`
+(2026-12-25, 3.4 minutes) no placement's slow end was faster than its die (place_fast 0). The
+worst speed error was 13.80 %, for the ff die read at 1.32 V and 125 C with rppd at bcs, and the
+worst skew error 3.42 %. The bars of both come from the analysis in signoff/codmon.toml: 14.3 %
+for the speed (rppd, 3 sigma and a count, 10.4 % of frequency, times 1.41, and 10 mV of supply)
+and 3.8 % for the skew.
 
 ## Thermometer mode
 
@@ -232,51 +309,23 @@ doc/flow.md.
 
 ## Using the model in a DVS simulation
 
-model/codmon_model.sv is a real-number SystemVerilog model of both rings, the selector, the
-clock gate, the ripple counter and the test pin. It has the analog macro's pins toward the
-controller, and two real inputs, vdd (V) and temp (C), which it reads at every half period of
-the ring, so a supply ramp moves the code as it happens. Each ring's frequency is
-
-    f = F (1 + K_V dV + K_T dT + K_VT dV dT) (1 + sigma z),   dV = vdd - 1.2 V,  dT = temp - 27 C
-
-where z is a standard normal draw made once per instance from its SEED (SEED = 0 gives the
-nominal die). The defaults are the tt fit; the model bench fits them again at every corner,
-and the fitted values of each corner are in the table of the model section above. At
-vdd = V_THERM (0.75 V) the P ring follows the thermometer line instead. The model runs in Icarus
-Verilog 13 (`iverilog -g2012`).
-
-model/dvs_example.sv (`make dvs-example`) connects the model to the controller and lowers the
-supply while the N code stays above a floor:
+model/dvs_example.sv (`make dvs-example`) connects the model to the controller, reads both
+codes, places the die and steps the supply in 20 mV steps toward the lowest at which the slow
+end of the die's band is as fast as the ss corner at 1.08 V, the point where the SoC's logic
+closes timing. The supply never leaves 1.08 to 1.32 V:
 
 ```systemverilog
-codmon_ctrl ctrl (.clk_ref, .rst_n, .start, .sel, .test_mode(1'b0), .q, .en_n, .en_p,
-                  .sel_o, .cnt_gate, .cnt_rst, .tm, .code, .code_sel, .valid, .done);
-codmon_model #(.SEED(7)) monitor (.vdd(soc_vdd), .temp(die_temp), .en_n, .en_p, .sel_o,
-                                  .cnt_gate, .cnt_rst, .tm, .q, .test_out);
-
-// Read one ring's code; -1 when it is not valid or out of range
-task automatic read_code(input logic ring, output int value);
-  @(negedge clk_ref) sel = ring;
-  repeat (2) @(negedge clk_ref);
-  start = 1;
-  repeat (3) @(negedge clk_ref);
-  start = 0;
-  wait (!done);
-  wait (done);
-  value = (valid && code >= 200 && code <= 3500) ? int'(code) : -1;
-endtask
-
-// Lower the supply while the N code stays above the floor
-repeat (8) begin
-  read_code(1'b0, n_code);
-  read_code(1'b1, p_code);
-  if (n_code > N_FLOOR + 8) soc_vdd -= 0.02;
-  else if (n_code >= 0 && n_code < N_FLOOR) soc_vdd += 0.02;
-end
+place(n_code, p_code, soc_vdd, die_temp, speed_n, speed_p, band, skew, label);
+need_n = 100.0 * (corner_hz(SS, N, V_MIN, die_temp) / corner_hz(TT, N, soc_vdd, die_temp) - 1.0);
+need_p = 100.0 * (corner_hz(SS, P, V_MIN, die_temp) / corner_hz(TT, P, soc_vdd, die_temp) - 1.0);
+if (speed_n - band > need_n + 2.0 && speed_p - band > need_p + 2.0) soc_vdd -= V_STEP;
+else if (speed_n - band < need_n || speed_p - band < need_p) soc_vdd += V_STEP;
+if (soc_vdd < V_MIN) soc_vdd = V_MIN;
+if (soc_vdd > V_MAX) soc_vdd = V_MAX;
 ```
 
-With the tt defaults, SEED = 7, 85 C and a floor of 455, it steps from 1.20 V (N 473, P 451)
-down to 1.16 V (N 461, P 440) and stays there.
+With an sf die, SEED = 7 and 85 C, it starts at 1.32 V (N 481, P 509, speed N -3.9 %, P +5.0 %,
+band 13.6 %, label tt) and settles at 1.22 V (N 457, P 482).
 
 ## Integration notes
 
