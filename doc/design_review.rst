@@ -90,8 +90,9 @@ budget; low is a hazard outside any row.
      - medium
      - Model fitted from twelve 30 ns ring runs a corner (four fit points, eight mismatch
        samples) and one transistor reference on the code bench's netlist; CI levers in
-       README.md (CI).
-     - row model_agreement; per-bench times of the clean-clone CI run (README.md)
+       doc/ci.md. The fit is now a 3 x 3 grid with 30 samples at tt and eight elsewhere (R7,
+       R15).
+     - row model_agreement; per-bench times of the clean-clone CI run (doc/ci.md)
    * - Plan 1
      - A short start pulse is missed and the old code reads as new.
      - medium
@@ -113,10 +114,10 @@ budget; low is a hazard outside any row.
    * - Plan 4
      - The model is checked only where it was fitted.
      - medium
-     - The model is fitted at the corners of a box (1.14 and 1.26 V, -7 and 61 C) and
-       compared at 1.2 V and 27 C, its centre, at tt, ss and ff. Fitted at the corners of the
-       whole range instead, a bilinear model missed the centre by 2.4 % (N) at tt; in the box
-       it is within 0.5 % there and within 2 % over the whole range at tt (30-point grid).
+     - First a bilinear fit at the corners of a box, compared at its centre (R7 showed that
+       this missed by up to 2.07 %); now a quadratic least-squares fit over the whole range,
+       compared at each corner's own supply and temperature and at two points off its grid
+       (R7).
      - row model_agreement; fault tests/faults/tff_slow_clock_inverter.patch
    * - R1
      - clk_ref stops inside the window: the counter runs on and the code reads valid.
@@ -135,14 +136,14 @@ budget; low is a hazard outside any row.
    * - R2
      - CI costs 320 to 380 core-minutes, past a 2-core machine's 120 minutes.
      - high
-     - The levers in the CI section of README.md, each kept only after a reference run showed
+     - The levers in doc/ci.md, each kept only after a reference run showed
        that it moved no figure; make check runs signoff with the machine's cores and half
        again as jobs. The code bench then runs both windows at once, each ring through its own
        selector copy (codes and frequencies unchanged; 186 s alone, no faster than the two
        windows in turn), and the rppd bench reads ring frequencies from 30 ns runs. The code
        bench's 45 runs still cost about 140 core-minutes at the step that keeps each code
        within one count of a 5 ps run, so the whole is over the 150 core-minute budget.
-     - per-bench times of the clean-clone CI run (README.md); signoff/pending ci_budget
+     - per-bench times of the clean-clone CI run (doc/ci.md); signoff/pending ci_budget
    * - R3
      - No figure checks valid or code_sel in the whole circuit.
      - medium
@@ -193,7 +194,7 @@ budget; low is a hazard outside any row.
      - A start held high while rst_n is released starts a measurement two cycles later.
      - low
      - Stated in the pin table; firmware holds start low through reset.
-     - README.md pins
+     - README.md and doc/datasheet.md pin tables
    * - L5
      - The thermometer mode's supply (0.75 V, where the P code is straightest at tt) leaves the
        P ring's tap silent at ss up to 27 C, and after a one-point trim with the tt slope the
@@ -204,3 +205,74 @@ budget; low is a hazard outside any row.
        further, a slope chosen from the die's P code at 1.2 V, or a second trim point are the
        levers (doc/thermometer.md).
      - project rows thermometer_lin_err and thermometer_code_range; make thermometer-sweep
+   * - R6
+     - The model had only the tt, ss and ff sets, so an sf or fs die read 4 to 5 % off in
+       both codes and a DVS simulation never ran the firmware's skewed branches.
+     - high
+     - model/codmon_model.sv carries all five corners: the parameter CORNER selects a set of
+       the generated package model/codmon_table.sv (`make model-table`, one model bench run a
+       corner), and RPPD selects the rppd bench's shift. At sf and fs the table reads
+       (444, 471) and (487, 426) against the transistors' (444, 470) and (487, 425).
+     - project rows model_agreement_sf and model_agreement_fs (model bench at sf and fs, 2 %);
+       tests/test_model.py (test_model_codes_follow_frequency, test_model_rppd_shift)
+   * - R7
+     - The model was compared only at 1.2 V and 27 C, where its slopes multiply zero; it read
+       up to 2.07 % high at 1.08 V and 125 C.
+     - high
+     - Each ring fitted by least squares over a 3 x 3 grid (1.08, 1.2, 1.32 V by -40, 27,
+       125 C) with quadratic terms in supply and temperature and their product. The bench
+       compares the table's codes with the code bench's at the corner's own supply and
+       temperature, and its frequencies with ring runs at 1.14 V, 85 C and 1.26 V, -7 C, off
+       the grid. The worst error is 0.292 % (ss), against 1.69 % before.
+     - row model_agreement (tt, ss, ff) and the project rows above; tests/test_model.py
+       (test_fit_recovers_quadratic_coefficients, test_fit_fails_on_missing_duplicated_or_stray_point,
+       test_fit_fails_on_garbled_frequency, test_supply_sign_flip_fails_the_comparison); fault
+       tests/faults/tff_slow_clock_inverter.patch on model_agreement_sf
+   * - R8
+     - A code pair read away from 1.2 V lands on the wrong corner.
+     - high
+     - The placement task place() (model/codmon_place.sv) takes both codes, the supply and
+       the die temperature, and returns both rings' speeds against tt at 1.2 V and 27 C, a
+       band, the skew and a label. The rule is a supply known to 10 mV and a temperature known
+       to 2 C (doc/datasheet.md, Die placement).
+     - project rows place_fast, place_speed_err and place_skew_err (place bench, 55080
+       placements); tests/test_place.py; fault tests/faults/place_supply_sign.patch on
+       place_fast
+   * - R10
+     - The datasheet said that a stopped clk_ref always clears valid, though gaps shorter
+       than 64 ring periods pass.
+     - low
+     - The pin table's valid row states the bound: a gap under 64 ring periods (65 to 87 ns at
+       tt) is not seen and reads up to 13 % high with valid = 1.
+     - doc/datasheet.md (Pins); row logic_bench (watchdog_gap_40ns and watchdog_gap_100ns)
+   * - R11
+     - rppd at bcs or wcs moves both codes by 6.6 to 8.0 % along the ss-tt-ff line, as far as
+       a corner step, and a check with rppd at typical could not see it.
+     - high
+     - The model's RPPD parameter applies the rppd bench's shift. The placement's band
+       places the die again with rppd's shift, mismatch, the model's bar and one count, and
+       firmware sets the supply for its slow end; the skew is reported apart. The band is 7.9
+       to 19.0 %, which costs about 150 mV of supply margin at its typical 11 %; that cost is
+       stated in the datasheet, and the rppd spread stays on signoff/pending.
+     - row place_fast (rppd at typ, bcs and wcs in the check); signoff/pending rppd_share
+   * - R12
+     - A nearest-corner label is wrong between corners, and the normalisation depends on
+       where the die is.
+     - high
+     - Continuous speeds: a die is the blend of tt and two neighbouring corners, its
+       frequency is linear in the weights, so each triangle of the map gives the weights by an
+       exact 2 x 2 solve at the reading's supply and temperature, and the triangle with both
+       weights positive brackets the die. The label is the slower of the two corners that
+       weigh most.
+     - place bench (dies at 25, 50 and 75 % along each edge of the map, from blended
+       corner curves); tests/test_place.py (test_corner_die_placed_at_its_speed,
+       test_skewed_corners_keep_their_rings_apart, test_labels_err_slow)
+   * - R15
+     - The planned model, placement and thermometer runs would take CI from 224.5 to about
+       335 core-minutes.
+     - high
+     - 30 mismatch samples at tt only and eight elsewhere scaled to them; the first-stage
+       fault aimed at model_agreement_sf, one corner; the placement check in one Icarus run
+       with the model's half periods worked out only when the supply, temperature or die
+       moves.
+     - per-bench times of the clean-clone CI run (doc/ci.md); signoff/pending ci_budget

@@ -276,10 +276,17 @@ few ns of rst_n falling.
 ## Command benches
 
 The rppd, thermometer and model benches are Python commands that build their own decks from
-signoff's corner files (benches/command.py). The model bench (benches/model.py) takes fit points
-and mismatch samples from short runs of benches/model_ring.sp, uses the code deck as its
-transistor reference, and runs the model in Icarus around the controller with
-benches/model_tb.sv; its use is in doc/datasheet.md. The rppd bench (benches/rppd.py) runs the
+signoff's corner files (benches/command.py). The model bench (benches/model.py) runs
+benches/model_ring.sp, 30 ns of both rings with their loads, on a 3 x 3 grid of supply and
+temperature, at two check points off the grid and for the mismatch samples (30 at tt, eight
+elsewhere). It fits each ring and writes the fit to fit.txt in its folder before it compares
+anything, so that `make model-table` can read it. It then runs the controller around the
+committed table's model in Icarus (benches/model_tb.sv) at the corner's own supply and
+temperature and at the check points, and compares the codes with the code deck on transistors
+and the frequencies with the check points' ring runs. Its use is in doc/datasheet.md. The
+placement check (benches/place.py, benches/place_tb.sv) is an Icarus run of the controller
+around the model for 17 dies and 3240 conditions each; it prints the count of placements whose
+slow end is faster than the die and the worst speed and skew errors. The rppd bench (benches/rppd.py) runs the
 model's ring deck at rppd typ, bcs and wcs and gives each ring's code from its frequency, f x
 640 ns - 1. The shift of a code is the shift of its ring's frequency, so the window is not
 simulated. The thermometer bench (benches/thermometer.py) runs the P ring at 0.75 V and five

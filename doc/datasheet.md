@@ -145,9 +145,10 @@ start-up 2.58 to 4.75 ns over tt, ss and ff.
 
 ![Code against supply](datasheet_supply.png)
 
-The model's codes against supply at 27 C, with each corner's own fit, and the transistor
-reference at 1.2 V (crosses). Each code moves by 0.57 % (ff) to 0.94 % (ss) per 10 mV of
-supply.
+The model table's codes against supply at 27 C at every corner, and the ring runs of the
+extracted pair on the fit's grid (crosses), from the runs of `make model-table` (2026-12-25).
+Over the whole range each code moves by 0.34 % (ff at 1.32 V and 125 C) to 1.50 % (ss at
+1.08 V and -40 C) per 10 mV of supply, 0.57 to 0.92 % at 1.2 V and 27 C.
 
 ## Power and start-up
 

@@ -287,3 +287,37 @@ bench at fs stops at -40 C (9 of the 10 tap rises it needs in 50 ns); a copy run
 tap output swings from 0 to 0.53 V only, too little for the selector and clock gate to pass, as at ss
 (the earlier entry). Fix: none in the mode, which stays pending; the same remedy (a tap from the
 reshaper's full-swing output, or a more skewed first tap inverter) would serve both corners.
+
+## Model read high away from 1.2 V and 27 C
+
+Symptom: against the code bench on transistors the N model read 1.69 % high at the ss corner
+and 2.07 % high at tt, 1.08 V, 125 C, always high, while the bench reported 0.43 % at 1.2 V and
+27 C. Cause: the bilinear fit through four points of an inner box missed the supply's curvature,
+and the bench compared only at the box's centre, where the slopes multiply zero. Fix: each ring
+is fitted by least squares on a 3 x 3 grid over the whole range with quadratic terms, and the
+bench compares the table at the corner's own supply and temperature and at two points off the
+grid; the worst error is now 0.292 % (ss).
+
+## Placement band too narrow where the corners draw closest
+
+Symptom: the first placement check put the worst speed error at 13.8 %, over the 12.1 % that a
+band summed from rppd's shift, mismatch and the supply's slope allowed, for the ff die at
+1.32 V and 125 C with rppd at bcs. Cause: at high supply and temperature the corners' curves
+draw together (ff is 5.1 % over tt there, 7.2 % at 1.2 V and 27 C), so a 1 % change of both
+frequencies moves the placed speed by up to 1.41 %. Fix: the band is found by placing the die
+again with the frequencies and the supply moved to the edges of their errors, so it carries the
+local sensitivity (7.9 to 19.0 % over the check), and the row's bar is that analysis, 14.3 %.
+
+## Icarus: string parameters and a reserved task name
+
+Symptom: the model bench's testbench failed to elaborate ("Unable to bind variable CORNER"),
+and later the placement package gave a syntax error at a task's header. Cause: Icarus Verilog
+13 cannot pass a `parameter string` to an instance, and `solve` is a SystemVerilog keyword.
+Fix: the corner parameters are untyped (`parameter CORNER = "tt"`), and the task is speeds().
+
+## Placement check too slow in Icarus
+
+Symptom: the first placement check ran 0.33 s of CPU a condition, about 75 minutes for the
+13770 conditions. Cause: each ring's half period called the table's functions for five
+corners' coefficients on every edge. Fix: the model works its half periods out only when the
+supply, the temperature or the die moves; the whole check takes 3.4 minutes.
