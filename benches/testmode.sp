@@ -8,7 +8,7 @@ vio vio 0 {vdd}
 vclk  clk_s   0 pulse(0 {vdd} 9.9n 200p 200p 9.8n 20n)
 vrst  rst_s   0 pwl(0 0 45n 0 45.2n {vdd})
 vstart start_s 0 0
-vsel  sel_s   0 pwl(0 0 700n 0 700.2n {vdd})
+vsel  sel_s   0 pwl(0 0 800n 0 800.2n {vdd})
 vtm   tm_s    0 pwl(0 0 60n 0 60.2n {vdd})
 rclk  clk_s   clk_ref   100
 rrst  rst_s   rst_n     100
@@ -79,7 +79,7 @@ XWtm tm 0 cparasitic c=8f
 * Set xtrtol back to 7, because ngspice lowers trtol to 1 with XSPICE devices present and the
 * step then stays near 30 ps instead of the 50 ps maximum.
 .option klu xtrtol=7
-.tran 50p 1360n
+.tran 50p 1580n
 .control
 set numdgt=12
 run

@@ -9,7 +9,6 @@ from measure import report, MeasureError, edges, frequency, supply, waves
 # on the 9th edge (at least 160 ns), so every test_out rise after 150 ns comes from counting.
 T_SETTLE = 150e-9
 DIVIDE = 64         # ring periods per test_out period
-PERIODS = 3         # test_out periods measured in each phase
 
 
 def per_period(times, r):
@@ -34,15 +33,14 @@ def per_period(times, r):
 
 def phase(w, lo, hi, t0, t1, name):
     """err_pct, and the falling edges at the clock gate's output (gclk) and at the
-    selector's output (ring) in each of the PERIODS test_out periods of phase [t0, t1)."""
+    selector's output (ring) in each of four test_out periods of phase [t0, t1)."""
     t = w["time"]
     r = edges(t, w["v(test_out)"], "rise", lo, hi, t0 + T_SETTLE, t1)
-    r = r[r < t1][:PERIODS + 1]
-    if len(r) < PERIODS + 1:
-        raise MeasureError(f"{name} phase has {len(r)} rising edges of test_out, "
-                           f"need {PERIODS + 1}")
-    f_pin = PERIODS / (r[PERIODS] - r[0])
-    f_osc = frequency(t, w["ring"], lo, hi, r[0], r[PERIODS])
+    r = r[r < t1][:5]
+    if len(r) < 5:
+        raise MeasureError(f"{name} phase has {len(r)} rising edges of test_out, need 5")
+    f_pin = 4 / (r[4] - r[0])
+    f_osc = frequency(t, w["ring"], lo, hi, r[0], r[4])
     gated = per_period(edges(t, w["gclk"], "fall", lo, hi), r)
     ring = per_period(edges(t, w["ring"], "fall", lo, hi), r)
     return ([f"err_pct = {100 * abs(DIVIDE * f_pin - f_osc) / f_osc:.4f}"]

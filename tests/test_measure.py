@@ -552,8 +552,6 @@ def test_conversion_post_fails_on_half_level_bit(tmp_path, name):
 
 # ---------------------------------------------------------------- testmode_post.py
 
-PERIODS = 3     # testmode_post.PERIODS: pin periods measured in each phase
-
 def tm_scene(folder, phases, sel_moves=True, enters=True, ring_lost=()):
     """Two phases, [0, 600) ns and [600, 1200] ns; test_mode rises at 1 ns; sel starts high
     and falls at 600 ns.
@@ -594,8 +592,8 @@ PH_B = (40 * NS, 1.5e9, (62, 64, 64, 66))
 def tm_expected(ph):
     period, f, counts = ph
     return ([("err_pct", round(100 * abs(64 / period - f) / f, 4))]
-            + [("edges_per_period", n) for n in counts[:PERIODS]]
-            + [("ring_edges_per_period", round(period * f))] * PERIODS)
+            + [("edges_per_period", n) for n in counts]
+            + [("ring_edges_per_period", round(period * f))] * 4)
 
 
 @pytest.mark.parametrize("phases", [(PH_A, PH_B), (PH_B, PH_A)])
@@ -612,8 +610,8 @@ def test_testmode_post_counts_lost_ring_edge(tmp_path, lost):
     tm_scene(tmp_path, (PH_A, PH_B), ring_lost=[lost])
     ring = [v for name, v in figures(run_post("testmode_post.py", tmp_path))
             if name == "ring_edges_per_period"]
-    want = [65] * PERIODS + [60] * PERIODS
-    want[PERIODS * lost[0] + lost[1]] -= 1
+    want = [65] * 4 + [60] * 4
+    want[4 * lost[0] + lost[1]] -= 1
     assert ring == want
 
 
@@ -643,8 +641,8 @@ def tm_aligned_scene(folder, slip=None):
 def test_testmode_post_pin_on_gclk_edges(tmp_path):
     tm_aligned_scene(tmp_path)
     out = figures(run_post("testmode_post.py", tmp_path))
-    assert [v for name, v in out if name == "edges_per_period"] == [64] * 2 * PERIODS
-    assert [v for name, v in out if name == "ring_edges_per_period"] == [64] * 2 * PERIODS
+    assert [v for name, v in out if name == "edges_per_period"] == [64] * 8
+    assert [v for name, v in out if name == "ring_edges_per_period"] == [64] * 8
 
 
 @pytest.mark.parametrize("slip", [(0, 1), (1, 2)])
@@ -652,8 +650,8 @@ def test_testmode_post_pin_on_gclk_edges_with_a_slip(tmp_path, slip):
     tm_aligned_scene(tmp_path, slip)
     gated = [v for name, v in figures(run_post("testmode_post.py", tmp_path))
              if name == "edges_per_period"]
-    want = [64] * 2 * PERIODS
-    want[PERIODS * slip[0] + slip[1]] = 65
+    want = [64] * 8
+    want[4 * slip[0] + slip[1]] = 65
     assert gated == want
 
 
@@ -667,7 +665,7 @@ def test_testmode_post_fails(tmp_path):
     drop_column(tmp_path, "v(test_mode)")
     assert_fails(run_post("testmode_post.py", tmp_path))               # missing test_mode
     tm_scene(tmp_path, (PH_A, (150 * NS, 1.5e9, (1, 1, 1, 1))))
-    assert_fails(run_post("testmode_post.py", tmp_path))               # too few pin edges
+    assert_fails(run_post("testmode_post.py", tmp_path))               # < 5 pin edges
     for name in ("v(test_out)", "ring", "gclk"):
         tm_scene(tmp_path, (PH_A, PH_B))
         drop_column(tmp_path, name)

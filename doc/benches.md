@@ -26,7 +26,7 @@ ring frequency f_osc is taken over whole periods inside the gate.
 | count_err | \|code + 1 - falling edges at gclk\| (DR5) | conversion |
 | sel_err | \|code_sel - the ring whose enable is high in the gate\| | conversion |
 | p_active_uw | the macro's own supply power over the gate | conversion |
-| err_pct (test mode) | \|64 f_pin - f_osc\|/f_osc over three test_out periods | testmode |
+| err_pct (test mode) | \|64 f_pin - f_osc\|/f_osc over four test_out periods | testmode |
 | edges_per_period, ring_edges_per_period | falling edges at gclk and at the selector's output in each test_out period, 64 when no edge is lost | testmode |
 | t_start_ns | en (50 %) to the ring's third full-swing rise at its tap (0.9 vdd) | startup |
 | vol_n, voh_p | lowest level of an inner N stage, highest of an inner P stage, while the ring runs | startup |
@@ -107,17 +107,16 @@ kit output buffers and loads are those of the conversion bench.
 |---|---|
 | 0 to 45 ns | rst_n low |
 | 60 ns | test_mode rises (sel = 0, N ring) and stays high |
-| 700 ns | sel rises; the entry sequence (ring switch, preset, release, gate) runs again for the P ring |
-| 1360 ns | end of the run |
+| 800 ns | sel rises; the entry sequence (ring switch, preset, release, gate) runs again for the P ring |
+| 1580 ns | end of the run |
 
 test_out is counter bit 5, so it runs at the ring frequency over 64. The first phase starts when
 test_mode rises and the second when sel moves. The post-script skips the first 150 ns of each
 phase: the controller presets the counter (which raises q5 without a counted edge) within 5
 clk_ref cycles of test_mode or sel moving at the pin, and opens the gate on the 9th edge (at
-least 160 ns), so every test_out rise after 150 ns comes from counting. Each phase measures
-three test_out periods, from the first counted rise to the fourth. At ss (1.08 V, -40 C), the
-slowest corner, the N phase's fourth rise comes at 659.5 ns, 40 ns before sel moves, and the P
-phase's at 1295 ns, 65 ns before the end.
+least 160 ns), so every test_out rise after 150 ns comes from counting. After the fifth test_out
+rise of its ring at ss (1.08 V, -40 C), the slowest corner, each phase keeps about 13 % of its
+counting time in hand for the drawn core's wire load.
 
 The pin follows the counted edges after a fixed delay. Where that delay is close to a whole
 number of edge periods, every period bound sits on an edge, and the step's jitter moves single
