@@ -102,6 +102,7 @@ The whole-circuit benches were not run at sf and fs with the levers.
 | code | trapezoidal at 20 ps on KLU (schematic pair, before the core was drawn) | 156 s; 504/450 at tt, but code_n 536 against 538 at ff |
 | code | trapezoidal at 25 ps on KLU | 128 s; code_n 503 against 505 at tt |
 | code | reltol = 3e-3 (gear and trapezoidal at 15 ps) | same figures, no time saved (192 s and 200 s) |
+| testmode | three pin periods a phase instead of four (sel at 700 ns, end 1360 ns) | err_pct 0.0020 at ss and 0.0007 at tt, 64 edges in every period, about 14 % shorter runs; not kept, because the specification defines the test-mode figure over four pin periods |
 | conversion | the q pins' load cells replaced by their 2.3 fF input capacitance | operating point failed (doc/failures.md) |
 | conversion | trapezoidal on KLU at 50 ps | 11.9 min against 10.5 min; err_pct of P 0.2239 against 0.1144 |
 | conversion | maximum step 70 ps or 100 ps with xtrtol = 7 (300 ns runs) | half the time points, twice the iterations each: no time saved |
