@@ -1,5 +1,6 @@
 * code: corner-map codes of both rings
 .include $ROOT/cells/ro_pair.sp
+.include $ROOT/cells/lvl_shift.sp
 .include $ROOT/cells/ro_sel.sp
 .include $ROOT/cells/icg.sp
 .include $ROOT/cells/tff.sp
@@ -23,12 +24,14 @@ rrst rst_s rst 100
 Xdut en_n en_p ring_n ring_p vdd 0 ro_pair
 
 * N path, idle P input low
-Xsel_n ring_n 0 sel_n rclk_n vdd 0 ro_sel
+Xls_n ring_n tap_n vdd vdd 0 lvl_shift
+Xsel_n tap_n 0 sel_n rclk_n vdd 0 ro_sel
 Xicg_n rclk_n gate gclk_n vdd 0 icg
 Xff_n gclk_n rst q0_n q0b_n vdd 0 tff
 
 * P path, idle N input high
-Xsel_p vdd ring_p sel_p rclk_p vdd 0 ro_sel
+Xls_p ring_p tap_p vdd vdd 0 lvl_shift
+Xsel_p vdd tap_p sel_p rclk_p vdd 0 ro_sel
 Xicg_p rclk_p gate gclk_p vdd 0 icg
 Xff_p gclk_p rst q0_p q0b_p vdd 0 tff
 .save v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate) v(q0_n) v(q0_p)

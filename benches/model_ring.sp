@@ -1,5 +1,6 @@
 * model_ring: both rings free-running with the code bench's loads, for the model's fit points
 .include $ROOT/cells/ro_pair.sp
+.include $ROOT/cells/lvl_shift.sp
 .include $ROOT/cells/ro_sel.sp
 .include $ROOT/cells/icg.sp
 .include $ROOT/cells/tff.sp
@@ -13,11 +14,13 @@ rgate vdd gate 100
 rrst 0 rst 100
 Xdut en_n en_p ring_n ring_p vdd 0 ro_pair
 * N path
-Xsel_n ring_n 0 sel_n rclk_n vdd 0 ro_sel
+Xls_n ring_n tap_n vdd vdd 0 lvl_shift
+Xsel_n tap_n 0 sel_n rclk_n vdd 0 ro_sel
 Xicg_n rclk_n gate gclk_n vdd 0 icg
 Xff_n gclk_n rst q0_n q0b_n vdd 0 tff
 * P path
-Xsel_p vdd ring_p sel_p rclk_p vdd 0 ro_sel
+Xls_p ring_p tap_p vdd vdd 0 lvl_shift
+Xsel_p vdd tap_p sel_p rclk_p vdd 0 ro_sel
 Xicg_p rclk_p gate gclk_p vdd 0 icg
 Xff_p gclk_p rst q0_p q0b_p vdd 0 tff
 .save v(ring_n) v(ring_p)

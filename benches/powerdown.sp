@@ -17,7 +17,7 @@ rrst rst_s rst 100
 vtm tm_s 0 0
 rtm tm_s tm 100
 
-Xana en_n en_p sel_o gate rst tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 tout vdd 0 codmon_ana
+Xana en_n en_p sel_o gate rst tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 tout vdd vdd 0 codmon_ana
 
 * code bits into kit cell inputs, test pin into the pad
 Xl0 l0 q0 vio 0 sg13g2_buf_1

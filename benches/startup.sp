@@ -1,5 +1,6 @@
 * startup: ring start-up and the stages' levels
 .include $ROOT/cells/ro_pair.sp
+.include $ROOT/cells/lvl_shift.sp
 .include $ROOT/cells/ro_sel.sp
 .include $ROOT/cells/icg.sp
 .include $ROOT/cells/tff.sp
@@ -19,7 +20,9 @@ rrst rst_s rst 100
 
 * ring pair with its loads
 Xdut en_n en_p out_n out_p vdd 0 ro_pair
-Xsel out_n out_p sel rclk vdd 0 ro_sel
+Xls_n out_n tap_n vdd vdd 0 lvl_shift
+Xls_p out_p tap_p vdd vdd 0 lvl_shift
+Xsel tap_n tap_p sel rclk vdd 0 ro_sel
 Xicg rclk gate gclk vdd 0 icg
 Xff gclk rst q0 q0b vdd 0 tff
 .save v(vdd) v(en_n) v(en_p) v(out_n) v(out_p) v(xdut.xn.a2) v(xdut.xp.a2) v(xdut.xn.a5)

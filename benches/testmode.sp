@@ -17,7 +17,7 @@ rsel  sel_s   sel       100
 rtm   tm_s    test_mode 100
 
 * macro and pad load
-Xana en_n en_p sel_o gate cnt_rst tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 test_out vdd 0 codmon_ana
+Xana en_n en_p sel_o gate cnt_rst tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 test_out vdd vdd 0 codmon_ana
 Cpad test_out 0 0.5p
 
 * q pins, one kit cell input each

@@ -368,7 +368,7 @@ for x1 in (1.2, 49.2):
 # Port labels on Metal1
 labels = {
     "vss": (WIDTH / 2, 0.4),
-    "vdd": (WIDTH / 2, HEIGHT - 0.4),
+    "vdd_ring": (WIDTH / 2, HEIGHT - 0.4),
     "en_n": (0.3, PAD_LOW),
     "en_p": (0.3, HEIGHT - PAD_LOW),
     "out_n": (WIDTH - 0.3, 4.55),
