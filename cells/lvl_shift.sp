@@ -5,7 +5,7 @@ XN1 inb in vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ turns XN3 off before the s
 XP1 inb in vdd_ring vdd_ring sg13_lv_pmos w=1.8u l=0.13u ng=1 $ inb rise sets the fall delay at 0.75 V
 
 * a side, pulled down by in
-XN2 a in vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ opens XP3 early: rise as fast as fall at vdd
+XN2 a in vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ opens XP3 early: keeps the rise near the fall at vdd
 XP2 pa out vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ a drives one gate: small
 XP2s a in pa vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ gate on vdd_ring: near threshold in the mode, off at vdd
 

@@ -61,6 +61,12 @@ Vrh_vdd rh_vdd 0 {vdd}
 Xrh in_rh out_rh rh_ring rh_vdd 0 lvl_shift
 Xsrh out_rh 0 0 sel_rh venv 0 ro_sel
 
+* input thresholds at 0.75 V, a 15 ns ramp up and down
+Vth thi 0 pwl(0 0 1n 0 16n {vdd_ring_lo} 31n 0)
+Rth thi in_th 100
+Xth in_th out_th vlo venv 0 lvl_shift
+Xsth out_th 0 0 sel_th venv 0 ro_sel
+
 * input charge of one rise, shifter and a bare ro_sel input
 Vcs csi 0 pwl(0 0 2n 0 2.05n {vdd})
 Rcs csi in_cs 100
@@ -72,8 +78,8 @@ Rcr cri in_cr 100
 Xscr in_cr 0 0 sel_cr venv 0 ro_sel
 
 .save v(in_f) v(out_f) v(sel_f) v(in_d) v(out_d) v(sel_d) v(in_ml) v(out_ml) v(sel_ml)
-+ v(in_mh) v(out_mh) v(sel_mh) i(Vrl_ring) i(Vrl_vdd) i(Vrh_ring) i(Vrh_vdd) i(Vcs) i(Vcr)
-.tran 5p 17n
++ v(in_mh) v(out_mh) v(sel_mh) v(in_th) v(out_th) i(Vrl_ring) i(Vrl_vdd) i(Vrh_ring) i(Vrh_vdd) i(Vcs) i(Vcr)
+.tran 5p 31n
 .csparam vmid = {vdd/2}
 .csparam vmid_lo = {vdd_ring_lo/2}
 .csparam vmid_hi = {vdd_ring_hi/2}
@@ -137,6 +143,12 @@ meas tran irh_lo_ring avg i(Vrh_ring) from=5n to=7.5n
 meas tran irh_lo_vdd avg i(Vrh_vdd) from=5n to=7.5n
 meas tran irh_hi_ring avg i(Vrh_ring) from=13n to=16n
 meas tran irh_hi_vdd avg i(Vrh_vdd) from=13n to=16n
+
+* input level at each output crossing
+meas tran t_th_rise when v(out_th)=$&vmid rise=1
+meas tran t_th_fall when v(out_th)=$&vmid fall=1
+meas tran th_rise_m075_v find v(in_th) at=$&t_th_rise
+meas tran th_fall_m075_v find v(in_th) at=$&t_th_fall
 
 * input charge
 meas tran q_cs integ i(Vcs) from=1.9n to=3n

@@ -189,6 +189,31 @@ Each output drives a clock gate's clk input (gate open, gclk into 4 fF) and 5 fF
 | x2 | 0 | in_p, in_n resting | must stay put |
 | x3 | 1 | in_n, in_p resting | must stay put |
 
+### lvl_shift
+
+benches/blocks/lvl_shift.sp runs the level shifter in several copies side by side. Each input is
+a square wave from 0 to the copy's vdd_ring through 100 ohm with 50 ps edges, and each output
+drives 2 fF of wire and the selected input of a ro_sel (sel = 0, in_p held low where the idle P
+ring's tap rests), whose output drives a clock gate and 5 fF as in the ro_sel bench. The mode's
+two supplies are .param vdd_ring_lo (0.75 V) and vdd_ring_hi (1.0 V) in the deck, so every run
+covers both at the run's vdd.
+
+| copy | vdd_ring | input | figures |
+|---|---|---|---|
+| f | vdd | 20 periods at 1.9 GHz | edges at the input, the output and the selector's output, delays, duty |
+| d | vdd | 10 periods at 0.9 GHz | duty at the output and at the selector's output |
+| ml, mh | 0.75 V, 1.0 V | 10 periods at 0.7 GHz | edges, delays, duty, settled output swing |
+| rl, rh | 0.75 V, 1.0 V, on supplies of their own | low until 8 ns, then high | rest current from both supplies |
+| th | 0.75 V | ramp 0 to 0.75 V and back, 15 ns each way | input level at each output crossing |
+| cs, cr | vdd | one rise | input charge over vdd, for the shifter and for a bare ro_sel input |
+
+Edges are counted as rising crossings of the half supply over the whole run, and each train has
+a fixed number of periods, so a lost edge shows as a smaller count.
+
+benches/blocks/lvl_shift_ring.sp runs two ring pairs, each tap loaded as in benches/model_ring.sp,
+one pair with a shifter on each tap, and prints both rings' frequencies over 15 periods and the
+shift in percent. The 5 ps step is common to both pairs, so the shift is not the step's error.
+
 ### tm_drv
 
 benches/blocks/tm_drv.sp drives the test-pin driver into the pad's 0.5 pF with tm = 1 and q5 at

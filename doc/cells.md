@@ -12,6 +12,7 @@ Every device is an sg13_lv device at the minimum length of 0.13 um.
 | ro_n | N-sensitive ring oscillator | en out vdd vss |
 | ro_p | P-sensitive ring oscillator | en out vdd vss |
 | ro_pair | both rings side by side, the block that has a layout | en_n en_p out_n out_p vdd vss |
+| lvl_shift | level shifter from vdd_ring to vdd, one on each ring tap | in out vdd_ring vdd vss |
 | ro_sel | ring selector and restoring buffer | in_n in_p sel out vdd vss |
 | icg | clock gate | clk gate gclk vdd vss |
 | tff | toggle flip-flop with asynchronous preset | clk rst q qb vdd vss |
@@ -82,6 +83,108 @@ also puts the inverter's threshold low, far below the stages' V_OH.
 
 In ro_pair each ring has its own enable and only the selected one runs. Dummy load strips at
 both ends of the array give every strip the same neighbours.
+
+## Level shifter
+
+lvl_shift brings a ring tap from the ring pair's supply, vdd_ring, up to vdd. One instance sits
+on each tap at the counter core's input, before ro_sel, so that ro_pair keeps one supply. In
+normal operation vdd_ring is tied to vdd and the cell is a non-inverting buffer. In the
+thermometer mode vdd_ring is between 0.75 and 1.0 V while vdd stays between 1.08 and 1.32 V.
+
+The cell is a cross-coupled level shifter of eight transistors with a stacked pull-up on each
+side. An inverter on vdd_ring gives inb. Node a is pulled down by in, and out by inb. Each pulls
+against two PMOS in series, the cross-coupled device (gate on the other side) and a device whose
+gate is the same input as the pull-down NMOS. The stacked device is what lets a 0.75 V input win
+against a 1.32 V pull-up. With its gate at vdd_ring and its source near vdd it sits close to
+threshold in the mode (about 2 uA/um at ss, -40 C, against 34 uA/um for an NMOS with 0.75 V on
+its gate), and at vdd_ring = vdd it is off, so in normal operation the pull-downs never fight.
+out is taken straight from the side pulled down by inb, without an output inverter. A rise then
+passes XN2 and the stack XP3, XP3s, and a fall passes the input inverter and XN3, so the two
+delays stay close in normal operation and the ring's duty cycle reaches the selector almost
+unchanged.
+
+| device | size | reason |
+|---|---|---|
+| XN1 | 0.8 um | inb falls early, so XN3 is off before the stack pulls out up |
+| XP1 | 1.8 um | the rise of inb on vdd_ring sets the fall delay in the mode |
+| XN2 | 1.0 um | opens XP3 early, so at vdd the rise stays near the fall |
+| XP2, XP2s | 0.3 um | a drives only the gate of XP3 |
+| XN3 | 1.6 um | pulls ro_sel's input and wire to vss within half a 0.7 GHz period at 0.75 V, ss, -40 C |
+| XP3, XP3s | 2.0 um | the stack's rise matches XN3's fall at vdd |
+
+While the input is steady one device of each stack is off, so only leakage flows. The rest
+current from both supplies together is at most 55 nA (ff, 125 C) and under 3 nA at -40 C.
+
+The input presents 7.5 to 8.3 fF (the input charge of one rise over vdd), against 7.2 to 7.6 fF
+for a bare ro_sel input at the same corner. The ring does not see either load, because its tap
+is the second of two inverters after a3. At tt, 27 C and 1.2 V the shifter moves the N ring by
+-0.0006 % (856.93 MHz) and the P ring by -0.0003 % (811.19 MHz), and 20 fF more on the N tap
+moves it by 0.001 % (`scripts/run_block.sh benches/blocks/lvl_shift_ring.sp tt 1.2 27`,
+2026-12-25).
+
+The input must swing nearly from vss to vdd_ring, because the cross-coupled pair gives the
+input hysteresis. At vdd_ring = 0.75 V out rises once in passes 0.44 to 0.62 V and falls once in
+drops below 0.36 to 0.13 V (the thresholds column below, measured on a 15 ns ramp). A tap that stops
+short of vdd_ring, like the P ring's tap at fs, -40 C and 0.75 V (doc/thermometer.md), loses its
+edges here.
+
+The figures below are from `scripts/run_block.sh benches/blocks/lvl_shift.sp PROCESS VDD TEMP`
+on 2026-12-25, one row for each run (doc/benches.md describes the copies). In normal operation
+(vdd_ring = vdd) the 1.9 GHz train passes with every edge at the shifter's output and at the
+selector's output. rise and fall are the delays from the input's midpoint to the output's.
+
+| run | edges in/out/sel | rise (ps) | fall (ps) | duty 1.9 GHz (%) | duty 0.9 GHz, out/sel (%) |
+|---|---|---|---|---|---|
+| tt 1.2 27 | 20/20/20 | 88 | 54 | 43.6 | 47.0/45.5 |
+| tt 1.08 -40 | 20/20/20 | 106 | 65 | 42.2 | 46.4/44.1 |
+| tt 1.08 125 | 20/20/20 | 106 | 63 | 41.8 | 46.2/44.4 |
+| tt 1.32 -40 | 20/20/20 | 73 | 46 | 44.9 | 47.6/46.4 |
+| tt 1.32 125 | 20/20/20 | 79 | 48 | 44.1 | 47.2/46.2 |
+| ss 1.08 -40 | 20/20/20 | 130 | 76 | 39.8 | 45.4/42.0 |
+| ss 1.08 125 | 20/20/20 | 131 | 75 | 39.3 | 45.2/42.5 |
+| ss 1.32 -40 | 20/20/20 | 85 | 53 | 43.9 | 47.1/45.5 |
+| ss 1.32 125 | 20/20/20 | 94 | 57 | 42.9 | 46.7/45.2 |
+| ff 1.08 -40 | 20/20/20 | 86 | 54 | 43.9 | 47.1/45.7 |
+| ff 1.08 125 | 20/20/20 | 86 | 52 | 43.5 | 46.9/45.8 |
+| ff 1.32 -40 | 20/20/20 | 62 | 39 | 45.8 | 48.0/47.2 |
+| ff 1.32 125 | 20/20/20 | 66 | 41 | 45.1 | 47.7/47.1 |
+| sf 1.08 -40 | 20/20/20 | 102 | 63 | 42.7 | 46.6/44.5 |
+| sf 1.08 125 | 20/20/20 | 102 | 62 | 42.3 | 46.4/44.8 |
+| sf 1.32 -40 | 20/20/20 | 71 | 45 | 45.2 | 47.7/46.6 |
+| sf 1.32 125 | 20/20/20 | 77 | 47 | 44.4 | 47.4/46.4 |
+| fs 1.08 -40 | 20/20/20 | 110 | 66 | 41.6 | 46.1/43.6 |
+| fs 1.08 125 | 20/20/20 | 111 | 64 | 41.1 | 45.9/44.0 |
+| fs 1.32 -40 | 20/20/20 | 75 | 47 | 44.7 | 47.5/46.3 |
+| fs 1.32 125 | 20/20/20 | 82 | 49 | 43.8 | 47.1/46.1 |
+
+In the mode each run also drives 0.7 GHz at vdd_ring = 0.75 V and 1.0 V with vdd at the run's
+value. swing is the output's settled high less its settled low, sampled as the input starts to
+move, over vdd. thresholds are the input levels at which out rises and falls. rest is the largest rest current of the four steady states (input low and high
+at both mode supplies).
+
+| run | 0.75 V edges | rise/fall (ps) | duty (%) | swing (%) | thresholds (V) | 1.0 V edges | rise/fall (ps) | swing (%) | rest (nA) | c_in (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.2 27 | 10/10/10 | 160/201 | 52.9 | 99.9 | 0.53/0.26 | 10/10/10 | 101/81 | 100.0 | 2.5 | 7.9 |
+| tt 1.08 -40 | 10/10/10 | 195/215 | 51.4 | 99.9 | 0.55/0.21 | 10/10/10 | 114/80 | 100.0 | 1.9 | 7.8 |
+| tt 1.08 125 | 10/10/10 | 154/158 | 50.2 | 99.9 | 0.47/0.32 | 10/10/10 | 112/75 | 100.0 | 12.1 | 7.8 |
+| tt 1.32 -40 | 10/10/10 | 167/255 | 56.2 | 99.9 | 0.59/0.20 | 10/10/10 | 93/86 | 100.0 | 1.9 | 8.0 |
+| tt 1.32 125 | 10/10/10 | 135/192 | 53.9 | 99.9 | 0.51/0.31 | 10/10/10 | 94/82 | 100.0 | 13.4 | 8.0 |
+| ss 1.08 -40 | 10/10/10 | 280/331 | 53.5 | 99.7 | 0.61/0.14 | 10/10/10 | 141/100 | 100.0 | 1.8 | 7.5 |
+| ss 1.08 125 | 10/10/10 | 206/222 | 51.1 | 99.7 | 0.51/0.27 | 10/10/10 | 139/94 | 100.0 | 4.1 | 7.5 |
+| ss 1.32 -40 | 10/10/10 | 225/378 | 60.7 | 97.7 | 0.62/0.13 | 10/10/10 | 112/107 | 100.0 | 1.8 | 7.7 |
+| ss 1.32 125 | 10/10/10 | 177/265 | 56.1 | 99.8 | 0.55/0.25 | 10/10/10 | 114/102 | 100.0 | 4.3 | 7.7 |
+| ff 1.08 -40 | 10/10/10 | 140/149 | 50.6 | 100.0 | 0.51/0.28 | 10/10/10 | 91/64 | 100.0 | 2.0 | 8.2 |
+| ff 1.08 125 | 10/10/10 | 119/117 | 49.9 | 99.9 | 0.45/0.35 | 10/10/10 | 91/61 | 100.0 | 49.6 | 8.2 |
+| ff 1.32 -40 | 10/10/10 | 122/180 | 54.0 | 100.0 | 0.56/0.27 | 10/10/10 | 76/69 | 100.0 | 2.2 | 8.3 |
+| ff 1.32 125 | 10/10/10 | 106/144 | 52.7 | 100.0 | 0.48/0.34 | 10/10/10 | 78/66 | 100.0 | 54.7 | 8.3 |
+| sf 1.08 -40 | 10/10/10 | 213/213 | 50.0 | 99.9 | 0.57/0.24 | 10/10/10 | 111/78 | 100.0 | 1.9 | 7.8 |
+| sf 1.08 125 | 10/10/10 | 161/157 | 49.7 | 99.9 | 0.50/0.36 | 10/10/10 | 109/74 | 100.0 | 17.9 | 7.8 |
+| sf 1.32 -40 | 10/10/10 | 183/268 | 56.0 | 99.9 | 0.62/0.23 | 10/10/10 | 94/84 | 100.0 | 2.0 | 8.0 |
+| sf 1.32 125 | 10/10/10 | 143/203 | 54.2 | 99.9 | 0.54/0.34 | 10/10/10 | 94/80 | 100.0 | 19.5 | 8.0 |
+| fs 1.08 -40 | 10/10/10 | 180/228 | 53.4 | 99.9 | 0.52/0.18 | 10/10/10 | 117/82 | 100.0 | 1.8 | 7.8 |
+| fs 1.08 125 | 10/10/10 | 150/164 | 51.0 | 99.9 | 0.44/0.29 | 10/10/10 | 116/77 | 100.0 | 12.1 | 7.8 |
+| fs 1.32 -40 | 10/10/10 | 152/260 | 57.6 | 99.9 | 0.56/0.17 | 10/10/10 | 92/88 | 100.0 | 1.9 | 8.0 |
+| fs 1.32 125 | 10/10/10 | 129/192 | 54.4 | 99.9 | 0.48/0.28 | 10/10/10 | 95/83 | 100.0 | 13.7 | 8.0 |
 
 ## Selector
 

@@ -52,6 +52,35 @@ count error 0 at tt, ss and ff.
 ss (benches/blocks/ro_sel.sp). Cause: an output buffer too small for the clock gate's input and
 5 fF of wire. Fix: buffer 0.72/0.42 um then 1.68/0.84 um: 98.4 ps at ss, -40 C, 1.08 V.
 
+## Level shifter
+
+The runs named here are copies of benches/blocks/lvl_shift.sp on earlier versions of the cell.
+
+**Cross-coupled shifter never flipped in the mode.** Seen: a plain cross-coupled shifter (1 um
+NMOS pull-downs against 0.3 um cross-coupled PMOS) kept its output low at 0.7 GHz with vdd_ring
+= 0.75 V and vdd = 1.32 V at ss and sf, -40 C. Cause: an NMOS with 0.75 V on its gate gives
+34 uA/um at ss, -40 C, and a PMOS with 1.32 V gives 206 uA/um. Fix: a PMOS in series with each
+cross-coupled PMOS, gated by the same input as that side's pull-down. At vdd_ring = 0.75 V it is
+near threshold (2 uA/um there), and at vdd_ring = vdd it is off.
+
+**Duty cycle lost in normal operation.** Seen: with the output taken through an inverter from
+the side that in pulls down, the plain pair gave 88 % duty at 1.9 GHz at ss, 1.08 V, -40 C and
+ro_sel passed 1 edge of 12, and the stacked pair still gave a 226 ps fall against a 50 ps rise
+at tt. Cause: that side's rise waits for the input inverter, the far side's pull-down and the
+PMOS pull-up, while its fall is one NMOS. Fix: out is the far side itself (pulled down by inb),
+so each edge passes either the input inverter and one NMOS or one NMOS and the stack.
+
+**Output short of vss in the mode.** Seen: with XN3 at 1.0 um and XP1 at 1.2 um the output sat
+at 0.32 V at the end of its low half at 0.7 GHz, vdd_ring = 0.75 V, vdd = 1.32 V, ss, -40 C.
+Cause: XN3 with 0.75 V on its gate pulled ro_sel's input (about 7 fF) and the wire down at
+about 3 V/ns, after a slow rise of inb. Fix: XN3 1.6 um and XP1 1.8 um, 30 mV there.
+
+**Wider pull-down lost every edge at 1.9 GHz.** Seen: with XN3 at 1.6 to 2.0 um and the stack at
+1.5 um, ro_sel passed no edge of the 1.9 GHz train at ss, 1.08 V, -40 C (rise 164 to 174 ps,
+fall 67 ps). Cause: the larger XN3 loads inb and out, so the rise slowed while the fall sped
+up, and the high phase became shorter than ro_sel passes. Fix: stack 2.0 um, XN1 0.8 um and XN2
+1.0 um: rise 130 ps, fall 76 ps and every edge there.
+
 ## Controller
 
 **A stopped clk_ref left a wrong code valid.** Seen: at tt with the N ring, clk_ref stopped

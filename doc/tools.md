@@ -50,7 +50,8 @@ thermometer-sweep run outside CI.
 
 PROCESS is tt, ss, ff, sf or fs, or one of them with _mismatch. RES is the rppd sheet corner
 (typ, bcs or wcs, default typ). A block deck has a title line, no models of its own, {vdd} for
-every supply, and includes the project's cells as $ROOT/cells/NAME.sp. The run goes to
+every supply (lvl_shift.sp adds the mode's vdd_ring values as .param), and includes the
+project's cells as $ROOT/cells/NAME.sp. The run goes to
 build/blocks/DECK_PROCESS_VDDV_TEMPC_RES/.
 
 ### crossings.sh
