@@ -2,7 +2,6 @@
 .include $ROOT/cells/ro_pair.sp
 .include $ROOT/cells/ro_sel.sp
 .include $ROOT/cells/icg.sp
-.include $ROOT/cells/tff.sp
 vdd vdd 0 {vdd}
 
 * enables, every input through 100 ohm with 200 ps edges
@@ -14,24 +13,23 @@ ren_p en_s en_p 100
 rsel_n 0 sel_n 100
 rsel_p vdd sel_p 100
 
-* gate 640 ns, preset released a cycle before
+* gate 640 ns
 vgate gate_s 0 pwl(0 0 50n 0 50.2n {vdd} 690n {vdd} 690.2n 0)
 rgate gate_s gate 100
-vrst rst_s 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
-rrst rst_s rst 100
 
 Xdut en_n en_p ring_n ring_p vdd 0 ro_pair
 
 * N path, idle P input low
 Xsel_n ring_n 0 sel_n rclk_n vdd 0 ro_sel
 Xicg_n rclk_n gate gclk_n vdd 0 icg
-Xff_n gclk_n rst q0_n q0b_n vdd 0 tff
+* first counter stage as its clock input, 4.5 to 5.1 fF over an edge at tt
+Cff_n gclk_n 0 4.8f
 
 * P path, idle N input high
 Xsel_p vdd ring_p sel_p rclk_p vdd 0 ro_sel
 Xicg_p rclk_p gate gclk_p vdd 0 icg
-Xff_p gclk_p rst q0_p q0b_p vdd 0 tff
-.save v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate) v(q0_n) v(q0_p)
+Cff_p gclk_p 0 4.8f
+.save v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate)
 
 * 20 ps step: within one count of a 5 ps gear run at every corner
 .option method=trap klu reltol=5e-3 vntol=1e-4 abstol=1e-10
@@ -42,6 +40,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata waves.txt v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate) v(q0_n) v(q0_p)
+wrdata waves.txt v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate)
 .endc
 .end

@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, edges, load, pulses, report
+from measure import MeasureError, load, report
+import code_post
 import command
 
 V0, T0 = 1.2, 27.0
@@ -23,10 +24,11 @@ TABLE = "model/codmon_table.sv"
 MODEL_SOURCES = ["model/codmon_model.sv", "rtl/codmon_ctrl.sv", "benches/model_tb.sv"]
 
 
-def ring_frequencies(log):
-    """(f_n, f_p) in Hz printed by benches/model_ring.sp."""
+def ring_frequencies(log, names=("f_n", "f_p")):
+    """The frequencies in Hz printed by benches/model_ring.sp under names: the rings' (f_n,
+    f_p) or their first counter stages' (f_q0_n, f_q0_p)."""
     out = []
-    for name in ("f_n", "f_p"):
+    for name in names:
         hits = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
         if len(hits) != 1:
             raise MeasureError(f"{len(hits)} '{name} =' lines in the ring run's log, need 1")
@@ -83,24 +85,12 @@ def err_pct(model, reference):
     return 100.0 * abs(model - reference) / reference
 
 
-def counter_codes(path, vdd):
-    """(code_n, code_p) of the code bench's first counter stages: every transition of q0
-    from the gate's rise to the end of the run is one counted edge, and code = edges - 1."""
+def reference_codes(path, vdd):
+    """(code_n, code_p) of the code bench's run: falling edges at each clock gate's output
+    from the gate's rise on, minus one, as the code bench counts them."""
     lo, hi = 0.3 * vdd, 0.7 * vdd
-    w = load(path, ["v(gate)", "v(q0_n)", "v(q0_p)"])
-    t = w["time"]
-    gate = pulses(t, w["v(gate)"], lo, hi)
-    if len(gate) != 1:
-        raise MeasureError(f"{len(gate)} gate pulses, need 1")
-    out = []
-    for ring in ("n", "p"):
-        q0 = w[f"v(q0_{ring})"]
-        n = len(edges(t, q0, "fall", lo, hi, gate[0][0])) + len(edges(t, q0, "rise", lo, hi,
-                                                                       gate[0][0]))
-        if n == 0:
-            raise MeasureError(f"q0_{ring} never moves in the gate")
-        out.append(n - 1)
-    return tuple(out)
+    w = load(path, ["v(gate)", "v(gclk_n)", "v(gclk_p)", "v(ring_n)", "v(ring_p)"])
+    return tuple(code_post.ring(w, lo, hi, ring)[0] for ring in "np")
 
 
 def model_run(folder, corner, vdd=V0, temp=T0, seed=0, table=TABLE, rppd="typ"):
@@ -141,7 +131,8 @@ def main():
         raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
 
     def ring_run(name, text):
-        return ring_frequencies(command.ngspice(os.path.join(top, name), text, "model"))
+        log = command.ngspice(os.path.join(top, name), text, "model")
+        return ring_frequencies(log) + ring_frequencies(log, ("f_q0_n", "f_q0_p"))
 
     # Grid and check points
     points = {"n": [], "p": []}
@@ -182,26 +173,29 @@ def main():
     # The table's model in Icarus at this corner's own supply and temperature
     model = model_run(os.path.join(top, "icarus"), corner, vdd, temp)
 
-    # Transistor reference: the code bench on this corner's header, read at the counter's input
+    # Transistor reference: the code bench on this corner's header
     folder = os.path.join(top, "reference")
     command.ngspice(folder, command.deck(header, netlist, "benches/code.sp",
                                          f"model reference, code bench at {vdd} V, {temp} C"),
                     "model")
-    reference = counter_codes(os.path.join(folder, "waves.txt"), vdd)
+    reference = reference_codes(os.path.join(folder, "waves.txt"), vdd)
     for k, ring in enumerate("np"):
         m = model[f"code_{ring}"]
         lines += [f"code_{ring}_model = {m:.0f}", f"code_{ring}_ref = {reference[k]}",
                   f"code_{ring}_err_pct = {err_pct(m, reference[k]):.3f}",
                   f"err_pct = {err_pct(m, reference[k]):.3f}"]
 
-    # The table's frequencies at the check points against the ring runs
+    # The table's frequencies at the check points against the ring runs, and its first
+    # counter stage (half the ring's frequency) against the transistors' first stage
     for v, t, f in checks:
         model = model_run(os.path.join(top, f"icarus_{v}_{t}"), corner, v, t)
         for k, ring in enumerate("np"):
             e = err_pct(model[f"f_{ring}"], f[k])
+            s = err_pct(model[f"f_{ring}"] / 2, f[2 + k])
             lines += [f"f_{ring}_model_{tag(v, t)} = {model[f'f_{ring}']:.6e}",
                       f"f_{ring}_ring_{tag(v, t)} = {f[k]:.6e}",
-                      f"f_{ring}_err_pct_{tag(v, t)} = {e:.3f}", f"err_pct = {e:.3f}"]
+                      f"f_{ring}_err_pct_{tag(v, t)} = {e:.3f}", f"err_pct = {e:.3f}",
+                      f"stage_{ring}_err_pct_{tag(v, t)} = {s:.3f}", f"err_pct = {s:.3f}"]
     return lines
 
 

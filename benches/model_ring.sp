@@ -1,4 +1,4 @@
-* model_ring: both rings free-running with the code bench's loads, for the model's fit points
+* model_ring: both rings free-running through their first counter stages
 .include $ROOT/cells/ro_pair.sp
 .include $ROOT/cells/ro_sel.sp
 .include $ROOT/cells/icg.sp
@@ -20,7 +20,7 @@ Xff_n gclk_n rst q0_n q0b_n vdd 0 tff
 Xsel_p vdd ring_p sel_p rclk_p vdd 0 ro_sel
 Xicg_p rclk_p gate gclk_p vdd 0 icg
 Xff_p gclk_p rst q0_p q0b_p vdd 0 tff
-.save v(ring_n) v(ring_p)
+.save v(ring_n) v(ring_p) v(q0_n) v(q0_p)
 * Same integration and step as the code bench, so that both share the step's error
 .option method=trap klu reltol=5e-3 vntol=1e-4 abstol=1e-10
 .tran 20p 30n
@@ -31,8 +31,14 @@ meas tran t_n0 when v(ring_n)=$&vmid fall=3
 meas tran t_n1 when v(ring_n)=$&vmid fall=13
 meas tran t_p0 when v(ring_p)=$&vmid fall=3
 meas tran t_p1 when v(ring_p)=$&vmid fall=13
+meas tran s_n0 when v(q0_n)=$&vmid fall=2
+meas tran s_n1 when v(q0_n)=$&vmid fall=6
+meas tran s_p0 when v(q0_p)=$&vmid fall=2
+meas tran s_p1 when v(q0_p)=$&vmid fall=6
 let f_n = 10 / (t_n1 - t_n0)
 let f_p = 10 / (t_p1 - t_p0)
-print f_n f_p
+let f_q0_n = 4 / (s_n1 - s_n0)
+let f_q0_p = 4 / (s_p1 - s_p0)
+print f_n f_p f_q0_n f_q0_p
 .endc
 .end

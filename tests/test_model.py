@@ -199,38 +199,36 @@ def test_model_rppd_shift(tmp_path, sheet, f_n):
     assert run["f_n"] == pytest.approx(f_n) and run["f_p"] == pytest.approx(f_n / 2)
 
 
-# ---------------------------------------------------------------- counter reference
+# ---------------------------------------------------------------- transistor reference
 
-def counter_scene(folder, toggles, early=3, gate=True, f=(1.0e9, 0.8e9)):
-    """q0_n and q0_p toggle early times before the gate rises at 100 ns, then toggles[k]
-    times inside it, one toggle per ring period."""
-    from test_measure import NS, write_waves
-    signals = {"v(gate)": (0, [(100 * NS, 1), (700 * NS, 0)] if gate else [])}
-    for k, ring in enumerate("np"):
-        times = list(20 * NS + np.arange(early) * 10 * NS)
-        times += list(100.5 * NS + np.arange(toggles[k]) / f[k])
-        level, tr = 1, []
-        for tm in times:
-            level = 1 - level
-            tr.append((tm, level))
-        signals[f"v(q0_{ring})"] = (1, tr)
-    write_waves(folder, signals, 800 * NS)
-    return folder / "waves.txt"
+@pytest.mark.parametrize("n", [(472, 433), (433, 472)])
+def test_reference_codes_known_answer(tmp_path, n):
+    from test_measure import code_scene
+    code_scene(tmp_path, n, (0.74e9, 0.68e9))
+    assert model.reference_codes(tmp_path / "waves.txt", 1.2) == (n[0] - 1, n[1] - 1)
 
 
-@pytest.mark.parametrize("toggles", [(472, 433), (433, 472)])
-def test_counter_codes_known_answer(tmp_path, toggles):
-    path = counter_scene(tmp_path, toggles)
-    assert model.counter_codes(path, 1.2) == (toggles[0] - 1, toggles[1] - 1)
-
-
-def test_counter_codes_fail_without_gate_or_toggles(tmp_path):
+def test_reference_codes_fail_without_gate_or_edges(tmp_path):
+    from test_measure import code_scene
+    code_scene(tmp_path, (472, 433), (0.74e9, 0.68e9), gates=())
     with pytest.raises(MeasureError, match="gate"):
-        model.counter_codes(counter_scene(tmp_path, (472, 433), gate=False), 1.2)
-    with pytest.raises(MeasureError, match="never moves"):
-        model.counter_codes(counter_scene(tmp_path, (472, 0), early=0), 1.2)
+        model.reference_codes(tmp_path / "waves.txt", 1.2)
+    code_scene(tmp_path, (472, 433), (0.74e9, 0.68e9), gclk_p=False)
+    with pytest.raises(MeasureError, match="gclk_p"):
+        model.reference_codes(tmp_path / "waves.txt", 1.2)
     with pytest.raises(MeasureError):
-        model.counter_codes(tmp_path / "none.txt", 1.2)
+        model.reference_codes(tmp_path / "none.txt", 1.2)
+
+
+def test_stage_frequencies_read_apart_from_the_rings():
+    log = "f_n = 7.3e+08\nf_p = 7.0e+08\nf_q0_n = 3.65e+08\nf_q0_p = 3.5e+08\n"
+    assert model.ring_frequencies(log) == (7.3e8, 7.0e8)
+    assert model.ring_frequencies(log, ("f_q0_n", "f_q0_p")) == (3.65e8, 3.5e8)
+    # a first stage that toggles on both clock edges runs at the ring's frequency
+    assert model.err_pct(7.3e8 / 2, 3.65e8) == pytest.approx(0.0)
+    assert model.err_pct(7.3e8 / 2, 7.3e8) == pytest.approx(50.0)
+    with pytest.raises(MeasureError):
+        model.ring_frequencies("f_n = 7.3e+08\nf_p = 7.0e+08\n", ("f_q0_n", "f_q0_p"))
 
 
 def test_model_thermometer_line(tmp_path):

@@ -37,9 +37,12 @@ ring frequency f_osc is taken over whole periods inside the gate.
 
 The code bench (benches/code.sp, benches/code_post.py) gives the corner map's codes of both
 rings at once, with the controller's timing made by bench sources. Each ring drives its own copy
-of the selector, clock gate and first flip-flop. The copy's other input is held where the idle
-ring's tap rests (N high, P low), so each ring sees the load that it has in a measurement. The
-supply is ideal, so the rings do not interact.
+of the selector and clock gate. The copy's other input is held where the idle ring's tap rests
+(N high, P low), so each ring sees the load that it has in a measurement. The code is counted at
+the clock gate's output, so the counter's first stage stands there as its clock input, 4.8 fF
+(4.5 to 5.1 fF of charge over an edge at tt). The real counter is judged by count_err in the
+conversion bench, and the model bench's ring runs keep the first flip-flop, whose toggle rate
+the model bench compares with the model's. The supply is ideal, so the rings do not interact.
 
 The window follows the controller's SETUP, COUNT and STOP, with the rings' idle time cut short.
 The rings are on and preset for one reference cycle, because start-up is under 5 ns at every
@@ -47,16 +50,15 @@ corner.
 
 | time | event |
 |---|---|
-| 10 ns | both rings on, counters preset |
-| 30 ns | preset released, a whole cycle before the gate opens |
+| 10 ns | both rings on |
 | 50 ns | gate opens |
 | 690 ns | gate closes (640 ns, 32 cycles) |
 | 710 ns | rings off, one cycle after the gate closes |
 | 720 ns | end of the run |
 
-The N path's gclk falls once as the ring starts, while the counter is still preset. Its idle tap
-rests high, so the clock gate's latch closes with whatever state the operating point gave it.
-The bench therefore counts falling edges only from the gate's rise on.
+The N path's gclk falls once as the ring starts, before the gate opens. Its idle tap rests high,
+so the clock gate's latch closes with whatever state the operating point gave it. The bench
+therefore counts falling edges only from the gate's rise on.
 
 The deck runs trapezoidal integration on KLU with a 20 ps maximum step. The step, not the
 truncation error, sets the ring's frequency error: 0.08 to 0.21 % slow against a 5 ps gear run

@@ -37,6 +37,7 @@ only the options and the step changed.
 | conversion, testmode | no kit cell on the code pins, which load only a bridge | 27 sg13g2_buf_1 | 12 (the q pins' loads stay) |
 | conversion, testmode | KLU, and xtrtol = 7 (ngspice lowers trtol to 1 for XSPICE devices) | step about 30 ps in each ring period | step at its 50 ps maximum |
 | testmode | each phase ends after four pin periods of its ring at ss with 13 % in hand (sel at 800 ns, end 1580 ns instead of 900 ns and 1800 ns), with the two levers above | 21.5 min (tt) | 7.8 min (tt), 7.0 min (ss), 10.0 min (ff) |
+| code | the counter's first stage as its 4.8 fF clock input instead of the flip-flop (the code is counted at gclk); the model bench compares its first stage with the ring runs' first flip-flop instead | 118 s at tt alone, codes 465/448, f 727.6061/700.7611 MHz | 83 s, codes 465/448, f 727.5989/700.7577 MHz (tt, ngspice alone, 2026-12-25); `signoff sim ... code` gave 465/448 at tt and 499/488 at ff, 27 C, 1.2 V, as in the clean-clone run of e6f5f03; the model bench at sf reads 0.213 %, and 50.0 % with the first stage's slow clock inverter planted |
 | startup | 30 ns a ring, 10 ps step, only the measured nodes saved | 52 s (tt), 49 s (ss) | 17 s (tt), 16 s (ss) |
 | powerdown | 100 ns count, current averaged over 250 to 300 ns, 50 ps maximum step | 320 s (ff) | 85 s (ff) |
 | code | both windows at once, each ring through its own copy of the selector, clock gate and first flip-flop (720 ns instead of 1420 ns) | 246 s, codes 471/432, f 735.627/675.507 MHz | 185 s, the same codes and frequencies (tt, both decks side by side on the loaded machine, on the cells of 7d80875's run); alone the new deck took 186 s at tt, against 167 to 186 s for the old one, so it saves no time on a quiet machine |

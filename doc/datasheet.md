@@ -206,7 +206,9 @@ ring pair with its loads, on a grid of 1.08, 1.2 and 1.32 V by -40, 27 and 125 C
 compares the table's model with the transistors: the codes that the controller reads from the
 model in Icarus against the code bench's, at the corner's own supply and temperature, and the
 model's frequencies against ring runs at two points off the grid, 1.14 V, 85 C (in the DVS
-range) and 1.26 V, -7 C. model.err_pct is the worst of the six comparisons. From the runs that
+range) and 1.26 V, -7 C. At those two points it also compares the model's first counter stage,
+which toggles at half the ring's frequency, with the ring runs' first flip-flop. model.err_pct is
+the worst of the ten comparisons. From the runs that
 wrote the table (`make model-table`, 2026-12-25):
 
 | corner | F_N (MHz) | K_V_N (1/V) | K_VV_N (1/V2) | sigma_N | F_P (MHz) | K_V_P (1/V) | K_VV_P (1/V2) | sigma_P | fit residual N, P | codes, model | codes, transistors | worst error |
