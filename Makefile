@@ -52,19 +52,25 @@ test:
 logic:
 	python3 benches/logic/run_logic.py
 
-# watchdog rings without a stop, and four with the gap search
+# watchdog rings without a stop, and some with the gap search, in normal and thermometer mode
 WATCHDOG_RTL ?= rtl/codmon_ctrl.sv
 WATCHDOG_PHASES := 1.5e8 1.8e8 2.7e8 2.3e9 2.42e9 2.7e9 3.0e9
 WATCHDOG_GAPS := 3.2e8 7.3256e8 1.33e9 2.0e9
+WATCHDOG_THERM_PHASES := 1.0e8 1.1e8 1.2e8 1.35e8 2.5e8 3.0e8 5.0e8 7.0e8 1.0e9 1.33e9 2.3e9 2.42e9
+WATCHDOG_THERM_GAPS := 2.0e8 3.5e8 8.0e8
 
 watchdog-sweep:
 	mkdir -p build/watchdog
-	for f in $(WATCHDOG_PHASES) $(WATCHDOG_GAPS); do \
-	  gaps=0; case " $(WATCHDOG_GAPS) " in *" $$f "*) gaps=1;; esac; \
-	  iverilog -g2012 -Wall -s watchdog_sweep -P watchdog_sweep.F=$$f -P watchdog_sweep.GAPS=$$gaps \
-	    -o build/watchdog/sweep_$$f.vvp $(WATCHDOG_RTL) benches/logic/watchdog_sweep.sv; \
-	  vvp -n build/watchdog/sweep_$$f.vvp | grep '^watchdog'; \
-	done | tee build/watchdog_sweep.txt
+	sweep() { \
+	  iverilog -g2012 -Wall -s watchdog_sweep -P watchdog_sweep.F=$$1 -P watchdog_sweep.GAPS=$$2 \
+	    -P watchdog_sweep.THERM=$$3 -o build/watchdog/sweep_$$1_$$3.vvp $(WATCHDOG_RTL) \
+	    benches/logic/watchdog_sweep.sv; \
+	  vvp -n build/watchdog/sweep_$$1_$$3.vvp | grep '^watchdog'; \
+	}; \
+	{ for f in $(WATCHDOG_PHASES); do sweep $$f 0 0; done; \
+	  for f in $(WATCHDOG_GAPS); do sweep $$f 1 0; done; \
+	  for f in $(WATCHDOG_THERM_PHASES); do sweep $$f 0 1; done; \
+	  for f in $(WATCHDOG_THERM_GAPS); do sweep $$f 1 1; done; } | tee build/watchdog_sweep.txt
 
 check: setup all test
 	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)

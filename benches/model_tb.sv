@@ -9,7 +9,8 @@ module model_tb;
   parameter real    VDD = 1.2;
   parameter real    TEMP = 27.0;
 
-  logic        clk_ref = 1'b0, rst_n = 1'b0, start = 1'b0, sel = 1'b0, test_mode = 1'b0;
+  logic        clk_ref = 1'b0, rst_n = 1'b0, start = 1'b0, sel = 1'b0, test_mode = 1'b0,
+               therm = 1'b0;
   logic        en_n, en_p, sel_o, cnt_gate, cnt_rst, tm, code_sel, valid, done, test_out;
   logic [11:0] q, code;
   real         vdd = VDD, temp = TEMP;

@@ -205,6 +205,17 @@ budget; low is a hazard outside any row.
        further, a slope chosen from the die's P code at 1.2 V, or a second trim point are the
        levers (doc/thermometer.md).
      - project rows thermometer_lin_err and thermometer_code_range; make thermometer-sweep
+   * - L6
+     - Thermometer mode runs the P ring as slow as 0.2 GHz, where q3 rises every 80 ns, the
+       4 steps after which the 2-bit heartbeat comes back to a value, so every compare finds
+       it unchanged and valid reads 0 without a stop.
+     - medium
+     - A 3-bit Gray heartbeat of 8 values, still read on q3 rises under the rule of 3
+       compares. Every rise reads a new value down to 0.114 GHz, and every gap of 64 ring
+       periods or more clears valid in both windows (320 ns at 0.2 GHz).
+     - row logic_bench (cases therm_200mhz, therm_700mhz, therm_stop_2us_200mhz,
+       therm_stop_2us_700mhz, therm_gap_200ns and therm_gap_340ns); make watchdog-sweep
+       (doc/logic.md)
    * - R6
      - The model had only the tt, ss and ff sets, so an sf or fs die read 4 to 5 % off in
        both codes and a DVS simulation never ran the firmware's skewed branches.

@@ -23,7 +23,7 @@ set_load 0.020 [all_outputs]
 # Asynchronous inputs get a zero delay on clk_ref only so that every input has a clock. The
 # exceptions below decide how their paths are timed.
 set_input_delay -clock clk_ref 0.0 \
-  [get_ports {rst_n start sel test_mode q[0] q[1] q[2] q[4] q[5] q[6] q[7] q[8] q[9] q[10]}]
+  [get_ports {rst_n start sel test_mode therm q[0] q[1] q[2] q[4] q[5] q[6] q[7] q[8] q[9] q[10]}]
 
 # Outputs, read by the SoC on clk_ref
 set_output_delay -clock clk_ref -max 2.0 [all_outputs]
@@ -32,21 +32,21 @@ set_output_delay -clock clk_ref -min 0.0 [all_outputs]
 # The three clocks are asynchronous. Each crossing between them is named below instead of
 # cutting whole clock groups, so that a crossing added later is timed and shows.
 
-# start, sel and test_mode are asynchronous and pass 2-flop synchronisers. The wire into the
-# first stage keeps a bound, and a hold check has no meaning there.
-set_max_delay -ignore_clock_latency 2.0 -from [get_ports {start sel test_mode}]
-set_false_path -hold -from [get_ports {start sel test_mode}]
+# start, sel, test_mode and therm are asynchronous and pass 2-flop synchronisers. The wire into
+# the first stage keeps a bound, and a hold check has no meaning there.
+set_max_delay -ignore_clock_latency 2.0 -from [get_ports {start sel test_mode therm}]
+set_false_path -hold -from [get_ports {start sel test_mode therm}]
 
 # rst_n asserts asynchronously, and its release is taken by the reset synchroniser.
 set_max_delay -ignore_clock_latency 2.0 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# The heartbeat (the cycle counter's two Gray bits) enters the q3 domain through the beat
-# synchroniser. The two bits must reach its first stage well within one q3 period of each
+# The heartbeat (the cycle counter's three Gray bits) enters the q3 domain through the beat
+# synchroniser. The three bits must reach its first stage well within one q3 period of each
 # other; 3.0 ns is a quarter of the shortest.
-set_max_delay -ignore_clock_latency 3.0 -from [get_cells {cyc[0]* cyc[1]*}] \
+set_max_delay -ignore_clock_latency 3.0 -from [get_cells {cyc[0]* cyc[1]* cyc[2]*}] \
   -to [get_pins {beat_m*/D}]
-set_false_path -hold -from [get_cells {cyc[0]* cyc[1]*}] -to [get_pins {beat_m*/D}]
+set_false_path -hold -from [get_cells {cyc[0]* cyc[1]* cyc[2]*}] -to [get_pins {beat_m*/D}]
 
 # ring_arm releases the ring side a whole clk_ref cycle before the gate opens, while the
 # counter holds its preset and q3 and q11 stand still. Its release at the end of test mode

@@ -22,7 +22,7 @@ export PLACE_DENSITY = 0.60
 
 # Clock tree: the Liberty fanout limit of 8 binds the tree too. The smallest buffer, no
 # latency balancing and no dummy loads, because every clock buffer toggles at 50 MHz. The
-# timer's clock gate drives its five flops itself.
+# timer's clock gate drives its six flops itself.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
   -sink_clustering_size 8 -buf_list sg13g2_buf_1 -root_buf sg13g2_buf_1 -no_insertion_delay \
   -dont_use_dummy_load -clk_nets {clk_ref seq_clk capture_clk}

@@ -57,11 +57,11 @@ report_power -digits 4 > $::env(REPORTS_DIR)/power_typ.rpt
 # Counting: the asynchronous inputs still, each counter bit at its own rate, the timer's clock
 # gate open on every edge and the others closed. The cycle counter and the watchdog are given
 # the rates of the window, because OpenSTA finds none for a counter that feeds only itself:
-# the heartbeat bits cyc[1:0] and the stages that sample them change every 2nd edge (40 ns),
-# cyc[2] to cyc[4] every 4th, 8th and 16th, and quiet not at all, because q3 rises 21.68 ns
-# apart and so reads a new heartbeat value every time.
+# the heartbeat bit cyc[0] changes every 2nd edge (40 ns), cyc[1] and cyc[2] every 4th, cyc[3]
+# to cyc[5] every 8th, 16th and 32nd, the beat stages as the bits that they sample, and quiet
+# not at all, because q3 rises 21.68 ns apart and so reads a new heartbeat value every time.
 port_activity {rst_n} 0 1
-port_activity {start sel test_mode} 0 0
+port_activity {start sel test_mode therm} 0 0
 foreach bit {0 1 2 4 5 6 7 8 9 10} {
   port_activity [list "q\[$bit\]"] [expr {$ring_ghz / pow(2, $bit)}] 0.5
 }
@@ -70,10 +70,14 @@ enable_activity timer_gate.icg 0 1
 enable_activity seq_gate.icg 0 0
 enable_activity capture_gate.icg 0 0
 set window_registers {}
-foreach {bit edges} {0 2 1 2 2 4 3 8 4 16} {
+foreach {bit edges} {0 2 1 4 2 4 3 8 4 16 5 32} {
   lappend window_registers "cyc\[$bit\]" $edges
 }
-lappend window_registers beat_ 2
+foreach stage {beat_m beat_s beat_last} {
+  foreach {bit edges} {0 2 1 4 2 4} {
+    lappend window_registers "$stage\[$bit\]" $edges
+  }
+}
 foreach {name edges} $window_registers {
   register_activity $name [expr {1.0 / ($edges * 20.0)}]
 }

@@ -19,8 +19,8 @@ module dvs_example;
 
   always #10 clk_ref = ~clk_ref;
 
-  codmon_ctrl ctrl (.clk_ref, .rst_n, .start, .sel, .test_mode(1'b0), .q, .en_n, .en_p,
-                    .sel_o, .cnt_gate, .cnt_rst, .tm, .code, .code_sel, .valid, .done);
+  codmon_ctrl ctrl (.clk_ref, .rst_n, .start, .sel, .test_mode(1'b0), .therm(1'b0), .q, .en_n,
+                    .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm, .code, .code_sel, .valid, .done);
   codmon_model #(.CORNER("sf"), .SEED(7)) monitor (.vdd(soc_vdd), .temp(die_temp), .en_n,
                                                    .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm, .q,
                                                    .test_out);

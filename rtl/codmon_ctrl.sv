@@ -1,12 +1,16 @@
 `timescale 1ns/1ps
 // Codmon sequencer and capture register
 
-module codmon_ctrl (
+module codmon_ctrl #(
+    parameter int COUNT_CYCLES = 32,  // window of a normal measurement (clk_ref cycles)
+    parameter int THERM_CYCLES = 64   // window of a thermometer measurement
+) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        start,
     input  logic        sel,
     input  logic        test_mode,
+    input  logic        therm,
     input  logic [11:0] q,
     output logic        en_n,
     output logic        en_p,
@@ -30,9 +34,22 @@ module codmon_ctrl (
     TRUN   = 3'd6   // test mode, gate open
   } state_t;
 
-  localparam logic [4:0] SETUP_LAST = {3'd1, 2'b01};  // cycle 6 of SETUP and TSETUP
-  localparam logic [4:0] COUNT_LAST = {3'd7, 2'b10};  // cycle 32 of COUNT
-  localparam logic [1:0] QUIET_LAST = 2'd3;           // stall after 3 quiet compares
+  // Cycle counter width: enough for either window
+  localparam int WINDOW_MAX = (THERM_CYCLES > COUNT_CYCLES) ? THERM_CYCLES : COUNT_CYCLES;
+  localparam int CYC_BITS = ($clog2(WINDOW_MAX) > 4) ? $clog2(WINDOW_MAX) : 4;
+
+  // Code of cycle index (0 for the first cycle of a state) in the cycle counter
+  function automatic logic [CYC_BITS-1:0] cycle_code(input int index);
+    logic [CYC_BITS-1:0] count;
+    count = CYC_BITS'(index);
+    return {count[CYC_BITS-1:3], count[2:0] ^ {1'b0, count[2:1]}};
+  endfunction
+
+  // Last cycles: cycle 6 of SETUP and TSETUP, and the last of each window
+  localparam logic [CYC_BITS-1:0] SETUP_LAST = cycle_code(5);
+  localparam logic [CYC_BITS-1:0] COUNT_LAST = cycle_code(COUNT_CYCLES - 1);
+  localparam logic [CYC_BITS-1:0] THERM_LAST = cycle_code(THERM_CYCLES - 1);
+  localparam logic [1:0]          QUIET_LAST = 2'd3;  // stall after 3 quiet compares
 
   // Reset synchroniser: asynchronous assert, release two edges after rst_n rises. Its clock
   // stops once the release has passed, and the assert of rst_n opens it again. That opening
@@ -50,52 +67,56 @@ module codmon_ctrl (
   assign rst_ni = rst_sync[1];
 
   // Input synchronisers (2 flops each, side by side)
-  logic [2:0] in_m, in_s;    // {test_mode, sel, start}: first and second stage
+  logic [3:0] in_m, in_s;    // {therm, test_mode, sel, start}: first and second stage
   logic [1:0] start_d;       // synchronised start one and two cycles earlier (edge detect)
 
   always_ff @(posedge clk_ref or negedge rst_ni)
     if (!rst_ni) begin
-      in_m    <= 3'b000;
-      in_s    <= 3'b000;
+      in_m    <= 4'b0000;
+      in_s    <= 4'b0000;
       start_d <= 2'b00;
     end else begin
-      in_m    <= {test_mode, sel, start};
+      in_m    <= {therm, test_mode, sel, start};
       in_s    <= in_m;
       start_d <= {start_d[0], in_s[0]};
     end
 
-  logic start_s, sel_s, tm_s, start_rise, start_late;
+  logic start_s, sel_s, tm_s, therm_s, start_rise, start_late;
   assign start_s    = in_s[0];
   assign sel_s      = in_s[1];
   assign tm_s       = in_s[2];
+  assign therm_s    = in_s[3];
   assign start_rise = start_s & ~start_d[0];
   assign start_late = start_s & ~start_d[1];  // rose in this cycle or the one before
 
-  // Cycle counter: cyc[4:2] in binary, cyc[1:0] in Gray code as the watchdog's heartbeat
-  logic [4:0] cyc, cyc_d, cyc_next;
-  logic [1:0] heartbeat;
-  logic       preset_cycle;  // cycles 1 to 4, so that cnt_rst = 1 in cycles 1 to 5
+  // Cycle counter: cyc[2:0] in Gray code as the watchdog's heartbeat, binary above it
+  logic [CYC_BITS-1:0] cyc, cyc_d, cyc_next;
+  logic [2:0]          heartbeat, gray_next;
+  logic                preset_cycle;  // cycles 1 to 4, so that cnt_rst = 1 in cycles 1 to 5
 
-  assign heartbeat    = cyc[1:0];
-  assign cyc_next     = {cyc[4:2] + {2'b00, cyc[1:0] == 2'b10}, cyc[0], ~cyc[1]};
-  assign preset_cycle = (cyc[4:2] == 3'd0);
+  // Step the Gray count: bit 0 on even parity, else the bit above the lowest 1
+  assign gray_next    = cyc[2:0] ^ ((~^cyc[2:0]) ? 3'b001 : cyc[0] ? 3'b010 : 3'b100);
+  assign heartbeat    = cyc[2:0];
+  assign cyc_next     = {cyc[CYC_BITS-1:3] + (CYC_BITS-3)'(cyc[2:0] == 3'b100), gray_next};
+  assign preset_cycle = (cyc[CYC_BITS-1:2] == '0);
 
   // Ring side: clock watchdog and q11 fall count
   logic       ring_arm;      // 0 clears the ring side: preset and test mode
-  logic [1:0] beat_m, beat_s, beat_last;  // heartbeat on q3 rises: synchroniser, previous value
+  logic [2:0] beat_m, beat_s, beat_last;  // heartbeat on q3 rises: synchroniser, previous value
   logic [1:0] quiet;         // compares in a row that found the heartbeat unchanged
   logic [2:0] run_s, run_m;  // the same with the compares still in the synchroniser
   logic       stall;
   logic [1:0] q11_falls;     // saturates at 2
 
   // Watchdog: the heartbeat is Gray-coded, so a read during a step sees one of two neighbours.
-  // Clear to 10, a value the heartbeat takes only 60 ns after the gate opens, so that the
-  // first read never matches the cleared stages.
+  // Its 8 values let a ring as slow as 0.114 GHz (q3 rises 140 ns apart) read a new value on
+  // every rise. Clear to 100, a value the heartbeat takes only 140 ns after the gate opens,
+  // so that the first read never matches the cleared stages.
   always_ff @(posedge q[3] or negedge ring_arm)
     if (!ring_arm) begin
-      beat_m    <= 2'b10;
-      beat_s    <= 2'b10;
-      beat_last <= 2'b10;
+      beat_m    <= 3'b100;
+      beat_s    <= 3'b100;
+      beat_last <= 3'b100;
       quiet     <= 2'd0;
     end else begin
       beat_m    <= heartbeat;
@@ -117,13 +138,18 @@ module codmon_ctrl (
     else if (q11_falls != 2'd2)  q11_falls <= q11_falls + 2'd1;
 
   // Sequencer: next values of the state, the cycle counter and every output flop
-  state_t     state, state_d;
-  logic       sel_d, ring_d, rst_d, gate_d, tm_d, done_d, capture, launch;
+  state_t              state, state_d;
+  logic                therm_on;  // the measurement runs in thermometer mode
+  logic                sel_d, therm_d, ring_d, rst_d, gate_d, tm_d, done_d, capture, launch;
+  logic [CYC_BITS-1:0] count_last;
+
+  assign count_last = therm_on ? THERM_LAST : COUNT_LAST;
 
   always_comb begin
     state_d = state;
     cyc_d   = cyc_next;
     sel_d   = sel_o;
+    therm_d = therm_on;
     ring_d  = 1'b0;
     rst_d   = 1'b0;
     gate_d  = 1'b0;
@@ -140,7 +166,7 @@ module codmon_ctrl (
       sel_d  = sel_s;
       if ((state != TSETUP && state != TRUN) || sel_s != sel_o) begin
         state_d = TSETUP;
-        cyc_d   = 5'd0;
+        cyc_d   = '0;
         rst_d   = 1'b1;
       end else if (state == TSETUP) begin
         if (cyc == SETUP_LAST) begin
@@ -164,7 +190,7 @@ module codmon_ctrl (
           ring_d = 1'b1;
           if (cyc == SETUP_LAST) begin
             state_d = COUNT;
-            cyc_d   = 5'd0;
+            cyc_d   = '0;
             gate_d  = 1'b1;
           end else begin
             rst_d = preset_cycle;
@@ -172,31 +198,33 @@ module codmon_ctrl (
         end
         COUNT: begin
           ring_d = 1'b1;
-          if (cyc == COUNT_LAST) begin
+          if (cyc == count_last) begin
             state_d = STOP;
-            cyc_d   = 5'd0;
+            cyc_d   = '0;
           end else begin
             gate_d = 1'b1;
           end
         end
         STOP: begin
           state_d = HOLD;
-          cyc_d   = 5'd0;
+          cyc_d   = '0;
           capture = 1'b1;
         end
         default: begin
           // Leave test mode for IDLE, or straight for SETUP when start rose with the fall.
           state_d = IDLE;
-          cyc_d   = 5'd0;
+          cyc_d   = '0;
           done_d  = 1'b0;
           launch  = start_late;
         end
       endcase
 
+      // Launch: thermometer mode measures the P ring, whatever sel says
       if (launch) begin
         state_d = SETUP;
-        cyc_d   = 5'd0;
-        sel_d   = sel_s;
+        cyc_d   = '0;
+        sel_d   = sel_s | therm_s;
+        therm_d = therm_s;
         ring_d  = 1'b1;
         rst_d   = 1'b1;
         done_d  = 1'b0;
@@ -208,9 +236,10 @@ module codmon_ctrl (
   logic seq_clk, timer_clk, capture_clk;
   logic seq_change, timer_change;
 
-  assign seq_change = (state_d != state) | (sel_d != sel_o) | ((ring_d & ~sel_d) != en_n) |
-                      ((ring_d & sel_d) != en_p) | (rst_d != cnt_rst) | (gate_d != cnt_gate) |
-                      (tm_d != tm) | (~(rst_d | tm_d) != ring_arm) | (done_d != done);
+  assign seq_change = (state_d != state) | (sel_d != sel_o) | (therm_d != therm_on) |
+                      ((ring_d & ~sel_d) != en_n) | ((ring_d & sel_d) != en_p) |
+                      (rst_d != cnt_rst) | (gate_d != cnt_gate) | (tm_d != tm) |
+                      (~(rst_d | tm_d) != ring_arm) | (done_d != done);
   assign timer_change = (cyc_d != cyc);
 
   codmon_clock_gate seq_gate (.clk(clk_ref), .enable(seq_change), .gated(seq_clk));
@@ -222,6 +251,7 @@ module codmon_ctrl (
     if (!rst_ni) begin
       state    <= IDLE;
       sel_o    <= 1'b0;
+      therm_on <= 1'b0;
       en_n     <= 1'b0;
       en_p     <= 1'b0;
       cnt_rst  <= 1'b1;
@@ -232,6 +262,7 @@ module codmon_ctrl (
     end else begin
       state    <= state_d;
       sel_o    <= sel_d;
+      therm_on <= therm_d;
       en_n     <= ring_d & ~sel_d;
       en_p     <= ring_d & sel_d;
       cnt_rst  <= rst_d;
@@ -243,7 +274,7 @@ module codmon_ctrl (
 
   // Cycle counter
   always_ff @(posedge timer_clk or negedge rst_ni)
-    if (!rst_ni) cyc <= 5'd0;
+    if (!rst_ni) cyc <= '0;
     else         cyc <= cyc_d;
 
   // Capture register, loaded on HOLD entry

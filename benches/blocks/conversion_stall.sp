@@ -15,11 +15,13 @@ vstart start_s 0 pwl(0 0 100n 0 100.2n {vdd} 160n {vdd} 160.2n 0
 +                    3100n 0 3100.2n {vdd} 3160n {vdd} 3160.2n 0)
 vsel  sel_s   0 0
 vtm   tm_s    0 0
+vth   th_s    0 0
 rclk  clk_s   clk_ref   100
 rrst  rst_s   rst_n     100
 rstart start_s start    100
 rsel  sel_s   sel       100
 rtm   tm_s    test_mode 100
+rth   th_s    therm     100
 
 * macro and pad load
 Xana en_n en_p sel_o gate cnt_rst tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 test_out vdd 0 codmon_ana
@@ -42,16 +44,16 @@ Xlq11 lq11 q11 vio 0 sg13g2_buf_1
 * Bridge the inputs at one threshold, vdd/2, because an unknown band would turn one clock
 * edge into two posedges in Verilog.
 .model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
-Ain [clk_ref rst_n start sel test_mode q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
-+   [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
-+    d_q1 d_q0] adc_in
+Ain [clk_ref rst_n start sel test_mode therm q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
++   [d_clk d_rst d_start d_sel d_tm d_therm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3
++    d_q2 d_q1 d_q0] adc_in
 
 * controller in Icarus, ports in declaration order, buses MSB first
 * The 200 ps output delay stands for a flop and its output cell; a shorter one makes ngspice
 * cut its step at every output change.
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/codmon_ctrl.vvp"] delay=200p
-Actrl [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
-+      d_q1 d_q0]
+Actrl [d_clk d_rst d_start d_sel d_tm d_therm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4
++      d_q3 d_q2 d_q1 d_q0]
 +     [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
 +      d_c3 d_c2 d_c1 d_c0 d_csel d_valid d_done] ctrl
 

@@ -9,11 +9,13 @@ Vstart start_s 0 PWL(0 0 100n 0 100.2n {vdd} 200n {vdd} 200.2n 0
 +                    1100n 0 1100.2n {vdd} 1200n {vdd} 1200.2n 0)
 Vsel  sel_s  0 PWL(0 0 1060n 0 1060.2n {vdd} 2400n {vdd} 2400.2n 0)
 Vtm   tm_s   0 PWL(0 0 2000n 0 2000.2n {vdd} 2800n {vdd} 2800.2n 0)
+Vth   th_s   0 0
 Rclk  clk_s   clk_ref   100
 Rrst  rst_s   rst_n     100
 Rstart start_s start    100
 Rsel  sel_s   sel       100
 Rtm   tm_s    test_mode 100
+Rth   th_s    therm     100
 
 * counter stand-in, 200 edges 3.1 ns apart, then a dead ring
 Vqs0  qs0  qp0  PWL(0 {vdd} 272n {vdd} 272.2n 0 888.9n 0 889.1n {vdd})
@@ -64,17 +66,17 @@ Xlq11 lq11 q11 vdd 0 sg13g2_buf_1
 * Bridge the inputs at one threshold, vdd/2, because an unknown band would turn one clock
 * edge into two posedges in Verilog.
 .model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
-Ain [clk_ref rst_n start sel test_mode q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
-+   [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
-+    d_q1 d_q0] adc_in
+Ain [clk_ref rst_n start sel test_mode therm q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
++   [d_clk d_rst d_start d_sel d_tm d_therm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3
++    d_q2 d_q1 d_q0] adc_in
 
 * controller in Icarus, ports in declaration order, buses MSB first
 * Keep capitals out of the project's path, because ngspice 45 folds this line to lower case,
 * the sim_args path included, and Icarus then cannot open its input file.
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/codmon_ctrl.vvp"]
 + delay=10p
-Actrl [d_clk d_rst d_start d_sel d_tm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2
-+      d_q1 d_q0]
+Actrl [d_clk d_rst d_start d_sel d_tm d_therm d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4
++      d_q3 d_q2 d_q1 d_q0]
 +     [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
 +      d_c3 d_c2 d_c1 d_c0 d_csel d_valid d_done] ctrl
 

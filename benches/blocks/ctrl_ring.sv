@@ -7,6 +7,7 @@ module ctrl_ring (
     input  logic        start,
     input  logic        sel,
     input  logic        test_mode,
+    input  logic        therm,
     output logic        en_n,
     output logic        en_p,
     output logic        sel_o,

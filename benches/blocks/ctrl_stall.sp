@@ -23,21 +23,23 @@ Vsel  sel_s  0 0
 Vtm   tm_s   0 PWL(0 0 21100n 0 21100.2n {vdd} 21600n {vdd} 21600.2n 0
 +                  22600n 0 22600.2n {vdd} 23100n {vdd} 23100.2n 0
 +                  24100n 0 24100.2n {vdd} 24500n {vdd} 24500.2n 0)
+Vth   th_s   0 0
 Rclk  clk_s   clk_ref   100
 Rrst  rst_s   rst_n     100
 Rstart start_s start    100
 Rsel  sel_s   sel       100
 Rtm   tm_s    test_mode 100
+Rth   th_s    therm     100
 
 * inputs bridged at vdd/2
 .model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
-Ain [clk_ref rst_n start sel test_mode] [d_clk d_rst d_start d_sel d_tm] adc_in
+Ain [clk_ref rst_n start sel test_mode therm] [d_clk d_rst d_start d_sel d_tm d_therm] adc_in
 
 * controller with its ring and counter in Icarus
 * The path must be in lower case, because ngspice 45 folds this line.
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_ring.vvp"]
 + delay=10p
-Actrl [d_clk d_rst d_start d_sel d_tm]
+Actrl [d_clk d_rst d_start d_sel d_tm d_therm]
 +     [d_en_n d_en_p d_sel_o d_gate d_crst d_tmo d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4
 +      d_c3 d_c2 d_c1 d_c0 d_csel d_valid d_done] ctrl
 

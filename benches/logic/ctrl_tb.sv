@@ -5,7 +5,9 @@ module ctrl_tb;
 
   localparam realtime PERIOD = 20.0;
   localparam realtime T_ENABLE = 640.0;
-  localparam int      LIMIT_CYCLES = 5000;  // whole run in clk_ref periods, stops included
+  localparam int      WINDOW = 32;          // COUNT cycles, normal and thermometer mode
+  localparam int      THERM_WINDOW = 64;
+  localparam int      LIMIT_CYCLES = 7000;  // whole run in clk_ref periods, stops included
   localparam int      DEPTH = 8192;         // rising edges kept, more than the run can have
 
   // Bits of one output sample
@@ -13,7 +15,7 @@ module ctrl_tb;
                  VALID = 7, DONE = 8, CODE = 9;
 
   // Pins
-  logic        clk_ref = 1'b0, rst_n, start = 1'b0, sel = 1'b0, test_mode = 1'b0;
+  logic        clk_ref = 1'b0, rst_n, start = 1'b0, sel = 1'b0, test_mode = 1'b0, therm = 1'b0;
   logic        en_n, en_p, sel_o, cnt_gate, cnt_rst, tm, code_sel, valid, done;
   logic [11:0] q, code;
   logic        test_out;
@@ -21,11 +23,11 @@ module ctrl_tb;
 
   codmon_ctrl ctrl (.*);
 
-  // Three dies: nominal rings, a dead N ring beside a P ring fast enough to wrap, and rings at
-  // the clock watchdog's limits
-  logic        odd_die = 1'b0, limit_die = 1'b0;
-  logic [11:0] q_live, q_odd, q_limit;
-  logic        test_out_live, test_out_odd, test_out_limit;
+  // Five dies: nominal rings, a dead N ring beside a P ring fast enough to wrap, rings at the
+  // clock watchdog's limits, and P rings at 200 and 700 MHz for thermometer mode
+  logic        odd_die = 1'b0, limit_die = 1'b0, slow_die = 1'b0, fast_die = 1'b0;
+  logic [11:0] q_live, q_odd, q_limit, q_slow, q_fast;
+  logic        test_out_live, test_out_odd, test_out_limit, test_out_slow, test_out_fast;
 
   codmon_model live (
       .vdd, .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
@@ -42,8 +44,20 @@ module ctrl_tb;
       .q(q_limit), .test_out(test_out_limit)
   );
 
-  assign q        = odd_die ? q_odd : limit_die ? q_limit : q_live;
-  assign test_out = odd_die ? test_out_odd : limit_die ? test_out_limit : test_out_live;
+  codmon_model #(.F_P(2.0e8)) slow (
+      .vdd, .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
+      .q(q_slow), .test_out(test_out_slow)
+  );
+
+  codmon_model #(.F_P(7.0e8)) fast (
+      .vdd, .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
+      .q(q_fast), .test_out(test_out_fast)
+  );
+
+  assign q        = odd_die ? q_odd : limit_die ? q_limit : slow_die ? q_slow :
+                    fast_die ? q_fast : q_live;
+  assign test_out = odd_die ? test_out_odd : limit_die ? test_out_limit :
+                    slow_die ? test_out_slow : fast_die ? test_out_fast : test_out_live;
 
   // Expected ring frequencies from the model's own curves (Hz)
   function automatic real live_hz(input logic ring);
@@ -192,6 +206,12 @@ module ctrl_tb;
     repeat (2) @(negedge clk_ref);
   endtask
 
+  // Move therm the same way
+  task automatic set_therm(input logic mode);
+    @(negedge clk_ref) therm = mode;
+    repeat (2) @(negedge clk_ref);
+  endtask
+
   // Raise start offset ns after a rising edge for high ns; first is the next edge's index
   task automatic pulse(input realtime offset, input realtime high, output int first);
     after_edge(offset);
@@ -222,31 +242,33 @@ module ctrl_tb;
     endcase
   endfunction
 
-  // Check the measurement launched by a start rise just before edge `first`. Cycle i counts
-  // from the launch edge, the 3rd after the rise. Each field reports its first miss only.
+  // Check the measurement launched by a start rise just before edge `first`, with a COUNT of
+  // window cycles. Cycle i counts from the launch edge, the 3rd after the rise. Each field
+  // reports its first miss only.
   task automatic check_measurement(input string name, input int first, input logic ring,
                                    input bit counts, input bit expect_valid, input int idle,
-                                   output logic [11:0] result);
-    int          launch, i;
+                                   output logic [11:0] result, input int window = WINDOW);
+    int          launch, i, hold;
     logic [20:0] prior, s, loaded;
     logic [7:0]  want, missed;
     real         expected;
 
     launch = first + 2;
-    wait_edges(launch + 40 + idle);
+    hold = window + 7;
+    wait_edges(launch + hold + 1 + idle);
     prior = trace[first - 1];
-    loaded = trace[launch + 39];
+    loaded = trace[launch + hold];
     missed = 8'd0;
 
-    for (i = -2; i <= 40 + idle; i++) begin
+    for (i = -2; i <= hold + 1 + idle; i++) begin
       s = trace[launch + i];
       want[0] = (i >= 0 && i <= 4);
-      want[1] = (i >= 6 && i <= 37);
-      want[2] = (i >= 0 && i <= 38);
+      want[1] = (i >= 6 && i <= window + 5);
+      want[2] = (i >= 0 && i <= window + 6);
       want[3] = 1'b0;
       want[4] = ring;
       want[5] = 1'b0;
-      want[6] = (i < 0) ? prior[DONE] : (i >= 40);
+      want[6] = (i < 0) ? prior[DONE] : (i > hold);
       want[7] = 1'b1;
       for (int f = 0; f < 8; f++) begin
         logic got;
@@ -258,7 +280,7 @@ module ctrl_tb;
           4: got = s[SEL_O];
           5: got = s[TM];
           6: got = s[DONE];
-          default: got = (i <= 38) ? (held(s) === held(prior)) : (held(s) === held(loaded));
+          default: got = (i < hold) ? (held(s) === held(prior)) : (held(s) === held(loaded));
         endcase
         if ((i >= 0 || f == 0 || f == 6 || f == 7) && !missed[f]) begin
           check(got === want[f], name, $sformatf("%s %b in cycle %0d after launch, expected %b",
@@ -274,7 +296,7 @@ module ctrl_tb;
     check(loaded[VALID] === expect_valid, name,
           $sformatf("valid %b, expected %b", loaded[VALID], expect_valid));
     if (counts) begin
-      expected = live_hz(ring) * T_ENABLE * 1.0e-9 - 1.0;
+      expected = live_hz(ring) * window * PERIOD * 1.0e-9 - 1.0;
       check(result >= expected - 1.0 && result <= expected + 1.0, name,
             $sformatf("code %0d, expected %.2f within 1", result, expected));
       $display("case %s: ring %s, code %0d (expected %.2f), valid %b, code_sel %b", name,
@@ -644,6 +666,119 @@ module ctrl_tb;
     measure("reset_then_measure", 1'b0, 1'b1, 1'b1, result);
   endtask
 
+  // Thermometer mode: a measurement launched with therm = 1 counts the P ring for THERM_WINDOW
+  // cycles, and its code must lie within 1 of hz x 1280 ns - 1
+  task automatic check_therm_code(input string name, input real hz, input realtime open_ns,
+                                  input logic [11:0] result);
+    real expected;
+    expected = hz * open_ns * 1.0e-9 - 1.0;
+    check(result >= expected - 1.0 && result <= expected + 1.0, name,
+          $sformatf("code %0d, expected %.2f within 1 for a %.0f ns window", result, expected,
+                    open_ns));
+    $display("case %s: code %0d, expected %.2f for the P ring at %.2f MHz", name, result,
+             expected, hz / 1.0e6);
+  endtask
+
+  task automatic measure_therm(input string name, input logic ring_sel, input real hz,
+                               output logic [11:0] result);
+    int first;
+    set_sel(ring_sel);
+    pulse(5.0, 3 * PERIOD, first);
+    check_measurement(name, first, 1'b1, 1'b0, 1'b1, 4, result, THERM_WINDOW);
+    check_therm_code(name, hz, THERM_WINDOW * PERIOD, result);
+  endtask
+
+  // Enter the mode from a normal measurement, with sel at either ring
+  task automatic case_therm_enter();
+    check(therm === 1'b0 && done === 1'b1, "therm_enter", "no normal measurement before the mode");
+    set_therm(1'b1);
+    measure_therm("therm_enter", 1'b1, live_hz(1'b1), result);
+    check(gate_rise_at - rst_release_at == PERIOD, "therm_enter",
+          $sformatf("preset released %.3f ns before the gate opened",
+                    gate_rise_at - rst_release_at));
+    check(gate_fall_at - gate_rise_at == THERM_WINDOW * PERIOD, "therm_enter",
+          $sformatf("gate open %.3f ns", gate_fall_at - gate_rise_at));
+    check(en_fall_at - gate_fall_at == PERIOD, "therm_enter",
+          $sformatf("ring off %.3f ns after the gate closed", en_fall_at - gate_fall_at));
+    measure_therm("therm_sel_ignored", 1'b0, live_hz(1'b1), result);
+  endtask
+
+  // The P ring at the ends of the mode's range
+  task automatic case_therm_rings();
+    slow_die = 1'b1;
+    measure_therm("therm_200mhz", 1'b1, slow.ring_hz(1), result);
+    slow_die = 1'b0;
+    fast_die = 1'b1;
+    measure_therm("therm_700mhz", 1'b0, fast.ring_hz(1), result);
+    fast_die = 1'b0;
+  endtask
+
+  // Start a thermometer measurement, stop clk_ref at after_open ns past the edge that opens its
+  // window and run it again off_ns later
+  task automatic therm_window_clock_stop(input realtime after_open, input realtime off_ns,
+                                         output int first);
+    realtime opened;
+    set_sel(1'b1);
+    pulse(5.0, 3 * PERIOD, first);
+    wait_edges(first + 2 + 6);
+    opened = edge_at[first + 2 + 6];
+    #(opened + after_open - $realtime) clk_run = 1'b0;
+    #(off_ns) clk_run = 1'b1;
+  endtask
+
+  // clk_ref stops 600 ns into the window for 2 us: valid must be 0 at either end of the range
+  task automatic case_therm_stop();
+    int first;
+    for (int n = 0; n < 2; n++) begin
+      string name;
+      name = n ? "therm_stop_2us_700mhz" : "therm_stop_2us_200mhz";
+      slow_die = !n;
+      fast_die = n;
+      therm_window_clock_stop(605.0, 2000.0 - 14.0, first);
+      check_measurement(name, first, 1'b1, 1'b0, 1'b0, 4, result, THERM_WINDOW);
+      check(gate_fall_at - gate_rise_at == THERM_WINDOW * PERIOD + 2000.0 - PERIOD, name,
+            $sformatf("gate open %.3f ns, so the clock did not stop as meant",
+                      gate_fall_at - gate_rise_at));
+    end
+    slow_die = 1'b0;
+    fast_die = 1'b0;
+  endtask
+
+  // At 200 MHz a gap in the window's last cycle of 40 ring periods (200 ns) passes and
+  // lengthens the window, and one of 68 (340 ns) clears valid
+  task automatic case_therm_gap(input string name, input realtime gap, input bit expect_valid);
+    int first;
+    slow_die = 1'b1;
+    therm_window_clock_stop((THERM_WINDOW - 1) * PERIOD + 5.0, gap - 8.0, first);
+    check_measurement(name, first, 1'b1, 1'b0, expect_valid, 4, result, THERM_WINDOW);
+    if (expect_valid)
+      check_therm_code(name, slow.ring_hz(1), THERM_WINDOW * PERIOD + gap - PERIOD, result);
+    slow_die = 1'b0;
+  endtask
+
+  // Test mode keeps priority over the mode and runs the ring that sel names
+  task automatic case_therm_test_mode();
+    int          first;
+    logic [20:0] kept;
+    set_sel(1'b0);
+    kept = outputs();
+    after_edge(3.0);
+    test_mode = 1'b1;
+    first = edges + 1;
+    check_test_entry("therm_test_mode", first, 1'b0);
+    check_test_out("therm_test_mode", 1'b0, edge_at[first + 8], 2);
+    leave_test_mode("therm_test_mode_exit", 9.9, kept);
+  endtask
+
+  // Leave the mode: the next measurements are normal ones of the ring that sel names
+  task automatic case_therm_exit();
+    set_therm(1'b0);
+    measure("therm_exit_n", 1'b0, 1'b1, 1'b1, result);
+    check(gate_fall_at - gate_rise_at == T_ENABLE, "therm_exit_n",
+          $sformatf("gate open %.3f ns", gate_fall_at - gate_rise_at));
+    measure("therm_exit_p", 1'b1, 1'b1, 1'b1, result);
+  endtask
+
   // ---------------------------------------------------------------------------
   initial begin : run
     $display("rings from the model: N %.4f MHz, P %.4f MHz", live_hz(1'b0) / 1.0e6,
@@ -677,6 +812,13 @@ module ctrl_tb;
     case_last_cycle_gap("watchdog_gap_100ns", 100.0, 1'b0);
     measure("r1_next_measurement", 1'b0, 1'b1, 1'b1, result);
     case_reset_stopped();
+    case_therm_enter();
+    case_therm_rings();
+    case_therm_stop();
+    case_therm_gap("therm_gap_200ns", 200.0, 1'b1);
+    case_therm_gap("therm_gap_340ns", 340.0, 1'b0);
+    case_therm_test_mode();
+    case_therm_exit();
 
     $display("checks run: %0d, rising clk_ref edges: %0d", checks, edges);
     $display("failures = %0d", failures);

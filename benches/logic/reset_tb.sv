@@ -6,7 +6,7 @@ module reset_tb;
   localparam realtime PERIOD = 20.0;
 
   // Pins, all unknown at power-up
-  logic        clk_ref, rst_n, start, sel, test_mode;
+  logic        clk_ref, rst_n, start, sel, test_mode, therm;
   logic [11:0] q;
   logic        en_n, en_p, sel_o, cnt_gate, cnt_rst, tm, code_sel, valid, done;
   logic [11:0] code;
@@ -66,13 +66,13 @@ module reset_tb;
     clk_run = 1'b1;
     edges(3);
     #1 look("power_up", "3 edges in reset, inputs unknown");
-    {start, sel, test_mode} = 3'b000;
+    {start, sel, test_mode, therm} = 4'b0000;
     release_and_look("power_up");
 
     // In the window, inputs go unknown; rst_n falls with clk_ref stopped high
     sel = 1'b1;
     into_window();
-    {start, sel, test_mode} = 3'bxxx;
+    {start, sel, test_mode, therm} = 4'bxxxx;
     q_count = 1'b0;
     q = 12'bx;
     edges(3);
@@ -84,14 +84,14 @@ module reset_tb;
     #50 clk_run = 1'b1;
     edges(3);
     #1 look("window_inputs_unknown", "3 edges in reset, inputs unknown");
-    {start, sel, test_mode} = 3'b110;
+    {start, sel, test_mode, therm} = 4'b1101;
     q = 12'd4095;
     release_and_look("window_inputs_unknown");
 
-    // In test mode, test_mode and sel go unknown; rst_n falls with clk_ref stopped low
-    {start, sel, test_mode} = 3'b001;
+    // In test mode, test_mode, sel and therm go unknown; rst_n falls with clk_ref stopped low
+    {start, sel, test_mode, therm} = 4'b0010;
     edges(14);
-    {sel, test_mode} = 2'bxx;
+    {sel, test_mode, therm} = 3'bxxx;
     edges(1);
     #11 clk_run = 1'b0;
     #3 rst_n = 1'b0;
@@ -99,25 +99,25 @@ module reset_tb;
     #30 clk_run = 1'b1;
     edges(3);
     #1 look("test_mode_unknown", "3 edges in reset, inputs unknown");
-    {start, sel, test_mode} = 3'b011;
+    {start, sel, test_mode, therm} = 4'b0110;
     release_and_look("test_mode_unknown");
 
     // After a measurement with done high, rst_n passes through X 0.5 ns after an edge
-    {start, sel, test_mode} = 3'b000;
+    {start, sel, test_mode, therm} = 4'b0000;
     edges(4);
     q = 12'd1234;
     into_window();
     q_count = 1'b0;
     edges(30);
     $display("reset done_rst_n_unknown: done %b, code %0d before reset", done, code);
-    {start, sel, test_mode} = 3'bxxx;
+    {start, sel, test_mode, therm} = 4'bxxxx;
     edges(1);
     #0.5 rst_n = 1'bx;
     #1 rst_n = 1'b0;
     #1 look("done_rst_n_unknown", "rst_n low, clk_ref running");
     edges(3);
     #1 look("done_rst_n_unknown", "3 edges in reset, inputs unknown");
-    {start, sel, test_mode} = 3'b000;
+    {start, sel, test_mode, therm} = 4'b0000;
     release_and_look("done_rst_n_unknown");
 
     $display("reset_unknowns = %0d", unknowns);

@@ -20,7 +20,7 @@ University), sections 3.1.2 and 3.1.3.
   tm ──────────────────────────────────────────────────────────────────────────────┘
   ▲                                                                     │ q0..q11
   └─ codmon_ctrl (rtl/codmon_ctrl.sv): synchronisers, sequencer, capture register ◄┘
-     pins: clk_ref rst_n start sel test_mode ─► code[11:0] code_sel valid done
+     pins: clk_ref rst_n start sel test_mode therm ─► code[11:0] code_sel valid done
 ```
 
 ## Pins
@@ -33,11 +33,13 @@ University), sections 3.1.2 and 3.1.3.
 | start | in | asynchronous; a rising edge starts one measurement, ignored while one runs or in test mode. It must stay high for at least two clk_ref cycles, and low for at least two before each rising edge. A start that rises with or after the fall of test_mode starts a measurement |
 | sel | in | 0 = N ring, 1 = P ring, stable from 1 cycle before start to 3 cycles after. In test mode the selected ring follows sel, and test_out is the new ring's from the 9th clk_ref edge after sel moves |
 | test_mode | in | asynchronous tester pin: aborts any measurement, the selected ring free-runs, test_out = q5 |
+| therm | in | asynchronous, read at start with sel and under the same rule: 1 starts a thermometer measurement of the P ring, whatever sel says, over 64 clk_ref cycles (1280 ns). Test mode takes priority over it |
 | code[11:0], code_sel, valid | out | capture register, loaded once per measurement, never changed while done = 1 |
 | done | out | falls within 3 reference cycles of start, rises one cycle after capture |
 | test_out | out | f_osc/64 in test mode, 0 otherwise; drives the pad's core-side input (0.5 pF) |
 
-code is the number of falling ring edges in the window minus one, so f_code = (code + 1)/640 ns.
+code is the number of falling ring edges in the window minus one, so f_code = (code + 1)/640 ns,
+or (code + 1)/1280 ns after a thermometer measurement.
 valid = 1 when the first edge arrived, the counter did not wrap and clk_ref did not stop inside
 the window. Firmware uses a code only when valid = 1 and it lies in 200 to 3500. The timing
 and every figure are in the datasheet (doc/datasheet.md), and the controller's states and

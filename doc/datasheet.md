@@ -22,6 +22,7 @@ sg13g2_stdcell). Only one ring runs at a time.
 | start | in | asynchronous; a rising edge starts one measurement, ignored while one runs or in test mode |
 | sel | in | 0 selects the N ring, 1 the P ring |
 | test_mode | in | asynchronous tester pin: aborts a measurement, the selected ring runs, test_out = f_osc/64 |
+| therm | in | asynchronous, read at start with sel: 1 starts a thermometer measurement, the P ring whatever sel says, over 64 cycles |
 | code[11:0] | out | the last code, held in a capture register |
 | code_sel | out | the ring that made the code (0 = N, 1 = P) |
 | valid | out | 1 when the code had its first edge, did not wrap and clk_ref did not stop for 64 ring periods or more (a shorter gap, under 65 to 87 ns at tt, is not seen and reads up to 13 % high with valid = 1) |
@@ -35,10 +36,12 @@ All times are in clk_ref cycles (20 ns).
 | parameter | value |
 |---|---|
 | window (t_enable) | 32 cycles, 640 ns |
+| window in a thermometer measurement | 64 cycles, 1280 ns, so f_code = (code + 1) / 1280 ns |
 | start to done falling | 2 to 3 cycles |
 | start to done rising | about 42 cycles (0.84 us): 2 to 3 for the synchroniser, 6 SETUP, 32 COUNT, 1 STOP, 1 capture |
+| start to done rising, thermometer measurement | about 74 cycles (1.48 us) |
 | start high, start low before each rise | at least 2 cycles each |
-| sel stable | from 1 cycle before start rises to 3 cycles after |
+| sel and therm stable | from 1 cycle before start rises to 3 cycles after |
 | test_mode or sel change to the new ring at test_out | the 9th clk_ref edge after the change at the pin |
 | rst_n | asserted before clk_ref stops, held until clk_ref runs again |
 

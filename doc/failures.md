@@ -181,6 +181,14 @@ whole period. The failed run's own waveforms then read 64 in every period at eve
 did the clean-clone run of 7d80875, and a
 test puts the pin's rises on gclk edges with jitter, with and without a slip.
 
+**The clock watchdog cleared valid at 0.2 GHz without a stop.** Seen: thermometer mode needs
+the P ring down to 0.2 GHz, and `make watchdog-sweep` at 0.2 GHz on the controller of commit
+e6f5f03 read valid = 1 in 0 of 30 runs without a stop. Cause: q3 rises every 80 ns there,
+exactly the 4 steps after which the 2-bit Gray heartbeat comes back to a value, so every compare
+found it unchanged. Fix: a 3-bit Gray heartbeat of 8 values, still read on q3 rises. Every rise
+reads a new value down to 0.114 GHz, and the sweep in thermometer mode reads valid in 30 of 30
+runs from 0.11 to 2.3 GHz (doc/logic.md).
+
 ## Controller flow
 
 **The counter clocks' tree wires went unannotated.** Seen: the flow's final report read its

@@ -2,8 +2,9 @@
 
 The controller (rtl/codmon_ctrl.sv, module codmon_ctrl) is synthesisable SystemVerilog. It
 synchronises the pins, runs the measurement sequence on the 50 MHz reference clk_ref, drives the
-transistor top (doc/cells.md) and holds the last code in its capture register. Every time on
-this page is in clk_ref cycles of 20 ns unless it says otherwise.
+transistor top (doc/cells.md) and holds the last code in its capture register. A measurement
+counts the selected ring for 32 cycles, or the P ring for 64 cycles in thermometer mode. Every
+time on this page is in clk_ref cycles of 20 ns unless it says otherwise.
 
 ## Pins
 
@@ -14,6 +15,7 @@ this page is in clk_ref cycles of 20 ns unless it says otherwise.
 | start | in | asynchronous, 2-flop synchroniser; a rising edge in IDLE or HOLD starts one measurement, a rising edge during a measurement or in test mode is ignored |
 | sel | in | 0 = N ring, 1 = P ring; 2-flop synchroniser, the same stage count as start |
 | test_mode | in | asynchronous tester pin, 2-flop synchroniser; aborts any measurement and runs the selected ring with test_out = q5 |
+| therm | in | asynchronous, 2-flop synchroniser, sampled with sel at start; 1 starts a thermometer measurement of the P ring, whatever sel says |
 | q[11:0] | in | the counter's bits; q[3] and q[11] also clock the ring side |
 | en_n, en_p | out | ring enables, en_n = ring_on & ~sel_o and en_p = ring_on & sel_o |
 | sel_o | out | the selected ring, to the selector |
@@ -25,6 +27,13 @@ this page is in clk_ref cycles of 20 ns unless it says otherwise.
 
 Every output comes straight from a flop. One flop (sel_o) holds the selected ring, and en_n and
 en_p are flops loaded on the same edge from the same next values.
+
+| parameter | default | function |
+|---|---|---|
+| COUNT_CYCLES | 32 | COUNT of a normal measurement, in clk_ref cycles |
+| THERM_CYCLES | 64 | COUNT of a thermometer measurement |
+
+The cycle counter is as wide as the longer window needs, 6 bits for 64 cycles.
 
 ## States
 
@@ -64,6 +73,34 @@ A start at the fall of test_mode is caught because the cycle in which the synchr
 falls takes a synchronised start rise of that cycle or of the cycle before, since one
 synchroniser may resolve a cycle before the other.
 
+## Thermometer mode
+
+The thermometer mode runs the P ring from a lowered supply of its own, the ring pair's vdd_ring,
+which the SoC drives, while the controller stays on vdd. A start with therm = 1 launches a
+thermometer measurement. It selects the P ring whatever sel says, counts it for THERM_CYCLES
+and then behaves as a normal measurement in HOLD. The code is f_p x 1280 ns - 1, so the counter
+wraps only above 3.2 GHz, well clear of the mode's 0.2 to 0.8 GHz. therm is read only at the
+launch, so the next start with therm = 0 gives a normal measurement again.
+
+| state | cycles | ring | cnt_rst | cnt_gate | what happens |
+|---|---|---|---|---|---|
+| SETUP | 6 | P ring on | 1 in cycles 1 to 5, 0 in cycle 6 | 0 | as in a normal measurement |
+| COUNT | 64 | on | 0 | 1 | t_enable = 64 x 20 ns = 1280 ns |
+| STOP | 1 | on | 0 | 0 | the last pulse is not cut |
+| HOLD | | off | 0 | 0 | on entry code <= q, code_sel <= 1 and valid is loaded; done rises one cycle later |
+
+| rule | value |
+|---|---|
+| therm stable | from 1 cycle before the rising edge of start to 3 cycles after it, as sel |
+| done falls | on the 3rd rising edge after start rises at the pin, as in a normal measurement |
+| done rises | 74 to 75 cycles after start rises at the pin |
+| clock watchdog | every clk_ref gap of 64 ring periods or more clears valid (320 ns at 0.2 GHz, 80 ns at 0.8 GHz); no false clear from 0.114 to 2.4 GHz |
+
+vdd_ring must have settled at the mode's supply before start rises, and at vdd before the next
+normal start, because the controller does not see it. Test mode keeps its priority. It aborts a
+thermometer measurement like any other, and in test mode the ring follows sel, whatever therm
+says.
+
 ## Ring side
 
 Two small parts are clocked by the counter's own bits, so that they hold whatever clk_ref does.
@@ -72,16 +109,17 @@ Both are cleared (ring_arm = 0) while the preset is applied and for the whole of
 The wrap count counts q11's falls on q11's own falling edge and saturates at 2, so that no fall
 is lost to sampling, not even at the end of the window.
 
-The watchdog's heartbeat is the cycle counter's two low bits, a Gray count that steps on every
-rising clk_ref edge of SETUP and COUNT and is 00 on the edge that opens the gate. On every q3
-rise (every 16 ring periods) the heartbeat passes a 2-flop synchroniser, cleared to 10, and is
-compared with the value read on the rise before. quiet counts the compares in a row that find it
-unchanged and stops at 3. stall is 3 in a row, the last two compares included, which are still
-in the synchroniser when the counter stops. A stop of clk_ref that holds the heartbeat for 64
-ring periods or more anywhere in the window spans 4 q3 rises, so it is flagged however long it
-lasts. 64 ring periods are 49 ns at 1.3 GHz and 204 ns at code 200. The first read comes 9 ring
-edges after the gate opens and, for codes of 100 or more, before the heartbeat first reaches 10.
-The watchdog's limits are given under Clock watchdog below.
+The watchdog's heartbeat is the cycle counter's three low bits, a Gray count of 8 values that
+steps on every rising clk_ref edge of SETUP and COUNT and is 000 on the edge that opens the
+gate. On every q3 rise (every 16 ring periods) the heartbeat passes a 2-flop synchroniser,
+cleared to 100, and is compared with the value read on the rise before. quiet counts the
+compares in a row that find it unchanged and stops at 3. stall is 3 in a row, the last two
+compares included, which are still in the synchroniser when the counter stops. A stop of
+clk_ref that holds the heartbeat for 64 ring periods or more anywhere in the window spans 4 q3
+rises, so it is flagged however long it lasts. 64 ring periods are 49 ns at 1.3 GHz, 204 ns at
+code 200 and 320 ns at 0.2 GHz, the slowest ring of thermometer mode. The first read comes 9
+ring edges after the gate opens, before the heartbeat first reaches 100 (140 ns) for every ring
+above 64 MHz. The watchdog's limits are given under Clock watchdog below.
 
 Both parts are static a few ring periods after the gate closes, so HOLD entry, a whole cycle
 later, reads them without synchronisers.
@@ -143,7 +181,12 @@ launch to a few edges after done rises is compared with the sequence below.
 From the launch on, the other ring's enable and tm stay 0 and sel_o names the measured ring. The
 loaded code_sel must name the measured ring. Where the ring counts, the code must lie within 1
 of f x 640 ns - 1, where f is worked out from the model's own parameters at the bench's 1.2 V
-and 27 C (735.62 MHz for the N ring, so 469.80, and 675.51 MHz for the P ring, so 431.33).
+and 27 C (727.51 MHz for the N ring, so 464.60, and 700.59 MHz for the P ring, so 447.38).
+
+A thermometer measurement is checked against the same table with a COUNT of 64 cycles, so the
+gate is open in cycles 6 to 69, the ring is on up to cycle 70, the register is loaded in cycle
+71 and done is 1 from cycle 72. The measured ring is the P ring, and the code must lie within 1
+of f x 1280 ns - 1.
 
 ### Checks at every edge
 
@@ -183,6 +226,13 @@ as listed, so that the synchronisers see them at known edges.
 | watchdog_fast_ring, watchdog_slow_ring | clock watchdog | a model die with the N ring at 2.3 GHz and the P ring at 0.28 GHz | valid = 1, code within 1 of f x 640 ns - 1 (1471, 178.2) |
 | watchdog_gap_40ns, watchdog_gap_100ns | clock watchdog | the rising clk_ref edge that ends the window's last cycle comes 40 ns or 100 ns (29 or 74 N ring periods) after the one before | valid = 1 with the code of a 660 ns window, and valid = 0 |
 | reset_stopped_clock, reset_then_measure | rst_n pin rule | rst_n falls with clk_ref stopped in a P window | 1 ns later the rings are off, cnt_rst = 1, the gate closed and the register cleared; a measurement after the release is valid |
+| therm_enter | thermometer mode | therm rises after a normal measurement, then a start with sel = 1 | the 64-cycle sequence, preset released 20 ns before the gate opens, gate open 1280 ns, ring off 20 ns after it closes, code within 1 of 895.76, valid = 1, code_sel = 1 |
+| therm_sel_ignored | thermometer mode | the same with sel = 0 | the P ring is measured, as in therm_enter |
+| therm_200mhz, therm_700mhz | thermometer mode | model dies with the P ring at 0.2 and 0.7 GHz | code within 1 of 255 and 895, valid = 1 |
+| therm_stop_2us_200mhz, therm_stop_2us_700mhz | R1 in the mode | clk_ref stops after the edge 600 ns into the window of those dies, and its next edge comes 2 us later | valid = 0 |
+| therm_gap_200ns, therm_gap_340ns | clock watchdog in the mode | at 0.2 GHz the rising clk_ref edge that ends the window's last cycle comes 200 ns or 340 ns (40 or 68 ring periods) after the one before | valid = 1 with the code of a 1460 ns window (291), and valid = 0 |
+| therm_test_mode, therm_test_mode_exit | test mode over the mode | test_mode rises with therm = 1 and sel = 0, then falls | the N ring runs as sel says, test_out periods, IDLE with done = 0 and the register kept |
+| therm_exit_n, therm_exit_p | leaving the mode | therm falls, then one measurement of each ring | the 32-cycle sequence, gate open 640 ns, each ring's code |
 
 In test mode the first two or three test_out periods from the first rise after the gate opens
 must each be 64 periods of the selected ring, within half a ring period, so that one lost or
@@ -194,33 +244,48 @@ pin reaches the sequencer no earlier than the fall, so those cases pass without 
 
 ### Clock watchdog
 
-The watchdog (rtl/codmon_ctrl.sv, ring side) samples the heartbeat, the cycle counter's two
+The watchdog (rtl/codmon_ctrl.sv, ring side) samples the heartbeat, the cycle counter's three
 Gray-coded low bits, on every rise of q3, once every 16 ring periods, and clears valid once
 three compares in a row find the heartbeat unchanged. Its figure of merit is the longest clk_ref
 gap inside the window that it lets pass, in ring periods, because each ring period of a gap is
 one count too many in the code. Four q3 rises fall inside any gap of 64 ring periods, so every
-gap of 64 ring periods or more in any window cycle clears valid. The last two compares are still
-in the synchroniser when the counter stops, and valid counts them too, so a gap in the window's
-last cycle is caught like any other.
+gap of 64 ring periods or more in any window cycle clears valid, in either window. The last two
+compares are still in the synchroniser when the counter stops, and valid counts them too, so a
+gap in the window's last cycle is caught like any other.
 
-Each heartbeat value lasts 20 ns while clk_ref runs. At the fastest ring of the design (1.33
-GHz) q3 rises 12.0 ns apart, so no more than two rises read one value. At code 200 they come 51
-ns apart, and down to code 171 (q3 rises 60 ns apart) the Gray count moves one to three steps
-between rises and every rise reads a new value. A ring above 2.4 GHz (code 1535) puts four rises
-in one 20 ns value, and valid then reads 0 without a stop.
+Each heartbeat value lasts 20 ns while clk_ref runs, and the count comes back to a value after
+8 steps (160 ns). At the fastest ring of the design (1.33 GHz) q3 rises 12.0 ns apart, so no
+more than two rises read one value. At 0.2 GHz, the slowest ring of thermometer mode, they come
+80 ns apart, and down to 0.114 GHz (q3 rises 140 ns apart) the Gray count moves one to seven
+steps between rises and every rise reads a new value. A ring above 2.4 GHz (code 1535 in the
+normal window, 3071 in the thermometer one) puts four rises in one 20 ns value, and valid then
+reads 0 without a stop.
+
+The heartbeat of commit e6f5f03 had two bits, so it came back to a value after 4 steps (80
+ns). At 0.2 GHz every q3 rise read the value of the rise before, and `make watchdog-sweep` on
+that controller read valid = 1 in 0 of 30 runs without a stop. Two fixes were weighed. Sampling
+the 2-bit heartbeat on q2 rises in thermometer mode would keep the bound at 64 ring periods, but
+from 1.2 GHz four q2 rises would fall in one heartbeat value and read a stall, and it needs a
+clock multiplexer before the watchdog and a fourth clock in the flow. The 8-value heartbeat
+keeps q3 as the watchdog's only clock and the rule of 3 compares, so the bound in ring periods
+and the upper limit stay as they were in both modes. It costs one more cycle-counter flop and
+three more watchdog flops. Wherever the 2-bit heartbeat read a new value on every rise (down to
+code 171 in the normal window), both find the same unchanged runs, so the normal mode's figures
+below are those of commit e6f5f03.
 
 The watchdog of commit 24dabbf sampled a heartbeat that toggled on every clk_ref edge on each q1
 fall (every 4 ring periods) and cleared valid after 16 unchanged compares in a row, with 8 flops
 clocked four times as often. `make watchdog-sweep` compares the two. It runs
 benches/logic/watchdog_sweep.sv, the controller around a behavioural ring and ripple counter,
 once for each ring frequency: 30 measurements without a stop at ring phases across one ring
-period, and, at four frequencies, the shortest gap to the next rising clk_ref edge (in 0.25 ns
-steps) that clears valid in each of the 32 window cycles. It ran on this page's commit and, with
-WATCHDOG_RTL set to the rtl/codmon_ctrl.sv of commit 24dabbf, on the earlier watchdog:
+period, and, at some frequencies, the shortest gap to the next rising clk_ref edge (in 0.25 ns
+steps) that clears valid in each window cycle. It ran on this page's commit and, with
+WATCHDOG_RTL set to the rtl/codmon_ctrl.sv of commit 24dabbf and the thermometer lists
+(WATCHDOG_THERM_PHASES, WATCHDOG_THERM_GAPS) empty, on the earlier watchdog. In normal mode:
 
 | ring | code | runs with valid = 1 without a stop | the same, 24dabbf | shortest flagged gap (ring periods) | the same, 24dabbf |
 |---|---|---|---|---|---|
-| 0.15 GHz | 95 | 14 of 30 | 30 of 30 | | |
+| 0.15 GHz | 95 | 30 of 30 | 30 of 30 | | |
 | 0.18 GHz | 114 | 30 of 30 | 30 of 30 | | |
 | 0.27 GHz | 172 | 30 of 30 | 30 of 30 | | |
 | 0.32 GHz | 204 | 30 of 30 | 30 of 30 | 50.6 to 63.4 | 64.2 to 74.0 |
@@ -232,12 +297,41 @@ WATCHDOG_RTL set to the rtl/codmon_ctrl.sv of commit 24dabbf, on the earlier wat
 | 2.7 GHz | 1727 | 0 of 30 | 30 of 30 | | |
 | 3.0 GHz | 1919 | 0 of 30 | 30 of 30 | | |
 
-At every frequency and in every window cycle the present watchdog clears valid at a gap at least
-3.6 ring periods shorter than the earlier one (1.33 GHz, window cycle 11), so it flags every
-stop that the earlier one flagged. The earlier one let gaps of up to 74 ring periods pass in the
-window's last cycle, where its last compares were still in its synchroniser when the counter
-stopped. The present one gives up rings above 2.4 GHz, 1.8 times the fastest ring of the design,
-and below code 171, under the 200 that firmware accepts.
+On the controller of commit e6f5f03 the sweep found the same shortest flagged gap in all 128
+window cycles searched and the same runs from 0.18 to 2.3 GHz, but valid = 1 in only 14 of 30
+runs at 0.15 GHz. At every frequency and in every window cycle the present watchdog clears
+valid at a gap at least 3.6 ring periods shorter than that of 24dabbf (1.33 GHz, window cycle
+11), so it flags every stop that the earlier one flagged. The earlier one let gaps of up to 74
+ring periods pass in the window's last cycle, where its last compares were still in its
+synchroniser when the counter stopped. The present one gives up rings above 2.4 GHz, 1.8 times
+the fastest ring of the design.
+
+In thermometer mode (THERM = 1, the P ring over 64 cycles):
+
+| ring | code | runs with valid = 1 without a stop | shortest flagged gap (ring periods) | the same (ns) |
+|---|---|---|---|---|
+| 0.10 GHz | 127 | 0 of 30 |  |  |
+| 0.11 GHz | 140 | 30 of 30 |  |  |
+| 0.12 GHz | 153 | 30 of 30 |  |  |
+| 0.135 GHz | 171 | 30 of 30 |  |  |
+| 0.20 GHz | 255 | 30 of 30 | 48.9 to 60.9 | 244.25 to 304.25 |
+| 0.25 GHz | 319 | 30 of 30 |  |  |
+| 0.30 GHz | 383 | 30 of 30 |  |  |
+| 0.35 GHz | 447 | 30 of 30 | 48.5 to 63.5 | 138.50 to 181.50 |
+| 0.50 GHz | 639 | 30 of 30 |  |  |
+| 0.70 GHz | 895 | 30 of 30 |  |  |
+| 0.80 GHz | 1023 | 30 of 30 | 57.4 to 57.4 | 71.75 to 71.75 |
+| 1.0 GHz | 1279 | 30 of 30 |  |  |
+| 1.33 GHz | 1702 | 30 of 30 |  |  |
+| 2.3 GHz | 2943 | 30 of 30 |  |  |
+| 2.42 GHz | 3096 | 0 of 30 |  |  |
+
+Every gap of 64 ring periods or more clears valid in the mode, 320 ns at 0.2 GHz and 80 ns at
+0.8 GHz. A shorter gap may pass, and one under 48.5 ring periods (242 ns at 0.2 GHz) passed in
+every window cycle searched. A gap that passes adds one count for each of its ring periods, so
+at 0.2 GHz (code 255) a code can read up to 25 % high with valid = 1, against 6 % at 0.8 GHz.
+Rings from 0.11 to 2.3 GHz read valid in every run without a stop, and 0.1 GHz, where q3 rises
+exactly 8 heartbeat steps apart, in none.
 
 ### Reset test
 
@@ -246,19 +340,19 @@ cnt_gate, cnt_rst, tm, code, code_sel, valid, done: 21 in all) that are X or Z. 
 ns after rst_n falls, after 3 clk_ref edges in reset, and 4 and 20 edges after rst_n rises again
 with defined inputs.
 
-| scenario | before reset | clk_ref when rst_n falls | inputs at release (start, sel, test_mode) |
+| scenario | before reset | clk_ref when rst_n falls | inputs at release (start, sel, test_mode, therm) |
 |---|---|---|---|
-| power_up | every pin X, rst_n too | X, not running | 0, 0, 0, with q still X |
-| window_inputs_unknown | in a P window, then start, sel, test_mode and q X | stopped high | 1, 1, 0 |
-| test_mode_unknown | in test mode, then sel and test_mode X | stopped low | 0, 1, 1 |
-| done_rst_n_unknown | done = 1 after a measurement, inputs X, rst_n passes through X | running | 0, 0, 0 |
+| power_up | every pin X, rst_n too | X, not running | 0, 0, 0, 0, with q still X |
+| window_inputs_unknown | in a P window, then start, sel, test_mode, therm and q X | stopped high | 1, 1, 0, 1 |
+| test_mode_unknown | in test mode, then sel, test_mode and therm X | stopped low | 0, 1, 1, 0 |
+| done_rst_n_unknown | done = 1 after a measurement, inputs X, rst_n passes through X | running | 0, 0, 0, 0 |
 
 ### Figures
 
 `signoff sim signoff/codmon.toml logic`, run on the sources of this page's commit (2026-12-25),
 gave `failures = 0` and `reset_unknowns = 0` (rows logic_bench and logic_reset met). The
-self-checking bench made 27875 checks over 2185 rising clk_ref edges (61.0 us of simulated
-time), and both benches took 2.5 s of CPU time together (`make logic`).
+self-checking bench made 38922 checks over 3006 rising clk_ref edges (81.9 us of simulated
+time), and both benches took 3.2 s of CPU time together (`make logic`).
 
 The whole circuit on transistors with this controller co-simulated through d_cosim, `signoff sim
 signoff/codmon.toml conversion --corner tt` (2026-12-25), gave codes 464 (N) and 426 (P),
@@ -285,6 +379,7 @@ An output decoded from flops alone moves in the same step as they do, so it is n
 
 At 50 MHz every wrap of the counter also trips the clock watchdog. A wrap inside the 32-cycle
 window takes more than 4097 ring edges, 128 a cycle, so every heartbeat value spans 8 q3 rises,
-while the watchdog trips on 4. At the pins, valid therefore cannot tell the "no second fall of
+while the watchdog trips on 4. Inside the 64-cycle window it takes 64 a cycle, and the value
+spans 4 q3 rises. At the pins, valid therefore cannot tell the "no second fall of
 q11" half of its rule from the watchdog, and the planted fault is placed on the "first fall"
 half instead.

@@ -16,7 +16,7 @@ thermometer-sweep`) also need matplotlib (`python3 -m pip install matplotlib`).
 | test | the pytest tests of the measurement code and scripts |
 | logic | the controller's self-checking bench and reset test in Icarus (failures, reset_unknowns) |
 | check | CI's test command: the tests, the layout rule script, then signoff run on ro_pair.toml and codmon.toml |
-| watchdog-sweep | the clock watchdog against ring frequency and the clk_ref gap in each window cycle, in Icarus (results in build/watchdog_sweep.txt, recorded in doc/logic.md); WATCHDOG_RTL names another controller source |
+| watchdog-sweep | the clock watchdog against ring frequency and the clk_ref gap in each window cycle, in normal and thermometer mode, in Icarus (results in build/watchdog_sweep.txt, recorded in doc/logic.md); WATCHDOG_RTL names another controller source |
 | blocks | each block bench at tt |
 | stall | the whole circuit on transistors with clk_ref stopped inside the N window, at tt (about an hour) |
 | crossings | the shortest benches at the specification's crossings (results in build/crossings.txt, recorded in doc/crossings.md) |
