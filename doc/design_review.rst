@@ -179,9 +179,10 @@ budget; low is a hazard outside any row.
      - medium
      - Clock gates on the reset synchroniser, the sequencer, the cycle counter and the capture
        register; the watchdog on q3 rises with the cycle counter's Gray low bits as its
-       heartbeat; a lean clock tree. 94.2 uW while counting and 32.1 uW idle with the activity
-       of a measurement, so the macro draws about 448 uW; the few microwatts budgeted are
-       still not met. Shown in the datasheet beside the active power.
+       heartbeat; a lean clock tree. 104.7 uW while counting and 37.6 uW idle with the
+       activity of a measurement (94.2 and 32.1 uW before thermometer mode), so the macro
+       draws about 462 uW; the few microwatts budgeted are still not met. Shown in the
+       datasheet beside the active power.
      - flow bench (power_uw); signoff/pending controller_power
    * - L3
      - The wrap check inside valid is never the one that clears it: at 50 MHz a wrap needs

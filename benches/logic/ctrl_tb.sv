@@ -679,6 +679,7 @@ module ctrl_tb;
              expected, hz / 1.0e6);
   endtask
 
+  // One thermometer measurement on a plain start pulse, with sel at ring_sel
   task automatic measure_therm(input string name, input logic ring_sel, input real hz,
                                output logic [11:0] result);
     int first;

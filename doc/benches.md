@@ -72,7 +72,8 @@ on transistors for one N measurement and then one P measurement. The controller'
 its outputs into the macro passes a kit sg13g2_buf_2 at transistor level, so no bridge drives an
 analog block. code, code_sel, valid and done go to the SoC, not to the macro, so their bridges
 drive them unloaded, since a load on an ideal bridge moves no figure. Each q pin is loaded by
-one kit cell input, the controller's input cell. test_out drives the pad's 0.5 pF.
+one kit cell input, the controller's input cell. test_out drives the pad's 0.5 pF. test_mode and
+therm are held low, so both measurements are normal ones.
 
 | time | event |
 |---|---|
@@ -206,7 +207,8 @@ crossings a period is accumulated over the 640 ns window.
 
 benches/blocks/ctrl_cosim.sp runs the controller's RTL in Icarus through d_cosim, with bench
 sources in place of the macro. Every output leaves through a bridge into a kit sg13g2_buf_2 at
-transistor level, and each q pin is loaded by a kit sg13g2_buf_1 input before its bridge.
+transistor level, and each q pin is loaded by a kit sg13g2_buf_1 input before its bridge. therm
+is held low.
 
 | time | event |
 |---|---|

@@ -159,18 +159,18 @@ Over the whole range each code moves by 0.34 % (ff at 1.32 V and 125 C) to 1.50 
 |---|---|---|
 | active power of the macro's transistors, tt, while counting | 356.9 uW (N), 341.9 uW (P) | conversion bench, extracted |
 | selector, clock gate and counter, tt, counting 0.736 GHz (the N ring's rate) | 97.0 uW | benches/blocks/cnt12.sp at tt (`scripts/run_block.sh benches/blocks/cnt12.sp tt 1.2 27`, 2026-12-25), schematic |
-| controller power, typical, while counting | 94.2 uW | the flow's report (flow bench), activity of the window (doc/flow.md) |
-| controller power, typical, idle | 32.1 uW | the same, clk_ref running, rings off |
-| controller power, typical, OpenSTA default activity | 130.5 uW | the same |
-| macro while counting, both together | about 451 uW | 356.9 + 94.2 uW |
+| controller power, typical, while counting | 104.7 uW | the flow's report (flow bench), activity of the window (doc/flow.md) |
+| controller power, typical, idle | 37.6 uW | the same, clk_ref running, rings off |
+| controller power, typical, OpenSTA default activity | 157.4 uW | the same |
+| macro while counting, both together | about 462 uW | 356.9 + 104.7 uW |
 | power-down current, ff, 125 C | 1.45 uA | powerdown bench, extracted |
 | start-up, enable to oscillation | 2.58 to 4.75 ns | startup bench, extracted |
 
-The controller's power is dominated by its flops' clock pins. Only the 8 input synchroniser
+The controller's power is dominated by its flops' clock pins. Only the 10 input synchroniser
 flops and the clk_ref clock tree run on every clk_ref edge; the sequencer, the cycle counter,
 the capture register and the reset synchroniser sit behind clock gates that open only on the
-edges that change them. While counting, the 8 watchdog flops on q3 and the 5 cycle counter
-flops run as well. Together with the transistor-level circuit the macro draws about 451 uW
+edges that change them. While counting, the 11 watchdog flops on q3 and the 6 cycle counter
+flops run as well. Together with the transistor-level circuit the macro draws about 462 uW
 while counting, under the 600 uW of the active power row, which is judged on the transistors
 alone, as the specification asks. The few microwatts that the architecture set aside for the
 controller are not met, and that budget stays on signoff/pending.

@@ -355,12 +355,12 @@ self-checking bench made 38922 checks over 3006 rising clk_ref edges (81.9 us of
 time), and both benches took 3.2 s of CPU time together (`make logic`).
 
 The whole circuit on transistors with this controller co-simulated through d_cosim, `signoff sim
-signoff/codmon.toml conversion --corner tt` (2026-12-25), gave codes 464 (N) and 426 (P),
-count_err 0, valid 1, code_sel 0 and 1, sel_err 0, and 353.73 and 330.08 uW of active power. The
-same command on the sources of commit 24dabbf gave the same figures to the last digit. Those
-runs were on the ring pair before its P strips went to 38 um and its N pull-downs to 0.4 um; in
-the clean-clone run of 6fb3a23 the same bench at tt gave 458 (N) and 441 (P), count_err 0, valid
-1, sel_err 0, and 356.85 and 341.87 uW.
+signoff/codmon.toml conversion --corner tt` (2026-12-25, therm held at 0 in the deck), gave
+codes 458 (N) and 441 (P), count_err 0, valid 1, code_sel 0 and 1, sel_err 0, and 356.85 and
+341.87 uW of active power, the figures of the clean-clone run of 6fb3a23 to the last digit. On
+the ring pair before its P strips went to 38 um and its N pull-downs to 0.4 um, the same command
+read 464 (N) and 426 (P), both on the controller of commit 24dabbf and on the one that followed
+it.
 
 The planted fault tests/faults/ctrl_valid_wrong_count.patch loads valid as "q11 did not fall
 twice" instead of "q11 fell exactly once". Applied with `patch -p1` to a copy of the same
