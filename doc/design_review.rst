@@ -179,9 +179,10 @@ budget; low is a hazard outside any row.
      - medium
      - Clock gates on the reset synchroniser, the sequencer, the cycle counter and the capture
        register; the watchdog on q3 rises with the cycle counter's Gray low bits as its
-       heartbeat; a lean clock tree. 94.2 uW while counting and 32.1 uW idle with the activity
-       of a measurement, so the macro draws about 448 uW; the few microwatts budgeted are
-       still not met. Shown in the datasheet beside the active power.
+       heartbeat; a lean clock tree. 104.7 uW while counting and 37.6 uW idle with the
+       activity of a measurement (94.2 and 32.1 uW before thermometer mode), so the macro
+       draws about 462 uW; the few microwatts budgeted are still not met. Shown in the
+       datasheet beside the active power.
      - flow bench (power_uw); signoff/pending controller_power
    * - L3
      - The wrap check inside valid is never the one that clears it: at 50 MHz a wrap needs
@@ -205,6 +206,17 @@ budget; low is a hazard outside any row.
        further, a slope chosen from the die's P code at 1.2 V, or a second trim point are the
        levers (doc/thermometer.md).
      - project rows thermometer_lin_err and thermometer_code_range; make thermometer-sweep
+   * - L6
+     - Thermometer mode runs the P ring as slow as 0.2 GHz, where q3 rises every 80 ns, the
+       4 steps after which the 2-bit heartbeat comes back to a value, so every compare finds
+       it unchanged and valid reads 0 without a stop.
+     - medium
+     - A 3-bit Gray heartbeat of 8 values, still read on q3 rises under the rule of 3
+       compares. Every rise reads a new value down to 0.114 GHz, and every gap of 64 ring
+       periods or more clears valid in both windows (320 ns at 0.2 GHz).
+     - row logic_bench (cases therm_200mhz, therm_700mhz, therm_stop_2us_200mhz,
+       therm_stop_2us_700mhz, therm_gap_200ns and therm_gap_340ns); make watchdog-sweep
+       (doc/logic.md)
    * - R6
      - The model had only the tt, ss and ff sets, so an sf or fs die read 4 to 5 % off in
        both codes and a DVS simulation never ran the firmware's skewed branches.

@@ -22,6 +22,7 @@ sg13g2_stdcell). Only one ring runs at a time.
 | start | in | asynchronous; a rising edge starts one measurement, ignored while one runs or in test mode |
 | sel | in | 0 selects the N ring, 1 the P ring |
 | test_mode | in | asynchronous tester pin: aborts a measurement, the selected ring runs, test_out = f_osc/64 |
+| therm | in | asynchronous, read at start with sel: 1 starts a thermometer measurement, the P ring whatever sel says, over 64 cycles |
 | code[11:0] | out | the last code, held in a capture register |
 | code_sel | out | the ring that made the code (0 = N, 1 = P) |
 | valid | out | 1 when the code had its first edge, did not wrap and clk_ref did not stop for 64 ring periods or more (a shorter gap, under 65 to 87 ns at tt, is not seen and reads up to 13 % high with valid = 1) |
@@ -35,10 +36,12 @@ All times are in clk_ref cycles (20 ns).
 | parameter | value |
 |---|---|
 | window (t_enable) | 32 cycles, 640 ns |
+| window in a thermometer measurement | 64 cycles, 1280 ns, so f_code = (code + 1) / 1280 ns |
 | start to done falling | 2 to 3 cycles |
 | start to done rising | about 42 cycles (0.84 us): 2 to 3 for the synchroniser, 6 SETUP, 32 COUNT, 1 STOP, 1 capture |
+| start to done rising, thermometer measurement | about 74 cycles (1.48 us) |
 | start high, start low before each rise | at least 2 cycles each |
-| sel stable | from 1 cycle before start rises to 3 cycles after |
+| sel and therm stable | from 1 cycle before start rises to 3 cycles after |
 | test_mode or sel change to the new ring at test_out | the 9th clk_ref edge after the change at the pin |
 | rst_n | asserted before clk_ref stops, held until clk_ref runs again |
 
@@ -156,18 +159,18 @@ Over the whole range each code moves by 0.34 % (ff at 1.32 V and 125 C) to 1.50 
 |---|---|---|
 | active power of the macro's transistors, tt, while counting | 356.9 uW (N), 341.9 uW (P) | conversion bench, extracted |
 | selector, clock gate and counter, tt, counting 0.736 GHz (the N ring's rate) | 97.0 uW | benches/blocks/cnt12.sp at tt (`scripts/run_block.sh benches/blocks/cnt12.sp tt 1.2 27`, 2026-12-25), schematic |
-| controller power, typical, while counting | 94.2 uW | the flow's report (flow bench), activity of the window (doc/flow.md) |
-| controller power, typical, idle | 32.1 uW | the same, clk_ref running, rings off |
-| controller power, typical, OpenSTA default activity | 130.5 uW | the same |
-| macro while counting, both together | about 451 uW | 356.9 + 94.2 uW |
+| controller power, typical, while counting | 104.7 uW | the flow's report (flow bench), activity of the window (doc/flow.md) |
+| controller power, typical, idle | 37.6 uW | the same, clk_ref running, rings off |
+| controller power, typical, OpenSTA default activity | 157.4 uW | the same |
+| macro while counting, both together | about 462 uW | 356.9 + 104.7 uW |
 | power-down current, ff, 125 C | 1.45 uA | powerdown bench, extracted |
 | start-up, enable to oscillation | 2.58 to 4.75 ns | startup bench, extracted |
 
-The controller's power is dominated by its flops' clock pins. Only the 8 input synchroniser
+The controller's power is dominated by its flops' clock pins. Only the 10 input synchroniser
 flops and the clk_ref clock tree run on every clk_ref edge; the sequencer, the cycle counter,
 the capture register and the reset synchroniser sit behind clock gates that open only on the
-edges that change them. While counting, the 8 watchdog flops on q3 and the 5 cycle counter
-flops run as well. Together with the transistor-level circuit the macro draws about 451 uW
+edges that change them. While counting, the 11 watchdog flops on q3 and the 6 cycle counter
+flops run as well. Together with the transistor-level circuit the macro draws about 462 uW
 while counting, under the 600 uW of the active power row, which is judged on the transistors
 alone, as the specification asks. The few microwatts that the architecture set aside for the
 controller are not met, and that budget stays on signoff/pending.
