@@ -331,7 +331,8 @@ if (soc_vdd > V_MAX) soc_vdd = V_MAX;
 ```
 
 With an sf die, SEED = 7 and 85 C, it starts at 1.32 V (N 481, P 509, speed N -3.9 %, P +5.0 %,
-band 13.6 %, label tt) and settles at 1.22 V (N 457, P 482).
+band 15.3 %, label tt) and settles at 1.24 V (N 462, P 488, band 13.9 %), `make dvs-example`
+(2026-12-25).
 
 ## Integration notes
 
