@@ -27,7 +27,8 @@ University), sections 3.1.2 and 3.1.3.
 
 | pin | dir | function |
 |---|---|---|
-| vdd, vss | supply | 1.2 V (1.08 to 1.32 V), one domain |
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V): the counter core, the selector and the controller |
+| vdd_ring | supply | the ring pair's own supply: tied to vdd in normal operation, driven to the thermometer mode's supply by the SoC or the tester in that mode; level shifters from vdd_ring to vdd sit at the counter core's input |
 | clk_ref | in | 50 MHz reference, the time base of every code |
 | rst_n | in | asynchronous assert, synchronous release: rings off, counter preset, done = valid = 0. The assert needs no clock and turns the rings off at once, so rst_n must be asserted before clk_ref is stopped and held until clk_ref runs again, otherwise the selected ring keeps running while clk_ref is stopped. A start held high while rst_n is released starts a measurement |
 | start | in | asynchronous; a rising edge starts one measurement, ignored while one runs or in test mode. It must stay high for at least two clk_ref cycles, and low for at least two before each rising edge. A start that rises with or after the fall of test_mode starts a measurement |

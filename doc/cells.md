@@ -11,14 +11,14 @@ Every device is an sg13_lv device at the minimum length of 0.13 um.
 | ratioed_p | P-sensitive ratioed inverter | in out vdd vgp vss |
 | ro_n | N-sensitive ring oscillator | en out vdd vss |
 | ro_p | P-sensitive ring oscillator | en out vdd vss |
-| ro_pair | both rings side by side, the block that has a layout | en_n en_p out_n out_p vdd vss |
+| ro_pair | both rings side by side, the block that has a layout | en_n en_p out_n out_p vdd_ring vss |
 | lvl_shift | level shifter from vdd_ring to vdd, one on each ring tap | in out vdd_ring vdd vss |
 | ro_sel | ring selector and restoring buffer | in_n in_p sel out vdd vss |
 | icg | clock gate | clk gate gclk vdd vss |
 | tff | toggle flip-flop with asynchronous preset | clk rst q qb vdd vss |
 | cnt12 | 12-bit ripple counter behind the clock gate | clk gate rst q0 .. q11 vdd vss |
 | tm_drv | test-pin gate and pad driver | tm q5 tout vdd vss |
-| codmon_ana | transistor top: ring pair, selector, counter, test-pin driver | en_n en_p sel_o cnt_gate cnt_rst tm q0 .. q11 test_out vdd vss |
+| codmon_ana | transistor top: ring pair, level shifters, selector, counter, test-pin driver | en_n en_p sel_o cnt_gate cnt_rst tm q0 .. q11 test_out vdd_ring vdd vss |
 
 ## Ratioed inverters
 
@@ -82,7 +82,9 @@ also puts the inverter's threshold low, far below the stages' V_OH.
 | row-end dummies | as in ro_n, on vdd | |
 
 In ro_pair each ring has its own enable and only the selected one runs. Dummy load strips at
-both ends of the array give every strip the same neighbours.
+both ends of the array give every strip the same neighbours. The pair runs from its own supply
+pin, vdd_ring. The enables come from the controller on vdd and cross down to vdd_ring without a
+shifter, because a gate driven above its own supply only turns harder on or off.
 
 ## Level shifter
 

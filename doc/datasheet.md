@@ -16,7 +16,8 @@ sg13g2_stdcell). Only one ring runs at a time.
 
 | pin | direction | function |
 |---|---|---|
-| vdd, vss | supply | 1.2 V (1.08 to 1.32 V), one domain |
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V): the counter core, the selector and the controller |
+| vdd_ring | supply | the ring pair's own supply: tied to vdd in normal operation, driven to the thermometer mode's supply by the SoC or the tester in that mode; level shifters from vdd_ring to vdd sit at the counter core's input |
 | clk_ref | in | 50 MHz reference, the time base of every code |
 | rst_n | in | asynchronous assert, synchronous release: rings off, counter preset, done = valid = 0 |
 | start | in | asynchronous; a rising edge starts one measurement, ignored while one runs or in test mode |
