@@ -27,11 +27,11 @@ STEP_PS = 20
 
 BENCH = """\
 vdd vdd 0 {{vdd}}
-ven_p en_p_s 0 pwl(0 0 1n 0 1.2n {{vdd}})
+ven_p en_p_s 0 {en_p}
 ren_p en_p_s en_p 100
-ven_n en_n_s 0 0
+ven_n en_n_s 0 {en_n}
 ren_n en_n_s en_n 100
-vsel sel_s 0 {{vdd}}
+vsel sel_s 0 {sel}
 rsel sel_s sel 100
 vgate gate_s 0 {{vdd}}
 rgate gate_s gate 100
@@ -41,7 +41,7 @@ Xdut en_n en_p ring_n ring_p vdd 0 ro_pair
 Xsel ring_n ring_p sel rclk vdd 0 ro_sel
 Xicg rclk gate gclk vdd 0 icg
 Xff gclk rst q0 q0b vdd 0 tff
-.save v(ring_p) v(gclk) v(q0)
+.save v(ring_{ring}) v(gclk) v(q0)
 .option method=trap klu
 .tran {step}p {stop}n
 .control
@@ -50,16 +50,22 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata waves.txt v(ring_p) v(gclk) v(q0)
+wrdata waves.txt v(ring_{ring}) v(gclk) v(q0)
 .endc
 .end
 """
+START = "pwl(0 0 1n 0 1.2n {vdd})"
 
 
-def deck(header, netlist, vdd, temp, stop_ns=T_STOP_NS, step_ps=STEP_PS):
-    """The P ring with its selector and counter stage, on this corner's process, at vdd and temp."""
-    body = BENCH.format(step=step_ps, stop=stop_ns)
-    return "\n".join([f"* thermometer, P ring at {vdd} V, {temp} C",
+def deck(header, netlist, vdd, temp, stop_ns=T_STOP_NS, step_ps=STEP_PS, ring="p"):
+    """One ring (the P ring unless ring is "n") with the selector and counter stage, on this
+    corner's process, at vdd and temp."""
+    if ring not in ("n", "p"):
+        raise MeasureError(f"ring '{ring}' is neither n nor p")
+    body = BENCH.format(step=step_ps, stop=stop_ns, ring=ring,
+                        en_p=START if ring == "p" else "0", en_n=START if ring == "n" else "0",
+                        sel="{vdd}" if ring == "p" else "0")
+    return "\n".join([f"* thermometer, {ring.upper()} ring at {vdd} V, {temp} C",
                       command.at(header, vdd, temp).rstrip("\n"), netlist, body])
 
 
@@ -78,11 +84,11 @@ def ring_frequency(t, v, vdd):
     return frequency(t, v, lo, hi, rise[SKIP_EDGES], t[-1])
 
 
-def chain_error_pct(t, w, vdd, f_ring):
+def chain_error_pct(t, w, vdd, f_ring, tap="v(ring_p)"):
     """Worst of |f_gclk - f| and |2 f_q0 - f| over f, in percent: an edge lost by the
     selector, clock gate or first flip-flop shows as a whole period missing."""
     lo, hi = 0.3 * vdd, 0.7 * vdd
-    start = edges(t, w["v(ring_p)"], "rise", lo, hi)[SKIP_EDGES]
+    start = edges(t, w[tap], "rise", lo, hi)[SKIP_EDGES]
     f_gclk = frequency(t, w["v(gclk)"], lo, hi, start, t[-1])
     f_q0 = frequency(t, w["v(q0)"], lo, hi, start, t[-1])
     return 100.0 * max(abs(f_gclk - f_ring), abs(2 * f_q0 - f_ring)) / f_ring
@@ -160,27 +166,33 @@ def figures(temps, codes, slope_tt=SLOPE_TT):
 def sweep(header, netlist, top, table):
     """Every point of THERMOMETER_SUPPLIES by THERMOMETER_TEMPS into the CSV file table
     (make thermometer-sweep); a point that fails is written with its reason. The run's length
-    and step come from THERMOMETER_STOP_NS and THERMOMETER_STEP_PS."""
+    and step come from THERMOMETER_STOP_NS and THERMOMETER_STEP_PS, and THERMOMETER_RING = n
+    runs the N ring through the selector in place of the P ring."""
     try:
         supplies = [float(x) for x in os.environ.get("THERMOMETER_SUPPLIES", "").split()]
         temps = [float(x) for x in os.environ.get("THERMOMETER_TEMPS", "").split()]
         stop_ns = float(os.environ.get("THERMOMETER_STOP_NS", T_STOP_NS))
         step_ps = float(os.environ.get("THERMOMETER_STEP_PS", STEP_PS))
         jobs = int(os.environ.get("THERMOMETER_JOBS", "1"))
+        ring = os.environ.get("THERMOMETER_RING", "p")
     except ValueError as e:
         raise MeasureError(f"sweep setting: {e}") from None
     if not supplies or not temps:
         raise MeasureError("THERMOMETER_SUPPLIES or THERMOMETER_TEMPS is empty")
+    if ring not in ("n", "p"):
+        raise MeasureError(f"THERMOMETER_RING is '{ring}', neither n nor p")
+    tap = f"v(ring_{ring})"
 
     def one(case):
         vdd, temp = case
-        folder = os.path.join(top, f"sweep_{vdd:.3f}V_{temp:g}C")
+        name = "sweep" if ring == "p" else "sweep_n"
+        folder = os.path.join(top, f"{name}_{vdd:.3f}V_{temp:g}C")
         f_ring = chain = float("nan")
         try:
-            simulate(folder, deck(header, netlist, vdd, temp, stop_ns, step_ps))
-            w = load(os.path.join(folder, "waves.txt"), ["v(ring_p)", "v(gclk)", "v(q0)"])
-            f_ring = ring_frequency(w["time"], w["v(ring_p)"], vdd)
-            chain = chain_error_pct(w["time"], w, vdd, f_ring)
+            simulate(folder, deck(header, netlist, vdd, temp, stop_ns, step_ps, ring))
+            w = load(os.path.join(folder, "waves.txt"), [tap, "v(gclk)", "v(q0)"])
+            f_ring = ring_frequency(w["time"], w[tap], vdd)
+            chain = chain_error_pct(w["time"], w, vdd, f_ring, tap)
         except MeasureError as e:
             return case, (f_ring, chain), str(e)
         return case, (f_ring, chain), ""

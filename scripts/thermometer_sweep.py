@@ -1,10 +1,14 @@
-"""Thermometer sweep: the P ring's code against temperature at each supply, tt."""
+"""Thermometer sweep: both rings' codes against temperature and supply at every corner."""
 
+import argparse
 import csv
 import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -13,179 +17,454 @@ import thermometer  # noqa: E402
 
 OUT = os.path.join(ROOT, "build", "thermometer")
 PLOT = os.path.join(ROOT, "doc", "thermometer.png")
-SUPPLIES = [round(0.60 + 0.05 * k, 2) for k in range(15)] + [1.32]
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+SUPPLIES = [0.75, 0.80, 0.85, 0.90, 0.95, 1.00]
 TEMPS = [-40, -20, 0, 27, 50, 75, 100, 125]
-CORNERS = ["ss", "ff", "sf", "fs"]
-CORNER_SUPPLIES = [0.75, 0.80, 0.85, 0.90]
-
-# A slope of one code per 2 C keeps the counter's one-count reading step at 2 C, under half
-# of the 5 C error that the mode is held to.
-MIN_SLOPE = 0.5
-# A lost edge is a whole period in about 30, so 0.5 % tells a lost edge from the step's error.
-MAX_CHAIN_PCT = 0.5
+T_TRIM = 27
+# Supply step of the sensitivity runs at 27 C, either side of each supply
+DV = 0.010
 STOP_NS = 80
 STEP_PS = 10
 
+# The mode's window: 64 cycles of the 50 MHz clk_ref, and the 128-cycle one for comparison
+CLK_REF = 50e6
+CYCLES = 64
+LONG_CYCLES = 128
 
-def run_points(corner, supplies, temps, jobs, name):
-    """Every supply and temperature through signoff's netlist of one corner: rows of the table."""
-    table = os.path.join(OUT, f"{name}.csv")
-    if os.path.exists(table):
-        os.remove(table)
-    env = dict(os.environ, THERMOMETER_TABLE=table,
-               THERMOMETER_SUPPLIES=" ".join(str(v) for v in supplies),
-               THERMOMETER_TEMPS=" ".join(str(t) for t in temps),
-               THERMOMETER_STOP_NS=str(STOP_NS), THERMOMETER_STEP_PS=str(STEP_PS),
-               THERMOMETER_JOBS=str(jobs))
-    print(f"thermometer_sweep: {corner}, {' '.join(f'{v:.2f}' for v in supplies)} V, "
-          f"{len(temps)} temperatures", flush=True)
-    with open(os.path.join(OUT, f"{name}.log"), "w") as log:
-        rc = subprocess.run(["signoff", "sim", "signoff/codmon.toml", "thermometer",
-                             "--corner", corner], cwd=ROOT, env=env, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
-    # Judge the run by its table: signoff exits 1 here because the mode's rows get no figure
-    if not os.path.isfile(table):
-        raise MeasureError(f"signoff sim wrote no table at {corner} (exit {rc}); see {log.name}")
-    with open(table) as f:
-        rows = list(csv.DictReader(f))
-    if len(rows) != len(supplies) * len(temps):
-        raise MeasureError(f"{table}: {len(rows)} points, need {len(supplies) * len(temps)}")
-    return rows
+# Error bar and code range of the mode (thermometer_lin_err, thermometer_code_range)
+MAX_ERR_C = 5.0
+MIN_RANGE = 82.5
+# Supply accuracy that the placement assumes, for the compensated reading's check
+V_ACCURACY_MV = 10.0
+# A lost edge is a whole period in about 30, so 0.5 % tells a lost edge from the step's error.
+MAX_CHAIN_PCT = 0.5
+COLUMNS = ["vdd", "temp", "f_hz", "code", "chain_err_pct", "failure"]
 
 
-def summary(vdd, rows, slope_tt=None):
-    """One supply's line, worst deviation and state; with slope_tt, also the error after a
-    one-point trim at 27 C with that slope."""
-    out = {"vdd": vdd, "runs": all(math.isfinite(float(r["f_hz"])) for r in rows),
-           "silent": [float(r["temp"]) for r in rows if not math.isfinite(float(r["f_hz"]))]}
-    out["chain"] = all(float(r["chain_err_pct"]) <= MAX_CHAIN_PCT for r in rows)
-    if not out["runs"]:
-        return out
-    temps = [float(r["temp"]) for r in rows]
-    codes = [float(r["code"]) for r in rows]
-    slope, offset = thermometer.line(temps, codes)
-    out.update(temps=temps, codes=codes, slope=slope, code_27=codes[temps.index(27)],
-               range=codes[-1] - codes[0], dev_c=thermometer.line_deviation_c(temps, codes),
-               f_27=float(rows[temps.index(27)]["f_hz"]))
-    if slope_tt is not None:
-        out["trim_c"] = thermometer.trim_error_c(temps, codes, slope_tt)
+def window(cycles=CYCLES):
+    return cycles / CLK_REF
+
+
+def code(f, cycles=CYCLES):
+    """Mean code of a ring at f in a window of cycles periods of clk_ref: f x window - 1."""
+    return f * window(cycles) - 1
+
+
+# ---------------------------------------------------------------- runs
+
+def plan(corners=CORNERS, supplies=SUPPLIES):
+    """(name, corner, ring, supplies, temperatures) of every table: the grid of each ring at
+    each corner, and the sensitivity runs at 27 C, DV either side of each supply."""
+    dv = sorted({round(v + s * DV, 3) for v in supplies for s in (-1, 1)})
+    out = []
+    for corner in corners:
+        for ring in ("p", "n"):
+            out.append((f"{ring}_{corner}", corner, ring, list(supplies), list(TEMPS)))
+            out.append((f"{ring}_{corner}_dv", corner, ring, dv, [T_TRIM]))
     return out
 
 
-def choose(summaries, min_slope=MIN_SLOPE):
-    """The running supply of least worst deviation whose slope is at least min_slope."""
-    usable = [s for s in summaries if s["runs"] and s["slope"] >= min_slope]
+def read_table(path, supplies, temps):
+    """Rows of one table keyed by (vdd, temp); a missing, repeated or garbled row fails."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames != COLUMNS:
+            raise MeasureError(f"{path}: columns {reader.fieldnames}, need {COLUMNS}")
+        rows = list(reader)
+    out = {}
+    for n, r in enumerate(rows, 2):
+        try:
+            key = (round(float(r["vdd"]), 3), float(r["temp"]))
+            f, chain = float(r["f_hz"]), float(r["chain_err_pct"])
+        except (TypeError, ValueError):
+            raise MeasureError(f"{path}:{n}: garbled row") from None
+        if key in out:
+            raise MeasureError(f"{path}:{n}: {key[0]} V, {key[1]:g} C appears twice")
+        if not math.isfinite(f) and not r["failure"]:
+            raise MeasureError(f"{path}:{n}: no frequency and no reason")
+        out[key] = {"f": f, "chain": chain, "failure": r["failure"]}
+    need = {(round(v, 3), float(t)) for v in supplies for t in temps}
+    if set(out) != need:
+        missing = sorted(need - set(out))
+        extra = sorted(set(out) - need)
+        raise MeasureError(f"{path}: {len(missing)} points missing {missing[:3]}, "
+                           f"{len(extra)} not asked for {extra[:3]}")
+    return out
+
+
+def run_table(name, corner, ring, supplies, temps, reuse):
+    """One signoff run of the thermometer bench's sweep: the table of its points."""
+    table = os.path.join(OUT, f"{name}.csv")
+    if reuse and os.path.isfile(table):
+        print(f"thermometer_sweep: {name} from {table}", flush=True)
+        return read_table(table, supplies, temps)
+    part = table + ".part"
+    for path in (table, part):
+        if os.path.exists(path):
+            os.remove(path)
+    env = dict(os.environ, THERMOMETER_TABLE=part, THERMOMETER_RING=ring,
+               THERMOMETER_SUPPLIES=" ".join(str(v) for v in supplies),
+               THERMOMETER_TEMPS=" ".join(str(t) for t in temps),
+               THERMOMETER_STOP_NS=str(STOP_NS), THERMOMETER_STEP_PS=str(STEP_PS),
+               THERMOMETER_JOBS="1")
+    print(f"thermometer_sweep: {name}, {ring.upper()} ring at {corner}, {len(supplies)} "
+          f"supplies by {len(temps)} temperatures", flush=True)
+    with open(os.path.join(OUT, f"{name}.log"), "w") as log:
+        rc = subprocess.run(["signoff", "sim", "signoff/codmon.toml", "thermometer",
+                             "--corner", corner, "--out", os.path.join(OUT, "runs", name)],
+                            cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT).returncode
+
+    # Judge the run by its table: signoff exits 1 here because the mode's rows get no figure
+    if not os.path.isfile(part):
+        raise MeasureError(f"signoff sim wrote no table for {name} (exit {rc}); see {log.name}")
+    os.replace(part, table)
+    print(f"thermometer_sweep: {name} done", flush=True)
+    return read_table(table, supplies, temps)
+
+
+# ---------------------------------------------------------------- figures
+
+def counts(point):
+    """True when the ring ran and the selector, clock gate and first flip-flop kept its edges."""
+    return math.isfinite(point["f"]) and point["chain"] <= MAX_CHAIN_PCT
+
+
+def curve(grid, vdd, temps=TEMPS, cycles=CYCLES):
+    """One ring's figures at one supply over temperature, from its grid table."""
+    points = [grid[(round(vdd, 3), float(t))] for t in temps]
+    out = {"vdd": vdd, "counts": all(counts(p) for p in points),
+           "silent": [t for t, p in zip(temps, points) if not math.isfinite(p["f"])],
+           "lost": [t for t, p in zip(temps, points) if math.isfinite(p["f"]) and not counts(p)],
+           "f": [p["f"] for p in points]}
+    if not out["counts"]:
+        return out
+    codes = [code(f, cycles) for f in out["f"]]
+    slope, offset = thermometer.line(temps, codes)
+    at = temps.index(T_TRIM)
+    out.update(codes=codes, slope=slope, offset=offset, code_27=codes[at],
+               residual_27=codes[at] - (slope * T_TRIM + offset),
+               range=codes[-1] - codes[0], low=min(codes), high=max(codes), f_low=min(out["f"]),
+               dev_c=thermometer.line_deviation_c(temps, codes),
+               trim_c=thermometer.trim_error_c(temps, codes, slope, T_TRIM),
+               quad_c=quadratic_deviation_c(temps, codes, slope),
+               count_c=0.5 / abs(slope))
+    return out
+
+
+def quadratic_deviation_c(temps, codes, slope):
+    """Worst distance of a code from its own best quadratic, in C at the line's slope."""
+    temps, codes = np.asarray(temps, dtype=float), np.asarray(codes, dtype=float)
+    fit = np.polyval(np.polyfit(temps, codes, 2), temps)
+    return float(np.max(np.abs(codes - fit)) / abs(slope))
+
+
+def supply_c_per_mv(dv_table, vdd, slope, cycles=CYCLES):
+    """Reading's move in C per mV of supply at 27 C, from the runs DV either side of vdd."""
+    low = dv_table[(round(vdd - DV, 3), float(T_TRIM))]
+    high = dv_table[(round(vdd + DV, 3), float(T_TRIM))]
+    if not (counts(low) and counts(high)):
+        return float("nan")
+    per_mv = (code(high["f"], cycles) - code(low["f"], cycles)) / (2e3 * DV)
+    return per_mv / slope
+
+
+def accuracy_mv(error_c, c_per_mv, bar=MAX_ERR_C):
+    """Supply accuracy in mV that keeps error_c plus the supply's share within bar."""
+    if not math.isfinite(c_per_mv) or error_c >= bar:
+        return 0.0
+    if c_per_mv == 0:
+        return math.inf
+    return (bar - error_c) / abs(c_per_mv)
+
+
+def worst(values, key):
+    """The entry of values with the largest key: the corner that sets a figure."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no corner to take the worst of")
+    return max(values, key=key)
+
+
+def compensated(p, n, p_dv, n_dv, vdd, k=None, cycles=CYCLES):
+    """code_p - k code_n over temperature at one corner and supply, with k the ratio of the two
+    codes' supply slopes at 27 C (the corner's own unless given), so that d/dV is nulled there."""
+    if not (p["counts"] and n["counts"]):
+        return {"vdd": vdd, "counts": False}
+    def slope_v(dv):
+        low = dv[(round(vdd - DV, 3), float(T_TRIM))]
+        high = dv[(round(vdd + DV, 3), float(T_TRIM))]
+        return (code(high["f"], cycles) - code(low["f"], cycles)) / (2e3 * DV)
+    dp, dn = slope_v(p_dv), slope_v(n_dv)
+    own_k = dp / dn
+    k = own_k if k is None else k
+    reading = [cp - k * cn for cp, cn in zip(p["codes"], n["codes"])]
+    slope, _ = thermometer.line(TEMPS, reading)
+    return {"vdd": vdd, "counts": True, "k": k, "own_k": own_k, "reading": reading,
+            "slope": slope, "dev_c": thermometer.line_deviation_c(TEMPS, reading),
+            "trim_c": thermometer.trim_error_c(TEMPS, reading, slope, T_TRIM),
+            "count_c": 0.5 * (1 + abs(k)) / abs(slope),
+            "c_per_mv": (dp - k * dn) / slope}
+
+
+def secant_c_per_mv(p_grid, n_grid, vdd, k, slope, supplies=SUPPLIES, cycles=CYCLES):
+    """code_p - k code_n's move in C per mV at every temperature, from the grid's neighbouring
+    supplies (either side of vdd, or one side at the grid's ends)."""
+    at = supplies.index(vdd)
+    low, high = supplies[max(at - 1, 0)], supplies[min(at + 1, len(supplies) - 1)]
+    if low == high:
+        return [float("nan")] * len(TEMPS)
+    out = []
+    for t in TEMPS:
+        ends = []
+        for v in (low, high):
+            p, n = p_grid[(round(v, 3), float(t))], n_grid[(round(v, 3), float(t))]
+            if not (counts(p) and counts(n)):
+                return [float("nan")] * len(TEMPS)
+            ends.append(code(p["f"], cycles) - k * code(n["f"], cycles))
+        out.append((ends[1] - ends[0]) / (1e3 * (high - low)) / slope)
+    return out
+
+
+def budget(reading, v_accuracy_mv=V_ACCURACY_MV, bar=MAX_ERR_C):
+    """A reading's own-line deviation and half count, its supply accuracy within bar, and its
+    error with the supply v_accuracy_mv off."""
+    if not reading["counts"]:
+        return reading
+    reading["total_c"] = reading["dev_c"] + reading["count_c"]
+    reading["accuracy_mv"] = accuracy_mv(reading["total_c"], reading["c_per_mv"], bar)
+    reading["at_accuracy_c"] = reading["total_c"] + v_accuracy_mv * abs(reading["c_per_mv"])
+    return reading
+
+
+def ratio(p, n, p_dv, n_dv, vdd, cycles=CYCLES):
+    """code_p / code_n over temperature at one corner and supply."""
+    if not (p["counts"] and n["counts"]):
+        return {"vdd": vdd, "counts": False}
+    reading = [cp / cn for cp, cn in zip(p["codes"], n["codes"])]
+    slope, _ = thermometer.line(TEMPS, reading)
+    at = TEMPS.index(T_TRIM)
+    def value(v):
+        return (code(p_dv[(round(v, 3), float(T_TRIM))]["f"], cycles)
+                / code(n_dv[(round(v, 3), float(T_TRIM))]["f"], cycles))
+    per_mv = (value(vdd + DV) - value(vdd - DV)) / (2e3 * DV)
+    rel = 0.5 / p["codes"][at] + 0.5 / n["codes"][at]
+    return {"vdd": vdd, "counts": True, "reading": reading, "slope": slope,
+            "dev_c": thermometer.line_deviation_c(TEMPS, reading),
+            "trim_c": thermometer.trim_error_c(TEMPS, reading, slope, T_TRIM),
+            "count_c": reading[at] * rel / abs(slope), "c_per_mv": per_mv / slope}
+
+
+def assess(tables, supplies=SUPPLIES, corners=CORNERS, cycles=CYCLES):
+    """Every corner's P curve, N curve and readings at every supply, and each supply's budget
+    over the corners: {vdd: {"corners": {corner: ...}, ...}}."""
+    out = {}
+    for vdd in supplies:
+        per = {}
+        for corner in corners:
+            p = curve(tables[f"p_{corner}"], vdd, cycles=cycles)
+            n = curve(tables[f"n_{corner}"], vdd, cycles=cycles)
+            p_dv, n_dv = tables[f"p_{corner}_dv"], tables[f"n_{corner}_dv"]
+            if p["counts"]:
+                p["c_per_mv"] = supply_c_per_mv(p_dv, vdd, p["slope"], cycles)
+                p["total_c"] = p["dev_c"] + p["count_c"]
+                p["accuracy_mv"] = accuracy_mv(p["total_c"], p["c_per_mv"])
+            difference = budget(compensated(p, n, p_dv, n_dv, vdd, cycles=cycles))
+            if difference["counts"]:
+                difference["secant"] = secant_c_per_mv(
+                    tables[f"p_{corner}"], tables[f"n_{corner}"], vdd, difference["k"],
+                    difference["slope"], supplies, cycles)
+            per[corner] = {"p": p, "n": n, "difference": difference,
+                           "ratio": budget(ratio(p, n, p_dv, n_dv, vdd, cycles))}
+        # Read every corner with tt's k too, as one design k would
+        tt = per.get("tt")
+        for c in per.values():
+            c["difference_tt"] = {"vdd": vdd, "counts": False}
+        if tt and tt["difference"]["counts"]:
+            k_tt = tt["difference"]["k"]
+            for corner, c in per.items():
+                c["difference_tt"] = budget(compensated(
+                    c["p"], c["n"], tables[f"p_{corner}_dv"], tables[f"n_{corner}_dv"], vdd,
+                    k_tt, cycles))
+                if c["difference_tt"]["counts"]:
+                    c["difference_tt"]["secant"] = secant_c_per_mv(
+                        tables[f"p_{corner}"], tables[f"n_{corner}"], vdd, k_tt,
+                        c["difference_tt"]["slope"], supplies, cycles)
+        s = {"vdd": vdd, "corners": per,
+             "counts": all(c["p"]["counts"] for c in per.values()),
+             "silent": {k: c["p"] for k, c in per.items() if not c["p"]["counts"]}}
+        if s["counts"]:
+            ps = [(k, c["p"]) for k, c in per.items()]
+            s["accuracy_mv"] = min(p["accuracy_mv"] for _, p in ps)
+            s["accuracy_corner"] = worst(ps, key=lambda kp: -kp[1]["accuracy_mv"])[0]
+            s["range"] = min(p["range"] for _, p in ps)
+            s["range_corner"] = worst(ps, key=lambda kp: -kp[1]["range"])[0]
+            s["f_low"] = min(p["f_low"] for _, p in ps)
+            s["low"] = min(p["low"] for _, p in ps)
+            s["high"] = max(p["high"] for _, p in ps)
+        readings = [(k, c["difference"]) for k, c in per.items()]
+        s["compensated"] = all(r["counts"] for _, r in readings)
+        if s["compensated"]:
+            s["comp_accuracy_mv"] = min(r["accuracy_mv"] for _, r in readings)
+            s["comp_at_accuracy_c"] = max(r["at_accuracy_c"] for _, r in readings)
+            s["comp_corner"] = worst(readings, key=lambda kr: kr[1]["at_accuracy_c"])[0]
+            s["n_f_low"] = min(c["n"]["f_low"] for c in per.values())
+        out[vdd] = s
+    return out
+
+
+def choose(assessed, min_range=MIN_RANGE):
+    """The supply at which every corner counts, every corner's range is at least min_range,
+    and the worst corner's supply accuracy is loosest."""
+    usable = [s for s in assessed if s["counts"] and s["range"] >= min_range
+              and s["accuracy_mv"] > 0]
     if not usable:
-        raise MeasureError(f"no supply runs at every temperature with a slope of {min_slope}")
-    return min(usable, key=lambda s: s["dev_c"])
+        raise MeasureError(f"no supply counts at every corner with a range of {min_range} "
+                           f"and room for supply error")
+    return worst(usable, key=lambda s: s["accuracy_mv"])
 
 
-def silent(s):
-    return "ring silent at " + ", ".join(f"{t:g}" for t in s["silent"]) + " C"
+# ---------------------------------------------------------------- tables and figure
+
+def silent(c):
+    """Where a ring does not count: its tap silent, or its edges lost after the tap."""
+    out = []
+    for what, temps in (("tap silent", c["silent"]), ("edges lost", c["lost"])):
+        if temps:
+            out.append(f"{what} at " + ", ".join(f"{t:g}" for t in temps) + " C")
+    return "; ".join(out)
 
 
-def write_table(summaries, best, path):
+def write_tables(assessed, best, path, cycles):
     with open(path, "w") as f:
-        f.write("| vdd (V) | f at 27 C (MHz) | code at 27 C | code range | slope (code/C) "
-                "| worst deviation (C) | counter stage |\n|---|---|---|---|---|---|---|\n")
-        for s in summaries:
-            mark = " (chosen)" if s is best else ""
-            if not s["runs"]:
-                f.write(f"| {s['vdd']:.2f}{mark} | {silent(s)} | | | | | |\n")
+        f.write(f"# Thermometer sweep, {cycles}-cycle window (scripts/thermometer_sweep.py)\n\n"
+                "## P ring per corner and supply\n\n"
+                "| vdd (V) | corner | lowest f (MHz) | code at 27 C | code range | slope (code/C) "
+                "| own-line deviation (C) | error after trim (C) | half count (C) | C/mV "
+                "| supply accuracy (mV) |\n|---|---|---|---|---|---|---|---|---|---|---|\n")
+        for s in assessed:
+            for corner, c in s["corners"].items():
+                p = c["p"]
+                mark = " (chosen)" if s is best and corner == CORNERS[0] else ""
+                if not p["counts"]:
+                    f.write(f"| {s['vdd']:.2f}{mark} | {corner} | {silent(p)} "
+                            "| | | | | | | | |\n")
+                    continue
+                f.write(f"| {s['vdd']:.2f}{mark} | {corner} | {p['f_low'] / 1e6:.1f} "
+                        f"| {p['code_27']:.1f} | {p['range']:.1f} | {p['slope']:.4f} "
+                        f"| {p['dev_c']:.2f} | {p['trim_c']:.2f} | {p['count_c']:.2f} "
+                        f"| {p['c_per_mv']:.3f} | {p['accuracy_mv']:.2f} |\n")
+        f.write("\n## Supplies over the corners\n\n"
+                "| vdd (V) | supply accuracy (mV) | set by | least range | set by "
+                "| lowest f (MHz) | codes |\n|---|---|---|---|---|---|---|\n")
+        for s in assessed:
+            if not s["counts"]:
+                why = "; ".join(f"{k} {silent(t)}" for k, t in s["silent"].items())
+                f.write(f"| {s['vdd']:.2f} | {why} | | | | | |\n")
                 continue
-            f.write(f"| {s['vdd']:.2f}{mark} | {s['f_27'] / 1e6:.1f} | {s['code_27']:.1f} "
-                    f"| {s['range']:.1f} | {s['slope']:.4f} | {s['dev_c']:.2f} "
-                    f"| {'counts' if s['chain'] else 'loses edges'} |\n")
-
-
-def write_corners(corners, path):
-    with open(path, "w") as f:
-        f.write("| corner | vdd (V) | code at 27 C | code range | slope (code/C) "
-                "| error after trim (C) | worst deviation (C) |\n"
-                "|---|---|---|---|---|---|---|\n")
-        for corner, s in corners:
-            if not s["runs"]:
-                f.write(f"| {corner} | {s['vdd']:.2f} | {silent(s)} | | | | |\n")
+            f.write(f"| {s['vdd']:.2f} | {s['accuracy_mv']:.2f} | {s['accuracy_corner']} "
+                    f"| {s['range']:.1f} | {s['range_corner']} | {s['f_low'] / 1e6:.1f} "
+                    f"| {s['low']:.0f} to {s['high']:.0f} |\n")
+        f.write("\n## Compensated readings\n\n"
+                "| vdd (V) | corner | reading | k | slope (1/C) | own-line deviation (C) "
+                "| half count (C) | C/mV at 27 C | C/mV over T (grid) | error at 10 mV (C) "
+                "| supply accuracy (mV) |\n|---|---|---|---|---|---|---|---|---|---|---|\n")
+        for s in assessed:
+            if not s["counts"]:
                 continue
-            f.write(f"| {corner} | {s['vdd']:.2f} | {s['code_27']:.1f} | {s['range']:.1f} "
-                    f"| {s['slope']:.4f} | {s['trim_c']:.2f} | {s['dev_c']:.2f} |\n")
+            for corner, c in s["corners"].items():
+                if not c["n"]["counts"]:
+                    f.write(f"| {s['vdd']:.2f} | {corner} | N ring {silent(c['n'])} "
+                            "| | | | | | | | |\n")
+                    continue
+                for name, r in (("p - k n", c["difference"]), ("p - k_tt n", c["difference_tt"]),
+                                ("p / n", c["ratio"])):
+                    if not r["counts"]:
+                        continue
+                    secant = r.get("secant")
+                    over = (f"{min(secant):.3f} to {max(secant):.3f}"
+                            if secant and all(map(math.isfinite, secant)) else "")
+                    k = f"{r['k']:.3f}" if "k" in r else ""
+                    f.write(f"| {s['vdd']:.2f} | {corner} | {name} | {k} | {r['slope']:.5f} "
+                            f"| {r['dev_c']:.2f} | {r['count_c']:.2f} | {r['c_per_mv']:.4f} "
+                            f"| {over} | {r['at_accuracy_c']:.2f} | {r['accuracy_mv']:.1f} |\n")
 
 
-def plot(summaries, best, path):
+def plot(assessed, best, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    running = [s for s in summaries if s["runs"]]
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=90)
 
-    # Draw slope and worst deviation against supply
-    left.plot([s["vdd"] for s in running], [s["slope"] for s in running], "o-", color="C0")
-    left.axhline(MIN_SLOPE, color="C0", linestyle=":")
-    left.set_xlabel("supply (V)")
-    left.set_ylabel("slope (code/C)", color="C0")
-    twin = left.twinx()
-    twin.plot([s["vdd"] for s in running], [s["dev_c"] for s in running], "s-", color="C3")
-    twin.set_ylabel("worst deviation from line (C)", color="C3")
-    left.axvline(best["vdd"], color="grey", linewidth=0.8)
+    # Draw every corner's P code at the chosen supply
+    for corner, c in best["corners"].items():
+        p = c["p"]
+        left.plot(TEMPS, p["codes"], "o-", markersize=3,
+                  label=f"{corner}, {p['slope']:.3f} code/C")
+    left.set_xlabel("temperature (C)")
+    left.set_ylabel(f"P code, {CYCLES}-cycle window")
+    left.set_title(f"P ring at {best['vdd']:.2f} V", fontsize=9)
+    left.legend(fontsize=7)
 
-    # Draw each chosen and reference supply's residuals in C
-    for s in running:
-        if s is best or s["vdd"] in (1.2,) or abs(s["vdd"] - best["vdd"]) < 0.051:
-            slope, offset = thermometer.line(s["temps"], s["codes"])
-            residual = [(c - slope * t - offset) / slope for t, c in zip(s["temps"], s["codes"])]
-            right.plot(s["temps"], residual, "o-", label=f"{s['vdd']:.2f} V")
+    # Draw each corner's distance from its own line in C
+    for corner, c in best["corners"].items():
+        p = c["p"]
+        residual = [(x - p["slope"] * t - p["offset"]) / p["slope"]
+                    for t, x in zip(TEMPS, p["codes"])]
+        right.plot(TEMPS, residual, "o-", markersize=3, label=corner)
     right.axhline(0, color="grey", linewidth=0.8)
     right.set_xlabel("temperature (C)")
-    right.set_ylabel("code less best line (C)")
-    right.legend(fontsize=8)
-    figure.suptitle("P ring, extracted pair, tt (make thermometer-sweep)", fontsize=10)
+    right.set_ylabel("code less own line (C)")
+    right.legend(fontsize=7)
+    figure.suptitle("Thermometer, extracted ring pair (make thermometer-sweep)", fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
 
 
+def report_lines(assessed, best):
+    for s in assessed:
+        if not s["counts"]:
+            why = ", ".join(f"{k} {silent(t)}" for k, t in s["silent"].items())
+            print(f"thermometer_sweep: {s['vdd']:.2f} V, P ring {why}", flush=True)
+            continue
+        print(f"thermometer_sweep: {s['vdd']:.2f} V, supply accuracy {s['accuracy_mv']:.2f} mV "
+              f"({s['accuracy_corner']}), least range {s['range']:.1f} ({s['range_corner']}), "
+              f"lowest f {s['f_low'] / 1e6:.1f} MHz", flush=True)
+        if s["compensated"]:
+            print(f"thermometer_sweep: {s['vdd']:.2f} V, code_p - k code_n: "
+                  f"{s['comp_at_accuracy_c']:.2f} C at {V_ACCURACY_MV:g} mV ({s['comp_corner']}), "
+                  f"supply accuracy {s['comp_accuracy_mv']:.1f} mV", flush=True)
+    print(f"thermometer_sweep: chosen {best['vdd']:.2f} V, supply accuracy "
+          f"{best['accuracy_mv']:.2f} mV", flush=True)
+
+
 def main():
-    jobs = int(os.environ.get("JOBS", "2"))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the tables already in build/thermometer")
+    args = parser.parse_args()
+    jobs = int(os.environ.get("JOBS", "1"))
     os.makedirs(OUT, exist_ok=True)
-    summaries, points = [], []
 
-    # Run each supply in turn at tt
-    for vdd in SUPPLIES:
-        rows = run_points("tt", [vdd], TEMPS, jobs, f"tt_{vdd:.2f}")
-        points += [dict(r, corner="tt") for r in rows]
-        s = summary(vdd, rows)
-        summaries.append(s)
-        if s["runs"]:
-            print(f"thermometer_sweep: {vdd:.2f} V slope {s['slope']:.4f} code/C, "
-                  f"worst deviation {s['dev_c']:.2f} C", flush=True)
-        else:
-            print(f"thermometer_sweep: {vdd:.2f} V, {silent(s)}", flush=True)
-    best = choose(summaries)
-    print(f"thermometer_sweep: chosen {best['vdd']:.2f} V, slope {best['slope']:.4f} code/C, "
-          f"code at 27 C {best['code_27']:.2f}, worst deviation {best['dev_c']:.2f} C", flush=True)
+    # Run every table, jobs at a time
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {p[0]: pool.submit(run_table, *p, args.reuse) for p in plan()}
+        tables = {name: run.result() for name, run in runs.items()}
 
-    # Run the bench's temperatures near the chosen supply at the skewed corners
-    corners = []
-    slopes = {s["vdd"]: s.get("slope") for s in summaries}
-    for corner in CORNERS:
-        rows = run_points(corner, CORNER_SUPPLIES, thermometer.TEMPS, jobs, corner)
-        points += [dict(r, corner=corner) for r in rows]
-        for vdd in CORNER_SUPPLIES:
-            s = summary(vdd, [r for r in rows if float(r["vdd"]) == vdd], slopes[vdd])
-            corners.append((corner, s))
-            state = (f"error after trim {s['trim_c']:.2f} C, worst deviation {s['dev_c']:.2f} C"
-                     if s["runs"] else silent(s))
-            print(f"thermometer_sweep: {corner} {vdd:.2f} V, {state}", flush=True)
-
-    # Write the points, the tables and the figure
-    with open(os.path.join(OUT, "sweep.csv"), "w", newline="") as f:
-        out = csv.DictWriter(f, fieldnames=["corner"] + [k for k in points[0] if k != "corner"])
-        out.writeheader()
-        out.writerows(points)
-    write_table(summaries, best, os.path.join(OUT, "sweep.md"))
-    write_corners(corners, os.path.join(OUT, "corners.md"))
-    plot(summaries, best, PLOT)
-    print(f"thermometer_sweep: tables in {OUT}/sweep.md and corners.md, figure in {PLOT}")
+    # Assess both windows and write the tables and the figure
+    for cycles in (CYCLES, LONG_CYCLES):
+        assessed = assess(tables, cycles=cycles)
+        ordered = list(assessed.values())
+        best = choose(ordered)
+        print(f"thermometer_sweep: {cycles}-cycle window", flush=True)
+        report_lines(ordered, best)
+        write_tables(ordered, best, os.path.join(OUT, f"sweep_{cycles}.md"), cycles)
+        if cycles == CYCLES:
+            plot(ordered, best, PLOT)
+    print(f"thermometer_sweep: tables in {OUT}/sweep_{CYCLES}.md and sweep_{LONG_CYCLES}.md, "
+          f"figure in {PLOT}", flush=True)
 
 
 if __name__ == "__main__":

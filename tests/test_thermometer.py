@@ -1,4 +1,4 @@
-"""Tests of the thermometer bench's arithmetic and deck, and of the sweep's choice."""
+"""Tests of the thermometer bench's arithmetic and deck."""
 
 import csv
 import os
@@ -11,9 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "scripts"))
 import thermometer as th  # noqa: E402
-import thermometer_sweep as sweep  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 TEMPS = [-40, 0, 27, 85, 125]
@@ -153,6 +151,17 @@ def test_deck_sets_supply_and_temperature_only():
     assert not any(x.lower().startswith(".include") for x in lines)
 
 
+def test_n_deck_runs_the_n_ring_through_the_selector():
+    text = th.deck(HEADER, "", 0.8, 27, 80, 10, "n")
+    lines = text.splitlines()
+    assert "ven_n en_n_s 0 pwl(0 0 1n 0 1.2n {vdd})" in lines
+    assert "ven_p en_p_s 0 0" in lines and "vsel sel_s 0 0" in lines
+    assert "wrdata waves.txt v(ring_n) v(gclk) v(q0)" in lines
+    assert th.deck(HEADER, "", 0.8, 27) == th.deck(HEADER, "", 0.8, 27, ring="p")
+    with pytest.raises(MeasureError, match="neither"):
+        th.deck(HEADER, "", 0.8, 27, ring="x")
+
+
 def test_header_without_temperature_fails():
     with pytest.raises(MeasureError, match="temp"):
         th.deck(HEADER.replace(".temp -40\n", ""), "", 0.8, 27)
@@ -200,53 +209,3 @@ def test_sweep_records_a_failed_point(tmp_path, monkeypatch):
     assert th.main() == ["points = 4", "failed_points = 4"]
     rows = list(csv.DictReader(table.open()))
     assert len(rows) == 4 and all(r["failure"] == "ngspice failed" for r in rows)
-
-
-# ---------------------------------------------------------------- the sweep's choice
-
-def rows(slope, bow, failure="", chain="0.01"):
-    out = [{"temp": str(t), "f_hz": f"{(c + 1) / 640e-9:.9e}",
-            "code": f"{c + bow * (t - 42.5) ** 2 / 1e3:.6f}", "chain_err_pct": chain,
-            "failure": ""}
-           for t, c in zip(sweep.TEMPS, straight(slope, temps=sweep.TEMPS))]
-    if failure:
-        out[0].update(f_hz="nan", code="nan", chain_err_pct="nan", failure=failure)
-    return out
-
-
-def test_summary_known_line():
-    s = sweep.summary(0.8, rows(0.6, 0))
-    assert s["runs"] and s["chain"]
-    assert s["slope"] == pytest.approx(0.6, rel=1e-6)
-    assert s["code_27"] == pytest.approx(250.0, abs=1e-3)
-    assert s["dev_c"] == pytest.approx(0, abs=1e-3)
-
-
-def test_summary_ring_runs_but_counter_stage_loses_edges():
-    s = sweep.summary(0.65, rows(0.6, 0, chain="nan"))
-    assert s["runs"] and not s["chain"]
-    s = sweep.summary(0.65, rows(0.6, 0, chain="3.3"))
-    assert s["runs"] and not s["chain"]
-    s = sweep.summary(0.6, rows(0.6, 0, failure="the ring did not run"))
-    assert not s["runs"] and not s["chain"]
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_choose_least_deviation_among_usable(order):
-    cases = [sweep.summary(0.75, rows(0.7, 2.0)), sweep.summary(0.8, rows(0.6, 0.5)),
-             sweep.summary(0.85, rows(0.55, 1.0)), sweep.summary(1.2, rows(0.1, 0.0)),
-             sweep.summary(0.7, rows(0.9, 0.0, failure="no edge"))]
-    best = sweep.choose(cases[::order])
-    assert best["vdd"] == 0.8
-
-
-def test_choose_fails_with_no_usable_supply():
-    with pytest.raises(MeasureError, match="no supply"):
-        sweep.choose([sweep.summary(1.2, rows(0.1, 0.0))])
-
-
-def test_summary_error_after_trim_with_a_given_slope():
-    # a straight 0.6 code/C line read with a 0.3 code/C design slope: T - 27, worst at 125 C
-    s = sweep.summary(0.8, rows(0.6, 0), slope_tt=0.3)
-    assert s["trim_c"] == pytest.approx(98.0, rel=1e-4)
-    assert "trim_c" not in sweep.summary(0.8, rows(0.6, 0))
