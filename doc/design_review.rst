@@ -267,6 +267,18 @@ budget; low is a hazard outside any row.
      - place bench (dies at 25, 50 and 75 % along each edge of the map, from blended
        corner curves); tests/test_place.py (test_corner_die_placed_at_its_speed,
        test_skewed_corners_keep_their_rings_apart, test_labels_err_slow)
+   * - R14
+     - The thermometer's budget does not close with a one-point trim and the tt slope, and
+       the supply it needs was not stated.
+     - high
+     - The mode's supply is chosen over all five corners in a 64-cycle window: vdd_ring at
+       0.85 V, the lowest supply at which the P ring counts at every corner. Each corner has
+       its own slope and residual at 27 C, blended with the placement's weights. The error
+       before the supply is 4.48 C (sf), and at 1.5 to 1.8 C/mV vdd_ring must be held to
+       0.34 mV, or 2.27 mV with a quadratic per corner. The reading compensated with the N
+       ring keeps 1 to 11 % of the slope and is not the design. The rows stay on
+       signoff/pending until the bench reads at 0.85 V.
+     - make thermometer-sweep (doc/thermometer.md); tests/test_thermometer_sweep.py
    * - R15
      - The planned model, placement and thermometer runs would take CI from 224.5 to about
        335 core-minutes.

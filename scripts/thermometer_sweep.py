@@ -52,16 +52,23 @@ def code(f, cycles=CYCLES):
 
 # ---------------------------------------------------------------- runs
 
-def plan(corners=CORNERS, supplies=SUPPLIES):
+def plan(rings=("p", "n"), corners=CORNERS, supplies=SUPPLIES):
     """(name, corner, ring, supplies, temperatures) of every table: the grid of each ring at
     each corner, and the sensitivity runs at 27 C, DV either side of each supply."""
     dv = sorted({round(v + s * DV, 3) for v in supplies for s in (-1, 1)})
     out = []
     for corner in corners:
-        for ring in ("p", "n"):
+        for ring in rings:
             out.append((f"{ring}_{corner}", corner, ring, list(supplies), list(TEMPS)))
             out.append((f"{ring}_{corner}_dv", corner, ring, dv, [T_TRIM]))
     return out
+
+
+def run_all(tables, reuse, jobs):
+    """Every table of a plan, jobs signoff runs at a time: {name: table}."""
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {t[0]: pool.submit(run_table, *t, reuse) for t in tables}
+        return {name: run.result() for name, run in runs.items()}
 
 
 def read_table(path, supplies, temps):
@@ -203,14 +210,17 @@ def compensated(p, n, p_dv, n_dv, vdd, k=None, cycles=CYCLES):
     slope, _ = thermometer.line(TEMPS, reading)
     return {"vdd": vdd, "counts": True, "k": k, "own_k": own_k, "reading": reading,
             "slope": slope, "dev_c": thermometer.line_deviation_c(TEMPS, reading),
+            "quad_c": quadratic_deviation_c(TEMPS, reading, slope),
             "trim_c": thermometer.trim_error_c(TEMPS, reading, slope, T_TRIM),
             "count_c": 0.5 * (1 + abs(k)) / abs(slope),
             "c_per_mv": (dp - k * dn) / slope}
 
 
 def secant_c_per_mv(p_grid, n_grid, vdd, k, slope, supplies=SUPPLIES, cycles=CYCLES):
-    """code_p - k code_n's move in C per mV at every temperature, from the grid's neighbouring
-    supplies (either side of vdd, or one side at the grid's ends)."""
+    """code_p - k code_n's move in C per mV at every temperature, from the neighbouring supplies
+    that both grids hold (either side of vdd, or one side at the ends)."""
+    supplies = [v for v in supplies if all((round(v, 3), float(T_TRIM)) in g
+                                           for g in (p_grid, n_grid))]
     at = supplies.index(vdd)
     low, high = supplies[max(at - 1, 0)], supplies[min(at + 1, len(supplies) - 1)]
     if low == high:
@@ -235,6 +245,8 @@ def budget(reading, v_accuracy_mv=V_ACCURACY_MV, bar=MAX_ERR_C):
     reading["total_c"] = reading["dev_c"] + reading["count_c"]
     reading["accuracy_mv"] = accuracy_mv(reading["total_c"], reading["c_per_mv"], bar)
     reading["at_accuracy_c"] = reading["total_c"] + v_accuracy_mv * abs(reading["c_per_mv"])
+    reading["quad_total_c"] = reading["quad_c"] + reading["count_c"]
+    reading["quad_accuracy_mv"] = accuracy_mv(reading["quad_total_c"], reading["c_per_mv"], bar)
     return reading
 
 
@@ -252,6 +264,7 @@ def ratio(p, n, p_dv, n_dv, vdd, cycles=CYCLES):
     rel = 0.5 / p["codes"][at] + 0.5 / n["codes"][at]
     return {"vdd": vdd, "counts": True, "reading": reading, "slope": slope,
             "dev_c": thermometer.line_deviation_c(TEMPS, reading),
+            "quad_c": quadratic_deviation_c(TEMPS, reading, slope),
             "trim_c": thermometer.trim_error_c(TEMPS, reading, slope, T_TRIM),
             "count_c": reading[at] * rel / abs(slope), "c_per_mv": per_mv / slope}
 
@@ -264,12 +277,13 @@ def assess(tables, supplies=SUPPLIES, corners=CORNERS, cycles=CYCLES):
         per = {}
         for corner in corners:
             p = curve(tables[f"p_{corner}"], vdd, cycles=cycles)
-            n = curve(tables[f"n_{corner}"], vdd, cycles=cycles)
+            n = (curve(tables[f"n_{corner}"], vdd, cycles=cycles)
+                 if (round(vdd, 3), float(T_TRIM)) in tables[f"n_{corner}"]
+                 else {"vdd": vdd, "counts": False, "silent": [], "lost": [], "run": False})
             p_dv, n_dv = tables[f"p_{corner}_dv"], tables[f"n_{corner}_dv"]
             if p["counts"]:
                 p["c_per_mv"] = supply_c_per_mv(p_dv, vdd, p["slope"], cycles)
-                p["total_c"] = p["dev_c"] + p["count_c"]
-                p["accuracy_mv"] = accuracy_mv(p["total_c"], p["c_per_mv"])
+                budget(p)
             difference = budget(compensated(p, n, p_dv, n_dv, vdd, cycles=cycles))
             if difference["counts"]:
                 difference["secant"] = secant_c_per_mv(
@@ -298,6 +312,8 @@ def assess(tables, supplies=SUPPLIES, corners=CORNERS, cycles=CYCLES):
             ps = [(k, c["p"]) for k, c in per.items()]
             s["accuracy_mv"] = min(p["accuracy_mv"] for _, p in ps)
             s["accuracy_corner"] = worst(ps, key=lambda kp: -kp[1]["accuracy_mv"])[0]
+            s["quad_accuracy_mv"] = min(p["quad_accuracy_mv"] for _, p in ps)
+            s["quad_corner"] = worst(ps, key=lambda kp: -kp[1]["quad_accuracy_mv"])[0]
             s["range"] = min(p["range"] for _, p in ps)
             s["range_corner"] = worst(ps, key=lambda kp: -kp[1]["range"])[0]
             s["f_low"] = min(p["f_low"] for _, p in ps)
@@ -341,42 +357,51 @@ def write_tables(assessed, best, path, cycles):
         f.write(f"# Thermometer sweep, {cycles}-cycle window (scripts/thermometer_sweep.py)\n\n"
                 "## P ring per corner and supply\n\n"
                 "| vdd (V) | corner | lowest f (MHz) | code at 27 C | code range | slope (code/C) "
-                "| own-line deviation (C) | error after trim (C) | half count (C) | C/mV "
-                "| supply accuracy (mV) |\n|---|---|---|---|---|---|---|---|---|---|---|\n")
+                "| residual at 27 C (code) | own-line deviation (C) | line through code_27 (C) "
+                "| own quadratic (C) | half count (C) | C/mV | supply accuracy, line (mV) "
+                "| supply accuracy, quadratic (mV) |\n"
+                "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n")
         for s in assessed:
             for corner, c in s["corners"].items():
                 p = c["p"]
-                mark = " (chosen)" if s is best and corner == CORNERS[0] else ""
+                mark = " (chosen)" if s is best else ""
                 if not p["counts"]:
                     f.write(f"| {s['vdd']:.2f}{mark} | {corner} | {silent(p)} "
-                            "| | | | | | | | |\n")
+                            "| | | | | | | | | | | |\n")
                     continue
                 f.write(f"| {s['vdd']:.2f}{mark} | {corner} | {p['f_low'] / 1e6:.1f} "
                         f"| {p['code_27']:.1f} | {p['range']:.1f} | {p['slope']:.4f} "
-                        f"| {p['dev_c']:.2f} | {p['trim_c']:.2f} | {p['count_c']:.2f} "
-                        f"| {p['c_per_mv']:.3f} | {p['accuracy_mv']:.2f} |\n")
+                        f"| {p['residual_27']:.2f} | {p['dev_c']:.2f} | {p['trim_c']:.2f} "
+                        f"| {p['quad_c']:.2f} | {p['count_c']:.2f} | {p['c_per_mv']:.3f} "
+                        f"| {p['accuracy_mv']:.2f} | {p['quad_accuracy_mv']:.2f} |\n")
         f.write("\n## Supplies over the corners\n\n"
-                "| vdd (V) | supply accuracy (mV) | set by | least range | set by "
-                "| lowest f (MHz) | codes |\n|---|---|---|---|---|---|---|\n")
+                "| vdd (V) | supply accuracy, line (mV) | set by | supply accuracy, quadratic (mV) "
+                "| set by | least range | set by | lowest f (MHz) | codes |\n"
+                "|---|---|---|---|---|---|---|---|---|\n")
         for s in assessed:
             if not s["counts"]:
-                why = "; ".join(f"{k} {silent(t)}" for k, t in s["silent"].items())
-                f.write(f"| {s['vdd']:.2f} | {why} | | | | | |\n")
+                why = "; ".join(f"{k} {silent(c)}" for k, c in s["silent"].items())
+                f.write(f"| {s['vdd']:.2f} | {why} | | | | | | | |\n")
                 continue
             f.write(f"| {s['vdd']:.2f} | {s['accuracy_mv']:.2f} | {s['accuracy_corner']} "
+                    f"| {s['quad_accuracy_mv']:.2f} | {s['quad_corner']} "
                     f"| {s['range']:.1f} | {s['range_corner']} | {s['f_low'] / 1e6:.1f} "
                     f"| {s['low']:.0f} to {s['high']:.0f} |\n")
         f.write("\n## Compensated readings\n\n"
                 "| vdd (V) | corner | reading | k | slope (1/C) | own-line deviation (C) "
-                "| half count (C) | C/mV at 27 C | C/mV over T (grid) | error at 10 mV (C) "
-                "| supply accuracy (mV) |\n|---|---|---|---|---|---|---|---|---|---|---|\n")
+                "| own quadratic (C) | half count (C) | C/mV at 27 C | C/mV over T (grid) "
+                "| error at 10 mV, line (C) | supply accuracy, line (mV) "
+                "| supply accuracy, quadratic (mV) |\n"
+                "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n")
         for s in assessed:
             if not s["counts"]:
                 continue
             for corner, c in s["corners"].items():
+                if c["n"].get("run") is False:
+                    continue
                 if not c["n"]["counts"]:
                     f.write(f"| {s['vdd']:.2f} | {corner} | N ring {silent(c['n'])} "
-                            "| | | | | | | | |\n")
+                            "| | | | | | | | | | |\n")
                     continue
                 for name, r in (("p - k n", c["difference"]), ("p - k_tt n", c["difference_tt"]),
                                 ("p / n", c["ratio"])):
@@ -387,8 +412,9 @@ def write_tables(assessed, best, path, cycles):
                             if secant and all(map(math.isfinite, secant)) else "")
                     k = f"{r['k']:.3f}" if "k" in r else ""
                     f.write(f"| {s['vdd']:.2f} | {corner} | {name} | {k} | {r['slope']:.5f} "
-                            f"| {r['dev_c']:.2f} | {r['count_c']:.2f} | {r['c_per_mv']:.4f} "
-                            f"| {over} | {r['at_accuracy_c']:.2f} | {r['accuracy_mv']:.1f} |\n")
+                            f"| {r['dev_c']:.2f} | {r['quad_c']:.2f} | {r['count_c']:.2f} "
+                            f"| {r['c_per_mv']:.4f} | {over} | {r['at_accuracy_c']:.2f} "
+                            f"| {r['accuracy_mv']:.1f} | {r['quad_accuracy_mv']:.1f} |\n")
 
 
 def plot(assessed, best, path):
@@ -448,10 +474,15 @@ def main():
     jobs = int(os.environ.get("JOBS", "1"))
     os.makedirs(OUT, exist_ok=True)
 
-    # Run every table, jobs at a time
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        runs = {p[0]: pool.submit(run_table, *p, args.reuse) for p in plan()}
-        tables = {name: run.result() for name, run in runs.items()}
+    # Run the P ring, then the N ring at the supplies where every corner's P ring counts
+    tables = run_all(plan(rings=("p",)), args.reuse, jobs)
+    supplies = [v for v in SUPPLIES
+                if all(curve(tables[f"p_{corner}"], v)["counts"] for corner in CORNERS)]
+    if not supplies:
+        raise MeasureError("no supply at which the P ring counts at every corner")
+    print(f"thermometer_sweep: P ring counts at every corner at "
+          f"{', '.join(f'{v:.2f}' for v in supplies)} V", flush=True)
+    tables.update(run_all(plan(rings=("n",), supplies=supplies), args.reuse, jobs))
 
     # Assess both windows and write the tables and the figure
     for cycles in (CYCLES, LONG_CYCLES):

@@ -5,6 +5,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -80,7 +81,6 @@ def test_curve_known_bow():
     # 0.001 T^2 on 8 temperatures: the line's residual is largest at 125 C
     c = sweep.curve(grid(line(1.0, 600.0, bow=0.001)), 0.8)
     codes = [0.001 * t * t for t in sweep.TEMPS]
-    import numpy as np
     slope, offset = np.polyfit(sweep.TEMPS, codes, 1)
     residual = [x - slope * t - offset for t, x in zip(sweep.TEMPS, codes)]
     assert c["dev_c"] == pytest.approx(max(abs(r) for r in residual) / (1 + slope))
@@ -200,17 +200,20 @@ def test_worst_takes_the_larger_in_either_order(values):
 
 
 def test_tables_written_for_a_whole_sweep(tmp_path):
+    # N ring run only from 0.80 V, as where the P ring counts at every corner
     t = {}
     for corner in sweep.CORNERS:
-        for ring, slope, per_mv in (("p", 1.2, 1.8), ("n", 0.3, 1.0)):
+        for ring, slope, per_mv, supplies in (("p", 1.2, 1.8, sweep.SUPPLIES),
+                                              ("n", 0.3, 1.0, sweep.SUPPLIES[1:])):
             at = line(slope, 600.0, per_mv=per_mv)
-            t[f"{ring}_{corner}"] = grid(at, supplies=sweep.SUPPLIES)
+            t[f"{ring}_{corner}"] = grid(at, supplies=supplies)
             t[f"{ring}_{corner}_dv"] = grid(at, supplies=[round(v + s * sweep.DV, 3)
-                                                          for v in sweep.SUPPLIES for s in (-1, 1)],
+                                                          for v in supplies for s in (-1, 1)],
                                             temps=[sweep.T_TRIM])
     t["p_fs"][(0.75, -40.0)].update(f=math.nan, failure="did not run")
     assessed = list(sweep.assess(t).values())
     assert not assessed[0]["counts"] and all(s["counts"] for s in assessed[1:])
+    assert not assessed[0]["compensated"] and all(s["compensated"] for s in assessed[1:])
     d = assessed[1]["corners"]["ss"]["difference"]
     assert d["k"] == pytest.approx(1.8) and d["c_per_mv"] == pytest.approx(0, abs=1e-9)
     assert d["secant"] == pytest.approx([0] * 8, abs=1e-9)

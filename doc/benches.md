@@ -290,4 +290,6 @@ slow end is faster than the die and the worst speed and skew errors. The rppd be
 model's ring deck at rppd typ, bcs and wcs and gives each ring's code from its frequency, f x
 640 ns - 1. The shift of a code is the shift of its ring's frequency, so the window is not
 simulated. The thermometer bench (benches/thermometer.py) runs the P ring at 0.75 V and five
-temperatures, and is described in doc/thermometer.md.
+temperatures. With THERMOMETER_TABLE set it sweeps the supplies and temperatures that it is
+given, and THERMOMETER_RING = n runs the N ring through the selector in place of the P ring
+(doc/thermometer.md).

@@ -282,24 +282,29 @@ and 3.8 % for the skew.
 
 ## Thermometer mode
 
-At 0.75 V the P ring's code follows die temperature nearly on a straight line, at 0.577 code per
-C at tt (doc/thermometer.md, `make thermometer-sweep`). After a one-point trim at 27 C,
+In the thermometer mode vdd_ring is driven to 0.85 V and the P ring is counted alone for 64
+clk_ref cycles (1280 ns). Its code then rises by 0.72 to 0.88 code per C, depending on the
+corner. After a trim at 27 C the die reads
 
-    T = 27 C + (code - code_27) / 0.577
+    T = 27 C + (code - code_27 + r_27) / s
 
-![Thermometer: slope and worst deviation against supply, residuals](thermometer.png)
+with the slope s and the residual r_27 of its corner blended with the placement's weights
+(doc/thermometer.md, `make thermometer-sweep JOBS=3`, 2026-12-25).
 
-| corner | code at 27 C | code range, -40 to 125 C | error after trim (C) | deviation from own line (C) |
-|---|---|---|---|---|
-| tt | 221.4 | 95.5 | 3.7 | 2.1 |
-| ss | no reading: the P ring's tap stays silent up to 27 C | | | |
-| ff | 292.9 | 77.3 | 16.5 | 1.5 |
-| sf | 244.1 | 89.0 | 5.6 | 0.5 |
-| fs | no reading: at -40 C the tap swings only to 0.53 V and the clock gate passes no edge | | | |
+![Thermometer: P code at every corner at 0.85 V, and its distance from each corner's line](thermometer.png)
 
-The mode meets its 5 C bar at tt only, and needs the ring pair on a supply of its own, held to
-about 1 mV, which the one-domain macro does not have. Treat it as a characterised option, not a
-feature of this release. The model carries it: at vdd = 0.75 V its P ring follows the tt line.
+| corner | s (code/C) | code at 27 C | code range, -40 to 125 C | deviation from own line (C) | C/mV |
+|---|---|---|---|---|---|
+| tt | 0.7633 | 583.2 | 125.4 | 3.55 | 1.57 |
+| ss | 0.8797 | 448.4 | 144.7 | 2.17 | 1.80 |
+| ff | 0.7203 | 704.0 | 118.0 | 1.33 | 1.48 |
+| sf | 0.7814 | 625.2 | 128.5 | 3.84 | 1.53 |
+| fs | 0.7523 | 539.5 | 123.5 | 3.31 | 1.62 |
+
+To stay within 5 C the mode needs vdd_ring held to 0.34 mV with the straight line, or to
+2.27 mV with a quadratic per corner. The codes run from 393 to 775 and the P ring from
+307.5 MHz. The thermometer bench and its rows still run the P ring at 0.75 V in the 640 ns
+window, and the model's thermometer line is still the one at 0.75 V.
 
 ## Layout
 

@@ -288,6 +288,21 @@ tap output swings from 0 to 0.53 V only, too little for the selector and clock g
 (the earlier entry). Fix: none in the mode, which stays pending; the same remedy (a tap from the
 reshaper's full-swing output, or a more skewed first tap inverter) would serve both corners.
 
+**A trim through code_27 doubles the line's error.** Seen: at 0.85 V the P code at tt lies
+3.55 C at most from its own line, but a line through code_27 with the same slope errs by 6.18 C
+(make thermometer-sweep, 2026-12-25). Cause: the code bows, so at 27 C it lies 2.0 codes below
+the best line, and the trim carries that offset to every other temperature. Fix: the reading
+adds the corner's residual at 27 C (r_27), blended with the placement's weights like the
+slope, which takes a corner die back to its own line.
+
+**The N ring cannot cancel the supply in the mode.** Seen: at 0.85 to 1.00 V the N ring's code
+rises with temperature as steeply as the P ring's (0.94 against 0.76 code per C at tt, 0.85 V),
+and it is silent at ss below 0 C at 0.85 V (make thermometer-sweep, 2026-12-25). Cause: at these
+supplies both rings' active devices run near threshold, so temperature and supply move both
+codes in nearly the same proportion (1.53 and 1.57 C/mV of their own slopes at tt). The
+difference that nulls the supply keeps 1 to 11 % of the P slope. Fix: none; the P ring alone is read and the supply is held instead
+(doc/thermometer.md).
+
 ## Model read high away from 1.2 V and 27 C
 
 Symptom: against the code bench on transistors the N model read 1.69 % high at the ss corner

@@ -1,165 +1,167 @@
 # Thermometer mode
 
-At a lowered supply the P ring's code follows die temperature closely enough for a coarse
-thermometer. The P ring's rise is set by its PMOS pull-ups and its fall by rppd against the node
-capacitance. As the die warms, the PMOS threshold falls, which speeds the ring, while the
-PMOS mobility falls and rppd rises by 170 ppm/K, which slow it. At 1.2 V these nearly cancel
-and the code moves by only 0.1 code per C. At 0.75 V the pull-ups run with little overdrive, so
-the threshold's share dominates and the code rises by 0.577 code per C.
+The thermometer mode reads die temperature from the P ring. The ring pair's supply pin vdd_ring,
+tied to vdd in normal operation, is driven to 0.85 V, the P ring runs alone (en_p high,
+sel = 1) and its falling edges are counted in a window of 64 clk_ref cycles (1280 ns), so that
+
+    code = f_p x 1280 ns - 1
+
+At 0.85 V the P ring's pull-ups run with little overdrive. As the die warms, the fall of the
+PMOS threshold then outweighs the fall of PMOS mobility and the 170 ppm/K rise of rppd, and
+the code rises by 0.72 to 0.88 code per C, depending on the corner. The code bows above its
+straight line at both ends of the range by up to 3.8 C, and every millivolt of vdd_ring moves
+the reading by 1.5 to 1.8 C, so the mode's accuracy is set by the supply.
 
 ## Operation
 
-The mode runs the P ring alone (en_p high, sel = 1) from 0.75 V and counts its falling edges in
-the usual 640 ns window. The code is f_p x 640 ns - 1. You trim each die once at 27 C by
-storing its code there (code_27), and then read
+1. Place the die at 1.2 V in the normal mode (doc/datasheet.md, Die placement). Keep the
+   triangle that brackets it (tt and the outer corners a and b) and the weights x and y of a
+   and b. The weight of tt is 1 - x - y.
+2. Drive vdd_ring to 0.85 V within the accuracy below, run the P ring alone and count for 64
+   cycles.
+3. Store the die's code_27 once, with the die at 27 C.
+4. Read the temperature as
 
-    T = 27 C + (code - code_27) / 0.577
+       T = 27 C + (code - code_27 + r_27) / s
 
-The figures below come from the extracted ring pair at tt, in the run of `make
-thermometer-sweep` of 2026-12-25 on the pair with 38 um P strips and 0.4 um N pull-downs (10 ps
-step, 80 ns runs). The earlier run, on 40 um P strips (commit acbbab3), read 340.4 MHz, 0.5350
-code/C and 1.22 C of worst deviation.
+   where s and r_27 are the slope and the residual at 27 C of the table below, blended with the
+   placement's weights: s = (1 - x - y) s_tt + x s_a + y s_b, and r_27 the same way. At a corner
+   die the weights are one-hot and the corner's own line is used.
 
-| figure | value |
+| quantity | value |
 |---|---|
-| supply | 0.75 V |
-| f_p at 27 C | 347.5 MHz |
-| code at 27 C | 221.4 |
-| slope of the best line, -40 to 125 C | 0.5771 code/C |
-| worst deviation from that line | 2.28 C (at -40 C) |
-| one count | 1.73 C |
-| supply sensitivity at 27 C | 0.7 to 1.0 code/mV, so 1.3 to 1.8 C/mV |
+| vdd_ring in the mode | 0.85 V |
+| window | 64 clk_ref cycles, 1280 ns |
+| codes over every corner, -40 to 125 C | 393 to 775 |
+| lowest P ring frequency (ss, -40 C) | 307.5 MHz |
+| vdd_ring accuracy for 5 C with the straight line | 0.34 mV |
+| vdd_ring accuracy for 5 C with each corner's quadratic | 2.27 mV |
 
-The residuals from the best line at tt, and the error after the one-point trim with the design
-slope, are:
+The controller's watchdog and valid range must be shown down to 307.5 MHz (code 393) for the
+mode. The 12-bit counter holds the highest code (775) with room to spare.
 
-| T (C) | -40 | -20 | 0 | 27 | 50 | 75 | 100 | 125 |
-|---|---|---|---|---|---|---|---|---|
-| code | 180.55 | 193.36 | 205.56 | 221.39 | 234.51 | 248.55 | 262.44 | 276.19 |
-| less best line (C) | -2.28 | -0.08 | 1.07 | 1.48 | 1.21 | 0.54 | -0.39 | -1.56 |
-| error after trim (C) | -3.76 | -1.56 | -0.42 | 0.00 | -0.27 | -0.94 | -1.87 | -3.05 |
+| corner | s (code/C) | r_27 (code) |
+|---|---|---|
+| tt | 0.7633 | -2.01 |
+| ss | 0.8797 | -1.30 |
+| ff | 0.7203 | -0.65 |
+| sf | 0.7814 | -2.25 |
+| fs | 0.7523 | -1.81 |
 
-Note that the supply must be held to about 1 mV, since every millivolt moves the reading by
-more than 1 C. The one count of the counter adds up to 1.73 C to these errors.
+The term r_27 takes the trim back to the corner's best line. The codes bow, so the code at
+27 C lies below the line (by 2.0 codes at tt), and a line drawn through code_27 with the
+corner's slope errs by nearly twice the line's own deviation (6.2 C against 3.6 C at tt).
+
+## Figures at every corner
+
+All figures on this page come from the sweep of 2026-12-25. Its 20 tables were run three signoff
+runs at a time, exactly as `make thermometer-sweep JOBS=3` runs them, and read by `python3
+scripts/thermometer_sweep.py --reuse` (tables in build/thermometer/). The sweep runs the
+thermometer bench through `signoff sim` on signoff's extracted ring pair with the schematic
+selector, clock gate and first flip-flop, 80 ns at a 10 ps step. Each ring is run at tt, ss, ff,
+sf and fs, at 0.75 to 1.00 V in 50 mV steps and at -40, -20, 0, 27, 50, 75, 100 and 125 C, and
+at 27 C with the supply 10 mV either side of each point for the supply sensitivity. The code is
+the ring's settled frequency times the window, less one. A point counts when the tap switches
+and the clock gate and first flip-flop keep every edge (within 0.5 %).
+
+At 0.85 V, 64-cycle window:
+
+| corner | s (code/C) | code at 27 C | code range, -40 to 125 C | deviation from own line (C) | own quadratic (C) | half count (C) | code/mV at 27 C | C/mV | lowest f (MHz) | codes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.7633 | 583.2 | 125.4 | 3.55 | 0.46 | 0.66 | 1.195 | 1.57 | 420.1 | 537 to 662 |
+| ss | 0.8797 | 448.4 | 144.7 | 2.17 | 0.34 | 0.57 | 1.585 | 1.80 | 307.5 | 393 to 537 |
+| ff | 0.7203 | 704.0 | 118.0 | 1.33 | 0.60 | 0.69 | 1.064 | 1.48 | 514.4 | 657 to 775 |
+| sf | 0.7814 | 625.2 | 128.5 | 3.84 | 0.40 | 0.64 | 1.195 | 1.53 | 452.4 | 578 to 707 |
+| fs | 0.7523 | 539.5 | 123.5 | 3.31 | 0.52 | 0.66 | 1.220 | 1.62 | 386.3 | 493 to 617 |
+
+Every corner's range is above the 82.5 of thermometer_code_range. The codes at tt are 536.8,
+549.8, 563.5, 583.2, 600.9, 621.0, 641.5 and 662.2 from -40 to 125 C, which lie 3.55, 0.53,
+-1.47, -2.63, -2.41, -1.17, 0.74 and 2.86 C from the best line.
+
+![P code at every corner at 0.85 V, and its distance from each corner's own line](thermometer.png)
+
+The figure was made by the same `python3 scripts/thermometer_sweep.py --reuse` (2026-12-25).
+
+## Error budget and supply accuracy
+
+At a corner die the error after the trim is the deviation from the corner's own line plus
+half a count. At 0.85 V that is 4.48 C at sf (3.84 C and 0.64 C), so 0.52 C of the 5 C bar is
+left for the supply, and at 1.53 C/mV the supply must be held to 0.34 mV. A quadratic per
+corner in place of the line (its three coefficients blended with the placement's weights, as
+s is) leaves 0.34 to 0.60 C from the curve, and the supply then needs 2.27 mV (set by ss,
+0.90 C of error at 1.80 C/mV).
+
+The budget takes half a count for the counter, which holds for a code averaged over a few
+windows. A single window's code can be off by a whole count, 1.1 to 1.4 C at 0.85 V, which
+leaves no room for the supply at sf with the line and needs 1.94 mV (fs) with the quadratic.
+
+| reading | window | worst error before the supply (C) | supply accuracy for 5 C (mV) | set by |
+|---|---|---|---|---|
+| straight line | 64 cycles | 4.48 | 0.34 | sf |
+| straight line | 128 cycles | 4.16 | 0.55 | sf |
+| quadratic | 64 cycles | 0.90 | 2.27 | ss |
+| quadratic | 128 cycles | 0.62 | 2.43 | ss |
+
+A window of 128 cycles halves the count's share only, so it does not change the choice.
 
 ## Choice of the supply
 
-`make thermometer-sweep` runs the P ring on signoff's extracted netlist at tt at 16 supplies
-from 0.60 to 1.32 V and 8 temperatures from -40 to 125 C. Each supply gets its best line
-over temperature, and the worst deviation from it is divided by the line's slope to give
-degrees. The slope must be at least 0.5 code/C, so that one count is 2 C, under half of the
-5 C error that the mode is held to. Among the supplies that meet that bar, the one with the
-least worst deviation is chosen. Only 0.75 V meets it.
+The supply must let every corner count at every temperature, give every corner a code range
+of at least 82.5 and leave room in the 5 C bar for supply error. Of those supplies, the one
+whose worst corner allows the loosest supply accuracy is chosen.
 
-| vdd (V) | f at 27 C (MHz) | code at 27 C | code range | slope (code/C) | worst deviation (C) | counter stage |
-|---|---|---|---|---|---|---|
-| 0.60 | ring silent at -40, -20, 0, 27, 50, 75, 100, 125 C | | | | | |
-| 0.65 | ring silent at -40, -20, 0, 27, 50, 75 C | | | | | |
-| 0.70 | ring silent at -40, -20, 0 C | | | | | |
-| 0.75 (chosen) | 347.5 | 221.4 | 95.6 | 0.5771 | 2.28 | counts |
-| 0.80 | 406.7 | 259.3 | 73.8 | 0.4482 | 2.27 | counts |
-| 0.85 | 456.4 | 291.1 | 62.7 | 0.3817 | 3.55 | counts |
-| 0.90 | 500.8 | 319.5 | 54.7 | 0.3336 | 3.83 | counts |
-| 0.95 | 541.5 | 345.5 | 47.8 | 0.2918 | 3.61 | counts |
-| 1.00 | 579.1 | 369.6 | 41.2 | 0.2517 | 3.05 | counts |
-| 1.05 | 613.8 | 391.8 | 34.7 | 0.2117 | 2.43 | counts |
-| 1.10 | 645.8 | 412.3 | 28.3 | 0.1722 | 2.14 | counts |
-| 1.15 | 675.0 | 431.0 | 22.2 | 0.1350 | 2.63 | counts |
-| 1.20 | 701.7 | 448.1 | 16.7 | 0.1014 | 4.09 | counts |
-| 1.25 | 726.2 | 463.8 | 11.8 | 0.0720 | 6.72 | counts |
-| 1.30 | 748.8 | 478.3 | 7.5 | 0.0460 | 11.99 | counts |
-| 1.32 | 757.4 | 483.7 | 6.0 | 0.0364 | 15.52 | counts |
+| vdd_ring (V) | supply accuracy, line (mV) | set by | supply accuracy, quadratic (mV) | set by | least range | set by | lowest f (MHz) | codes |
+|---|---|---|---|---|---|---|---|---|
+| 0.75 | ss silent from -40 to 75 C, fs loses edges at -40 C | | | | | | | |
+| 0.80 | ss silent at -40 and -20 C, loses edges at 0 C | | | | | | | |
+| 0.85 (chosen) | 0.34 | sf | 2.27 | ss | 118.0 | ff | 307.5 | 393 to 775 |
+| 0.90 | none (ss 5.53 C from its line) | ss | 2.02 | ss | 102.1 | ff | 375.1 | 479 to 816 |
+| 0.95 | none (ss 6.80 C) | ss | 1.82 | fs | 86.9 | ff | 427.3 | 546 to 853 |
+| 1.00 | none (ss 7.43 C) | ss | 1.55 | fs | 72.6 | ff | 472.6 | 604 to 887 |
 
-From 0.80 V up the code bows upward, and the bow is largest near 0.9 V. At 0.75 V the cold end
-bends the other way, because the ring's tap approaches the level at which it stops (see
-doc/failures.md), and the two partly cancel. Below 0.75 V the tap stays silent at the cold end.
-On 40 um P strips 0.75 V was 1.22 C from its line; on 38 um strips the cold end bends further
-and it is 2.28 C, still the least of the supplies with a slope of at least 0.5 code/C.
+Below 0.85 V the P ring's tap is silent at ss at the cold end (the stages swing too little for
+the tap's first inverter, doc/failures.md), and at fs, 0.75 V, -40 C the clock gate passes no
+edge. From 0.90 V the code bows further from the line at ss (5.5 C at 0.90 V), and at 1.00 V
+the range at ff falls to 72.6. At 0.75 and 0.80 V the corners that count would allow 0.9 to
+2.6 mV with the line, but ss does not count. With a quadratic per corner 0.85 V is also the best
+supply, because the supply sensitivity grows with the supply (1.5 to 1.8 C/mV at 0.85 V, 1.7 to
+2.0 C/mV at 1.00 V).
 
-![Slope and worst deviation against supply; residuals at 0.75, 0.80 and 1.20 V](thermometer.png)
+## Supply-compensated reading
 
-The figure was made by the same run of `make thermometer-sweep` (2026-12-25).
+The N ring was run through the selector at the same supplies and temperatures, to see whether
+its code could cancel the supply error of the P code. It counts at every corner from 0.90 V.
+At 0.85 V its tap is silent at ss at -40 and -20 C. In this range the N ring's active devices
+also run near threshold, so its code rises with temperature as steeply as the P code does
+(0.94 code per C at tt, 0.85 V), and a millivolt moves it by nearly as many degrees of its own
+slope (1.53 C/mV against the P ring's 1.57 C/mV). Supply and temperature therefore move the two
+codes in nearly the same proportion, and any reading that cancels the supply also cancels most
+of the temperature.
 
-## Supply domain
+Two readings were tried. In code_p - k code_n, k is the ratio of the two codes' supply slopes
+at 27 C (from the runs 10 mV either side), so the reading's supply sensitivity at 27 C is zero.
+The other reading is code_p / code_n. At 0.90 V, 64-cycle window:
 
-At 0.75 V the selector, the clock gate and the first flip-flop pass every ring edge at every
-temperature at tt in the sweep, and at tt, ff, sf and fs in the thermometer bench (their
-frequencies agree with the ring's within 0.01 %). The rest of the counter and the test-pin
-driver were not run at 0.75 V. The controller's kit cells have Liberty only from 1.08 to
-1.32 V, and the macro has one supply. The mode therefore needs the ring pair, with the
-selector and counter or with a level shifter at the tap, on a supply of its own that is
-switched between 1.2 V for the process codes and 0.75 V for temperature, and held to about
-1 mV there. The controller's outputs would reach that domain directly, and its q inputs would
-need level shifters. This change of architecture has not been made.
+| corner | k | code_p - k code_n: slope (code/C) | half count (C) | deviation from own line (C) | code_p / code_n: deviation from own line (C) | code_p / code_n: C/mV | code_p / code_n: error with 10 mV off (C) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.875 | -0.0067 | 139 | 957 | 83.5 | 1.34 | 108 |
+| ss | 0.780 | -0.0286 | 31.2 | 254 | 46.2 | 1.47 | 65.4 |
+| ff | 0.946 | 0.0706 | 13.8 | 94.2 | 160 | -0.80 | 191 |
+| sf | 0.893 | 0.0226 | 41.9 | 298 | 62.4 | 1.78 | 87.8 |
+| fs | 0.871 | -0.0240 | 39.0 | 247 | 270 | -0.62 | 316 |
 
-## Corners
-
-The thermometer bench (benches/thermometer.py) runs at every corner of signoff/codmon.toml on
-the corner's process only. It runs the P ring at 0.75 V and -40, 0, 27, 85 and 125 C (50 ns
-runs, 20 ps step), and prints code_27, code_range (code at 125 C less code at -40 C),
-lin_err_c and dev_line_c. lin_err_c is the worst error of the reading above over the five
-temperatures, with the design slope 0.5771 code/C taken from the tt sweep. dev_line_c is the
-worst deviation from the corner's own best line. At a 20 ps step every figure lies within
-0.05 C and 0.1 code of a 5 ps run at tt.
-
-| row | limit | reason |
-|---|---|---|
-| thermometer_lin_err | at most 5 C | a coarse thermometer for throttling |
-| thermometer_code_range | at least 82.5 | the slope bar, 0.5 code/C, over 165 C |
-
-Both limits were set before the skewed corners were run. Each corner's figures from the
-thermometer bench in the clean-clone CI run of 6fb3a23 (38 um P strips) are listed below, with
-the wall time of each corner's run there (twelve simulations shared 8 cores):
-
-| corner | code_27 | code_range | slope (code/C) | lin_err_c (C) | dev_line_c (C) | time (s) |
-|---|---|---|---|---|---|---|
-| tt | 221.35 | 95.54 | 0.5764 | 3.72 | 2.10 | 58 |
-| ss | ring silent at -40 C, where the bench stops | | | | | 7 |
-| ff | 292.86 | 77.25 | 0.4702 | 16.47 | 1.47 | 59 |
-| sf | 244.06 | 88.97 | 0.5391 | 5.56 | 0.48 | 52 |
-| fs | at -40 C the tap swings only to 0.53 V: 9 of the 10 tap rises needed in the 50 ns run, where the bench stops | | | | | 11 |
-
-Only tt meets both rows. At ss the tap is silent from -40 to 27 C, and at fs the bench stops at
--40 C: the ring runs at about 220 MHz, but its tap swings from 0 to 0.53 V only, and an 80 ns
-run at the bench's 20 ps step (`signoff sim signoff/codmon.toml thermometer --corner fs` with
-T_STOP_NS = 80 on a copy, 2026-12-25) finds 16 tap rises and no edge at the clock gate's output.
-The sweep's 80 ns runs at a 10 ps step there read 28.0 C of error after trim and 7.8 C from its
-own line. At ff and sf the slope moves with the PMOS corner, 0.47
-and 0.54 code/C against 0.577 at tt; a one-point trim with the tt slope then errs by 16.5 C at
-ff and 5.6 C at sf, although each is within 1.5 C of its own line. On 40 um P strips (commit
-acbbab3) the bench read 1.9 C at tt, 13.5 C at ff, 5.3 C at sf and 21.1 C at fs, and stopped at
-ss. Both rows stand on signoff/pending at the skewed corners.
-
-The same sweep also ran the bench's five temperatures at 0.75 to 0.90 V at each skewed corner,
-each read with the tt slope of its supply (build/thermometer/corners.md):
-
-| corner | vdd (V) | code at 27 C | code range | slope (code/C) | error after trim (C) | worst deviation (C) |
-|---|---|---|---|---|---|---|
-| ss | 0.75 | ring silent at -40, 0, 27 C | | | | |
-| ss | 0.80 | ring silent at -40 C | | | | |
-| ss | 0.85 | 223.7 | 72.4 | 0.4402 | 18.59 | 2.00 |
-| ss | 0.90 | 258.8 | 56.3 | 0.3441 | 11.79 | 5.18 |
-| ff | 0.75 | 293.0 | 77.4 | 0.4713 | 16.25 | 1.49 |
-| ff | 0.80 | 323.7 | 67.5 | 0.4115 | 8.25 | 1.60 |
-| ff | 0.85 | 351.5 | 59.0 | 0.3596 | 5.88 | 1.18 |
-| ff | 0.90 | 377.0 | 51.1 | 0.3108 | 6.49 | 0.63 |
-| sf | 0.75 | 244.1 | 89.1 | 0.5399 | 5.40 | 0.49 |
-| sf | 0.80 | 280.5 | 73.5 | 0.4475 | 5.56 | 2.86 |
-| sf | 0.85 | 312.1 | 64.3 | 0.3917 | 8.66 | 3.61 |
-| sf | 0.90 | 340.6 | 57.1 | 0.3484 | 10.53 | 3.72 |
-| fs | 0.75 | 194.8 | 113.4 | 0.6759 | 27.97 | 7.75 |
-| fs | 0.80 | 236.3 | 76.1 | 0.4620 | 4.39 | 0.91 |
-| fs | 0.85 | 269.3 | 61.7 | 0.3766 | 6.60 | 3.07 |
-| fs | 0.90 | 298.0 | 52.6 | 0.3212 | 9.11 | 3.66 |
-
-No supply from 0.75 to 0.90 V meets 5 C at every corner with a one-point trim and one design
-slope (the best at each corner on 38 um P strips: ss 11.8 C at 0.90 V, ff 5.9 C at 0.85 V,
-sf 5.4 C and fs 4.4 C at 0.80 V). The P ring's tap runs at every corner and temperature only
-from about 0.85 V. A second
-trim point, or a slope chosen from the die's position on the corner map, would remove most of
-the slope error. Neither is part of this mode.
+The difference keeps 1 to 11 % of the P code's slope, so half a count alone is 14 to 139 C,
+and the ratio hardly moves with temperature at all. Read with tt's k at every corner, the
+difference is no better. Before any supply error the best of the three readings lies 45 C
+from its own line and count (code_p / code_n, 128 cycles). None closes the 5 C budget at any
+supply from 0.85 to 1.00 V, with 10 mV of supply error or with none, in either window
+(build/thermometer/sweep_64.md and sweep_128.md). The compensated reading is therefore not the
+design. The P code is read alone, and vdd_ring is held to the accuracy given above.
 
 ## What was not run
 
-Mismatch, rppd at bcs and wcs, supply steps within the 0.75 V domain, the whole counter at
-0.75 V and the controller's outputs through level shifters were not run.
+Dies between corners (the blend of s and r_27 is taken from the placement, not simulated),
+mismatch, rppd at bcs and wcs, steps of vdd_ring, the whole counter and the controller's
+outputs at 0.85 V, the level shifter from vdd_ring to vdd, and the watchdog at 307.5 MHz were
+not run. The thermometer bench and its rows (signoff/codmon.toml) still run the P ring at
+0.75 V in the 640 ns window with the tt slope.

@@ -25,7 +25,7 @@ thermometer-sweep`) also need matplotlib (`python3 -m pip install matplotlib`).
 | dvs-example | the controller around the real-number model in a short DVS loop that places the die (Icarus) |
 | model-table | model/codmon_table.sv from one model bench run at each corner and the rppd bench at tt (about 4 minutes on 6 cores) |
 | noise | the code's noise, estimated from .noise of one ratioed stage of each ring (tt) |
-| thermometer-sweep | the P ring's code against temperature at supplies from 0.6 to 1.32 V, tt, extracted pair (results in build/thermometer/, recorded in doc/thermometer.md, figure doc/thermometer.png) |
+| thermometer-sweep | both rings' codes against temperature at 0.75 to 1.00 V at every corner, extracted pair, JOBS signoff runs at a time (500 runs of 15 to 25 s; results in build/thermometer/, recorded in doc/thermometer.md, figure doc/thermometer.png) |
 | clean | removes build/ |
 
 The targets watchdog-sweep, blocks, stall, crossings, analysis, model-table and
