@@ -1,4 +1,4 @@
-"""Thermometer mode: the P ring's code against temperature at one supply."""
+"""Thermometer mode: the P ring's code against temperature at the mode's ring supply."""
 
 import csv
 import os
@@ -7,16 +7,18 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import command
-from measure import MeasureError, edges, frequency, load, report
+from measure import MeasureError, edges, frequency, load, report, supply
 
-# Supply of the mode, chosen by the tt sweep (make thermometer-sweep, doc/thermometer.md)
-VDD = 0.75
-# Design slope in codes per C: the best line over 8 temperatures at 0.75 V, tt, in the run of
-# make thermometer-sweep recorded in doc/thermometer.md
-SLOPE_TT = 0.5771
+# Ring supply of the mode, chosen over the five corners (make thermometer-sweep,
+# doc/thermometer.md); the counter core stays on the corner's vdd
+VDD_RING = 0.85
+# Design slope in codes per C: the best line over 8 temperatures at 0.85 V, tt, 64 cycles,
+# in the run of make thermometer-sweep recorded in doc/thermometer.md
+SLOPE_TT = 0.7633
 TEMPS = [-40, 0, 27, 85, 125]
 T_TRIM = 27
-WINDOW = 640e-9
+# The mode's window: 64 cycles of clk_ref
+WINDOW = 1280e-9
 
 # Leave out the first three rising edges at the tap, so that only settled periods count. At a
 # 20 ps step the figures stay within 0.05 C of a 5 ps run at tt.
@@ -27,6 +29,7 @@ STEP_PS = 20
 
 BENCH = """\
 vdd vdd 0 {{vdd}}
+vring vdd_ring 0 {vdd_ring}
 ven_p en_p_s 0 {en_p}
 ren_p en_p_s en_p 100
 ven_n en_n_s 0 {en_n}
@@ -37,8 +40,10 @@ vgate gate_s 0 {{vdd}}
 rgate gate_s gate 100
 vrst rst_s 0 pwl(0 {{vdd}} 1n {{vdd}} 1.2n 0)
 rrst rst_s rst 100
-Xdut en_n en_p ring_n ring_p vdd 0 ro_pair
-Xsel ring_n ring_p sel rclk vdd 0 ro_sel
+Xdut en_n en_p ring_n ring_p vdd_ring 0 ro_pair
+Xls_n ring_n tap_n vdd_ring vdd 0 lvl_shift
+Xls_p ring_p tap_p vdd_ring vdd 0 lvl_shift
+Xsel tap_n tap_p sel rclk vdd 0 ro_sel
 Xicg rclk gate gclk vdd 0 icg
 Xff gclk rst q0 q0b vdd 0 tff
 .save v(ring_{ring}) v(gclk) v(q0)
@@ -57,16 +62,16 @@ wrdata waves.txt v(ring_{ring}) v(gclk) v(q0)
 START = "pwl(0 0 1n 0 1.2n {vdd})"
 
 
-def deck(header, netlist, vdd, temp, stop_ns=T_STOP_NS, step_ps=STEP_PS, ring="p"):
-    """One ring (the P ring unless ring is "n") with the selector and counter stage, on this
-    corner's process, at vdd and temp."""
+def deck(header, netlist, vdd_ring, temp, stop_ns=T_STOP_NS, step_ps=STEP_PS, ring="p"):
+    """One ring (the P ring unless ring is "n") at vdd_ring and temp, with its level shifter,
+    the selector and the counter stage on this corner's process and vdd."""
     if ring not in ("n", "p"):
         raise MeasureError(f"ring '{ring}' is neither n nor p")
-    body = BENCH.format(step=step_ps, stop=stop_ns, ring=ring,
+    body = BENCH.format(step=step_ps, stop=stop_ns, ring=ring, vdd_ring=vdd_ring,
                         en_p=START if ring == "p" else "0", en_n=START if ring == "n" else "0",
                         sel="{vdd}" if ring == "p" else "0")
-    return "\n".join([f"* thermometer, {ring.upper()} ring at {vdd} V, {temp} C",
-                      command.at(header, vdd, temp).rstrip("\n"), netlist, body])
+    return "\n".join([f"* thermometer, {ring.upper()} ring at {vdd_ring} V, {temp} C",
+                      command.at(header, temp=temp).rstrip("\n"), netlist, body])
 
 
 def simulate(folder, text):
@@ -84,26 +89,28 @@ def ring_frequency(t, v, vdd):
     return frequency(t, v, lo, hi, rise[SKIP_EDGES], t[-1])
 
 
-def chain_error_pct(t, w, vdd, f_ring, tap="v(ring_p)"):
-    """Worst of |f_gclk - f| and |2 f_q0 - f| over f, in percent: an edge lost by the
-    selector, clock gate or first flip-flop shows as a whole period missing."""
+def chain_error_pct(t, w, vdd, f_ring, tap="v(ring_p)", vdd_ring=None):
+    """Worst of |f_gclk - f| and |2 f_q0 - f| over f, in percent: an edge lost by the level
+    shifter, selector, clock gate or first flip-flop shows as a whole period missing. The tap
+    swings to vdd_ring, the counter core to vdd."""
     lo, hi = 0.3 * vdd, 0.7 * vdd
-    start = edges(t, w[tap], "rise", lo, hi)[SKIP_EDGES]
+    ring = vdd if vdd_ring is None else vdd_ring
+    start = edges(t, w[tap], "rise", 0.3 * ring, 0.7 * ring)[SKIP_EDGES]
     f_gclk = frequency(t, w["v(gclk)"], lo, hi, start, t[-1])
     f_q0 = frequency(t, w["v(q0)"], lo, hi, start, t[-1])
     return 100.0 * max(abs(f_gclk - f_ring), abs(2 * f_q0 - f_ring)) / f_ring
 
 
-def point(header, netlist, folder, vdd, temp):
-    """(f, chain error in percent) of the P ring at one supply and temperature."""
-    simulate(folder, deck(header, netlist, vdd, temp))
+def point(header, netlist, folder, vdd_ring, temp):
+    """(f, chain error in percent) of the P ring at one ring supply and temperature."""
+    simulate(folder, deck(header, netlist, vdd_ring, temp))
     w = load(os.path.join(folder, "waves.txt"), ["v(ring_p)", "v(gclk)", "v(q0)"])
-    f = ring_frequency(w["time"], w["v(ring_p)"], vdd)
-    return f, chain_error_pct(w["time"], w, vdd, f)
+    f = ring_frequency(w["time"], w["v(ring_p)"], vdd_ring)
+    return f, chain_error_pct(w["time"], w, supply(), f, vdd_ring=vdd_ring)
 
 
 def code(f):
-    """The ring's mean code in the counter's window: f x 640 ns - 1."""
+    """The ring's mean code in the mode's window: f x 1280 ns - 1."""
     return f * WINDOW - 1
 
 
@@ -165,7 +172,8 @@ def figures(temps, codes, slope_tt=SLOPE_TT):
 
 def sweep(header, netlist, top, table):
     """Every point of THERMOMETER_SUPPLIES by THERMOMETER_TEMPS into the CSV file table
-    (make thermometer-sweep); a point that fails is written with its reason. The run's length
+    (make thermometer-sweep), each supply on vdd_ring; a point that fails is written with its
+    reason. The run's length
     and step come from THERMOMETER_STOP_NS and THERMOMETER_STEP_PS, and THERMOMETER_RING = n
     runs the N ring through the selector in place of the P ring."""
     try:
@@ -192,7 +200,7 @@ def sweep(header, netlist, top, table):
             simulate(folder, deck(header, netlist, vdd, temp, stop_ns, step_ps, ring))
             w = load(os.path.join(folder, "waves.txt"), [tap, "v(gclk)", "v(q0)"])
             f_ring = ring_frequency(w["time"], w[tap], vdd)
-            chain = chain_error_pct(w["time"], w, vdd, f_ring, tap)
+            chain = chain_error_pct(w["time"], w, supply(), f_ring, tap, vdd_ring=vdd)
         except MeasureError as e:
             return case, (f_ring, chain), str(e)
         return case, (f_ring, chain), ""
@@ -222,7 +230,7 @@ def main():
     codes, chain = [], []
     for temp in TEMPS:
         folder = os.path.join(top, f"thermometer_{temp}C")
-        f_ring, err = point(header, netlist, folder, VDD, temp)
+        f_ring, err = point(header, netlist, folder, VDD_RING, temp)
         codes.append(code(f_ring))
         chain.append(err)
     lines = [f"code_at_{'m' if t < 0 else ''}{abs(t)} = {c:.2f}" for t, c in zip(TEMPS, codes)]

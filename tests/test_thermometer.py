@@ -31,8 +31,9 @@ def straight(slope=0.5, code_27=250.0, temps=TEMPS):
 # ---------------------------------------------------------------- codes and lines
 
 def test_code_is_frequency_times_window_less_one():
-    assert th.code(400e6) == pytest.approx(255.0)
-    assert th.code(800e6) == pytest.approx(511.0)
+    # the mode's 64-cycle window, 1280 ns
+    assert th.code(400e6) == pytest.approx(511.0)
+    assert th.code(800e6) == pytest.approx(1023.0)
 
 
 def test_straight_line_gives_zero():
@@ -141,13 +142,14 @@ def test_chain_error_zero_and_lost_edge():
 
 # ---------------------------------------------------------------- deck and runs
 
-def test_deck_sets_supply_and_temperature_only():
+def test_deck_sets_ring_supply_and_temperature_only():
     text = th.deck(HEADER, ".subckt ro_pair a b\n.ends ro_pair", 0.8, 85)
     lines = text.splitlines()
-    assert ".temp 85" in lines and ".param vdd=0.8" in lines
-    assert ".temp -40" not in lines and ".param vdd=1.08" not in lines
+    assert ".temp 85" in lines and ".param vdd=1.08" in lines and "vring vdd_ring 0 0.8" in lines
+    assert ".temp -40" not in lines
     assert "cornerMOSlv.lib mos_ss" in text
-    assert "Xdut en_n en_p ring_n ring_p vdd 0 ro_pair" in text
+    assert "Xdut en_n en_p ring_n ring_p vdd_ring 0 ro_pair" in text
+    assert "Xls_p ring_p tap_p vdd_ring vdd 0 lvl_shift" in text
     assert not any(x.lower().startswith(".include") for x in lines)
 
 
