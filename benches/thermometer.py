@@ -2,11 +2,14 @@
 
 import csv
 import os
+import re
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import command
+import model
 from measure import MeasureError, edges, frequency, load, report, supply
 
 # Ring supply of the mode, chosen over the five corners (make thermometer-sweep,
@@ -17,8 +20,10 @@ VDD_RING = 0.85
 SLOPE_TT = 0.7633
 TEMPS = [-40, 0, 27, 85, 125]
 T_TRIM = 27
-# The mode's window: 64 cycles of clk_ref
+# The mode's window: 64 cycles of clk_ref; the normal window, 32 cycles, places the die
 WINDOW = 1280e-9
+NORMAL_WINDOW = 640e-9
+PLACE_SOURCES = ["model/codmon_table.sv", "model/codmon_place.sv", "benches/therm_tb.sv"]
 
 # Leave out the first three rising edges at the tap, so that only settled periods count. At a
 # 20 ps step the figures stay within 0.05 C of a 5 ps run at tt.
@@ -130,15 +135,16 @@ def line_deviation_c(temps, codes):
     return float(np.max(np.abs(codes - (slope * temps + offset))) / abs(slope))
 
 
-def trim_error_c(temps, codes, slope, t_trim=T_TRIM):
-    """Worst error of T_est = t_trim + (code - code(t_trim))/slope against T, in C."""
+def trim_error_c(temps, codes, slope, t_trim=T_TRIM, r27=0.0):
+    """Worst error of T_est = t_trim + (code - code(t_trim) + r27)/slope against T, in C;
+    r27 is the line's residual at the trim temperature, in codes."""
     temps, codes = check(temps, codes)
     if not slope:
         raise MeasureError("design slope is zero")
     at = np.flatnonzero(temps == t_trim)
     if len(at) != 1:
         raise MeasureError(f"no code at the trim temperature {t_trim} C")
-    estimate = t_trim + (codes - codes[at[0]]) / slope
+    estimate = t_trim + (codes - codes[at[0]] + r27) / slope
     return float(np.max(np.abs(estimate - temps)))
 
 
@@ -156,8 +162,19 @@ def check(temps, codes):
     return temps, codes
 
 
-def figures(temps, codes, slope_tt=SLOPE_TT):
-    """The bench's figures from the codes at its temperatures."""
+def residual_27(temps, codes):
+    """The code at the trim temperature less its own best line there, in codes."""
+    temps, codes = check(temps, codes)
+    slope, offset = line(temps, codes)
+    at = np.flatnonzero(temps == T_TRIM)
+    if len(at) != 1:
+        raise MeasureError(f"no code at the trim temperature {T_TRIM} C")
+    return float(codes[at[0]] - (slope * T_TRIM + offset))
+
+
+def figures(temps, codes, slope_die=SLOPE_TT, r27_die=0.0):
+    """The bench's figures from the codes at its temperatures; the error after the trim uses
+    the die's slope and residual at 27 C."""
     temps, codes = check(temps, codes)
     slope, offset = line(temps, codes)
     code_27 = codes[np.flatnonzero(temps == T_TRIM)]
@@ -165,9 +182,43 @@ def figures(temps, codes, slope_tt=SLOPE_TT):
         raise MeasureError(f"no code at {T_TRIM} C")
     return [f"code_27 = {code_27[0]:.2f}",
             f"code_range = {abs(codes[np.argmax(temps)] - codes[np.argmin(temps)]):.2f}",
-            f"lin_err_c = {trim_error_c(temps, codes, slope_tt):.3f}",
+            f"lin_err_c = {trim_error_c(temps, codes, slope_die, r27=r27_die):.3f}",
             f"dev_line_c = {line_deviation_c(temps, codes):.3f}",
-            f"slope = {slope:.4f}"]
+            f"slope = {slope:.4f}", f"slope_die = {slope_die:.4f}", f"r27_die = {r27_die:.3f}"]
+
+
+def die_line(top, header, netlist):
+    """(slope, r27) of the die's line from the placement: both rings' codes in the normal
+    window at the corner's own supply and temperature, placed in Icarus (benches/therm_tb.sv)."""
+    vdd = supply()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not np.isfinite(temp):
+        raise MeasureError("SIGNOFF_TEMP is not a temperature")
+    text = command.deck(header, netlist, "benches/model_ring.sp", "thermometer, die placement")
+    f_n, f_p = model.ring_frequencies(command.ngspice(os.path.join(top, "placement"), text,
+                                                      "thermometer"))
+    folder = os.path.join(top, "icarus")
+    os.makedirs(folder, exist_ok=True)
+    vvp = os.path.join(folder, "therm_tb.vvp")
+    defs = [f"-Ptherm_tb.CODE_N={int(f_n * NORMAL_WINDOW) - 1}",
+            f"-Ptherm_tb.CODE_P={int(f_p * NORMAL_WINDOW) - 1}",
+            f"-Ptherm_tb.VDD={vdd!r}", f"-Ptherm_tb.TEMP={temp!r}"]
+    sources = [os.path.join(command.ROOT, x) for x in PLACE_SOURCES]
+    build = subprocess.run(["iverilog", "-g2012", "-s", "therm_tb", "-o", vvp] + defs + sources,
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=folder)
+    out = []
+    for name in ("slope", "r27"):
+        hits = re.findall(rf"^{name} = (\S+)$", run.stdout, re.M)
+        if run.returncode != 0 or len(hits) != 1:
+            raise MeasureError(f"die placement failed (exit {run.returncode}, {len(hits)} "
+                               f"'{name}' lines)")
+        out.append(float(hits[0]))
+    if not out[0] > 0:
+        raise MeasureError(f"the die's slope is {out[0]}, not positive")
+    return tuple(out)
 
 
 def sweep(header, netlist, top, table):
@@ -234,7 +285,16 @@ def main():
         codes.append(code(f_ring))
         chain.append(err)
     lines = [f"code_at_{'m' if t < 0 else ''}{abs(t)} = {c:.2f}" for t, c in zip(TEMPS, codes)]
-    return lines + figures(TEMPS, codes) + [f"chain_err_pct = {max(chain):.4f}"]
+
+    # Corner's own line, written before the table is read so that make model-table can use it
+    slope, _ = line(TEMPS, codes)
+    with open(os.path.join(top, "line.txt"), "w") as f:
+        f.write(f"slope = {slope:.6f}\nr27 = {residual_27(TEMPS, codes):.6f}\n")
+
+    # The die's line from its placement
+    slope_die, r27_die = die_line(top, header, netlist)
+    return (lines + figures(TEMPS, codes, slope_die, r27_die)
+            + [f"chain_err_pct = {max(chain):.4f}"])
 
 
 if __name__ == "__main__":

@@ -140,4 +140,26 @@ package codmon_place;
     label = corner_name((common_speed(first) < common_speed(second)) ? first : second);
   endtask
 
+  // Thermometer mode: the die's line (slope in codes per C in the mode's window, and its
+  // residual at 27 C in codes) blended from the corners' lines with the placement's weights
+  task automatic therm_line(input integer code_n, input integer code_p, input real vdd,
+                            input real temp, output real slope, output real r27);
+    real    m_n, m_p, s_n, s_p, x, y;
+    integer a, b;
+
+    m_n = (code_n + 1) / T_WINDOW;
+    m_p = (code_p + 1) / T_WINDOW;
+    speeds(m_n, m_p, vdd, temp, s_n, s_p, a, b, x, y);
+    slope = (1.0 - x - y) * therm_coef(TT, THERM_SLOPE) + x * therm_coef(a, THERM_SLOPE)
+            + y * therm_coef(b, THERM_SLOPE);
+    r27 = (1.0 - x - y) * therm_coef(TT, THERM_R27) + x * therm_coef(a, THERM_R27)
+          + y * therm_coef(b, THERM_R27);
+  endtask
+
+  // Die temperature from a thermometer code, after the one-point trim at 27 C (code_27)
+  function automatic real therm_temp(input integer code, input integer code_27,
+                                     input real slope, input real r27);
+    return 27.0 + (code - code_27 + r27) / slope;
+  endfunction
+
 endpackage

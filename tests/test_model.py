@@ -285,3 +285,18 @@ def test_rppd_shifts_read_signed():
     assert shifts["p"]["wcs"] == pytest.approx(-0.06604)
     with pytest.raises(model_table.TableError):
         model_table.rppd_shifts(model_table.figures("shift_n_bcs_pct = 8.0\n"))
+
+
+def test_table_carries_the_thermometer_lines(tmp_path):
+    lines = {c: model_table.figures(f"slope = {0.7 + 0.01 * k}\nr27 = -{k}.5\n")
+             for k, c in enumerate(model_table.CORNERS)}
+    therm = model_table.therm_lines(lines)
+    assert therm["ss"] == pytest.approx([0.71, -1.5])
+    text = model_table.table_text({c: {"n": [1e9, 0, 0, 0, 0, 0, 0], "p": [1e9, 0, 0, 0, 0, 0, 0]}
+                                   for c in model_table.CORNERS},
+                                  {r: {"typ": 0.0, "bcs": 0.0, "wcs": 0.0} for r in "np"},
+                                  "a test", therm)
+    assert "2: return 7.100000e-01;  // ss" in text and "3: return -1.500000e+00;  // ss" in text
+    del lines["fs"]
+    with pytest.raises(model_table.TableError, match="thermometer lines"):
+        model_table.therm_lines(lines)

@@ -82,12 +82,26 @@ def test_line_deviation_takes_the_larger_either_end(first, last, slope):
 
 def test_figures_known_answer():
     codes = straight(-0.5)
-    lines = dict(x.split(" = ") for x in th.figures(TEMPS, codes, slope_tt=-0.5))
+    lines = dict(x.split(" = ") for x in th.figures(TEMPS, codes, slope_die=-0.5))
     assert float(lines["code_27"]) == pytest.approx(250.0)
     assert float(lines["code_range"]) == pytest.approx(82.5)
     assert float(lines["lin_err_c"]) == pytest.approx(0, abs=1e-3)
     assert float(lines["dev_line_c"]) == pytest.approx(0, abs=1e-3)
     assert float(lines["slope"]) == pytest.approx(-0.5)
+
+
+def test_residual_at_27_corrects_a_bowed_line():
+    # a bow of 4 codes at 27 C over a line of 0.75 code/C: the trim with the line's own slope
+    # and its residual at 27 C leaves only the deviation from the line
+    temps = [-40, 0, 27, 85, 125]
+    codes = [500 + 0.75 * (t - 27) - 0.0012 * (t - 27) ** 2 + 0.02 * t for t in temps]
+    slope, _ = th.line(temps, codes)
+    r27 = th.residual_27(temps, codes)
+    with_r27 = th.trim_error_c(temps, codes, slope, r27=r27)
+    without = th.trim_error_c(temps, codes, slope)
+    assert with_r27 == pytest.approx(th.line_deviation_c(temps, codes), rel=1e-6)
+    assert without > with_r27 + 1
+    assert th.residual_27(temps, [c + 3 for c in codes]) == pytest.approx(r27)
 
 
 @pytest.mark.parametrize("temps, codes, why", [
