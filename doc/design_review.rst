@@ -279,6 +279,23 @@ budget; low is a hazard outside any row.
      - place bench (dies at 25, 50 and 75 % along each edge of the map, from blended
        corner curves); tests/test_place.py (test_corner_die_placed_at_its_speed,
        test_skewed_corners_keep_their_rings_apart, test_labels_err_slow)
+   * - R9
+     - The thermometer mode read at tt only and needed a 1 mV supply; its code came from a
+       50 ns frequency.
+     - high
+     - vdd_ring at 0.85 V, where the P ring's tap switches at every corner, and the die's
+       slope from its placement (R14). The supply the mode needs is stated (0.34 mV with a
+       line). The code is still read from the ring's frequency, not counted in the window.
+     - project rows thermometer_lin_err and thermometer_code_range (every corner);
+       signoff/pending thermometer_counted_window
+   * - R13
+     - Thermometer codes fell under the firmware's floor and the watchdog's range.
+     - medium
+     - The mode has its own 64-cycle window (pin therm) and its own code range, 393 to 775 at
+       0.85 V; the watchdog's heartbeat is 3-bit Gray, so it reads valid down to 0.11 GHz,
+       under the mode's slowest ring (307.5 MHz at ss, -40 C).
+     - row logic_bench (cases therm_enter, therm_200mhz, therm_700mhz, therm_stop_2us_*,
+       therm_gap_*, therm_exit_n, therm_exit_p); make watchdog-sweep (doc/logic.md)
    * - R14
      - The thermometer's budget does not close with a one-point trim and the tt slope, and
        the supply it needs was not stated.
@@ -288,9 +305,12 @@ budget; low is a hazard outside any row.
        its own slope and residual at 27 C, blended with the placement's weights. The error
        before the supply is 4.48 C (sf), and at 1.5 to 1.8 C/mV vdd_ring must be held to
        0.34 mV, or 2.27 mV with a quadratic per corner. The reading compensated with the N
-       ring keeps 1 to 11 % of the slope and is not the design. The rows stay on
-       signoff/pending until the bench reads at 0.85 V.
-     - make thermometer-sweep (doc/thermometer.md); tests/test_thermometer_sweep.py
+       ring keeps 1 to 11 % of the slope and is not the design. The thermometer bench places
+       each corner's die from its own codes and reads it with the blended line: 1.24 to 3.76 C
+       at an ideal supply.
+     - project rows thermometer_lin_err and thermometer_code_range (every corner); make
+       thermometer-sweep (doc/thermometer.md); tests/test_thermometer_sweep.py,
+       tests/test_thermometer.py (test_residual_at_27_corrects_a_bowed_line)
    * - R15
      - The planned model, placement and thermometer runs would take CI from 224.5 to about
        335 core-minutes.
@@ -300,3 +320,12 @@ budget; low is a hazard outside any row.
        with the model's half periods worked out only when the supply, temperature or die
        moves.
      - per-bench times of the clean-clone CI run (doc/ci.md); signoff/pending ci_budget
+   * - R20
+     - Joined rails would contradict the thermometer's own supply.
+     - high
+     - ro_pair has its own supply pin vdd_ring, tied to vdd in every bench but the
+       thermometer's; a level shifter (cells/lvl_shift.sp) from vdd_ring to vdd sits on each
+       tap before the selector; the enables cross down without one.
+     - signoff/ro_pair.toml (LVS with the pin vdd_ring); every row of codmon.toml on the
+       shifted taps; thermometer bench with vdd_ring at 0.85 V and vdd at the corner's supply;
+       benches/blocks/lvl_shift.sp (doc/cells.md)

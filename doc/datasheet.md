@@ -139,8 +139,8 @@ from its extracted layout, with the rest of the macro on its schematics.
 | test_edges, test_ring_edges | 64 | 64 | | every corner | extracted, whole circuit |
 | level_vol_n, level_voh_p | at most 0.2 V | 0.093 V, 0.104 V | 0.107 V, 0.096 V | ss | extracted pair |
 | f_n_tt_27, f_p_tt_27 (ring frequency budget) | 0.7 to 0.9 GHz | 0.728, 0.701 GHz | 0.028, 0.001 GHz | tt, 27 C, 1.2 V | extracted pair |
-| thermometer_lin_err | at most 5 C | 16.5 C (ff); no reading at ss and fs | missed | ff, ss, fs | extracted pair, 0.75 V |
-| thermometer_code_range | at least 82.5 | 77.3 (ff); no reading at ss and fs | missed | ff, ss, fs | extracted pair, 0.75 V |
+| thermometer_lin_err | at most 5 C | 3.76 C | 1.24 C | sf | extracted pair on vdd_ring at 0.85 V, ideal supply |
+| thermometer_code_range | at least 82.5 | 118.1 | 35.6 | ff | the same, 64-cycle window |
 
 The drawn pair alone (signoff/ro_pair.toml): zero DRC errors, LVS match, 141.2 fF of wiring,
 start-up 2.58 to 4.75 ns over tt, ss and ff.
@@ -307,10 +307,31 @@ with the slope s and the residual r_27 of its corner blended with the placement'
 | sf | 0.7814 | 625.2 | 128.5 | 3.84 | 1.53 |
 | fs | 0.7523 | 539.5 | 123.5 | 3.31 | 1.62 |
 
-To stay within 5 C the mode needs vdd_ring held to 0.34 mV with the straight line, or to
-2.27 mV with a quadratic per corner. The codes run from 393 to 775 and the P ring from
-307.5 MHz. The thermometer bench and its rows still run the P ring at 0.75 V in the 640 ns
-window, and the model's thermometer line is still the one at 0.75 V.
+The package codmon_place gives the die's line with the task therm_line() (its codes in the
+normal window, the supply and the temperature in) and the reading with therm_temp(). The
+corners' lines are in the model table (`make model-table`). The thermometer bench places each
+corner's die from its own codes in the normal window and reads it with that line, on the
+extracted pair with vdd_ring at 0.85 V and the level shifter, selector and first counter stage
+on the corner's vdd (`signoff sim signoff/codmon.toml thermometer --corner C`, 2026-12-25):
+
+| corner | error after the trim (C) | deviation from own line (C) | code range | the die's s (code/C) | r_27 (code) |
+|---|---|---|---|---|---|
+| tt | 3.52 | 3.38 | 125.4 | 0.7663 | -2.31 |
+| ss | 2.07 | 2.02 | 144.9 | 0.8822 | -1.51 |
+| ff | 1.24 | 1.23 | 118.1 | 0.7199 | -0.75 |
+| sf | 3.76 | 3.69 | 128.4 | 0.7836 | -2.60 |
+| fs | 3.24 | 3.12 | 123.6 | 0.7551 | -2.07 |
+
+These runs have an ideal vdd_ring. Every millivolt on vdd_ring moves the reading by 1.48 to
+1.80 C, so the mode needs vdd_ring held to about 0.8 mV at sf to stay within 5 C with the
+bench's figures, and to 0.34 mV once half a count of rounding is added. With a quadratic per
+corner the sweep allows 2.27 mV. The codes run from 393 to 775 and the P ring from 307.5 MHz,
+inside the range over which the watchdog is shown in the mode (0.11 to 2.3 GHz, doc/logic.md).
+A supply-compensated reading (the P code against the N code at the same supply) was tried and
+does not work, because the N ring follows temperature nearly as steeply at these supplies
+(doc/thermometer.md). The thermometer code is read from the ring's frequency at every
+temperature; a count in the window at 27 C is not yet simulated, and the model's P ring in the
+mode still follows the earlier line at 0.75 V on vdd (signoff/pending).
 
 ## Layout
 
