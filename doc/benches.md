@@ -318,7 +318,10 @@ around the model for 17 dies and 3240 conditions each; it prints the count of pl
 slow end is faster than the die and the worst speed and skew errors. The rppd bench (benches/rppd.py) runs the
 model's ring deck at rppd typ, bcs and wcs and gives each ring's code from its frequency, f x
 640 ns - 1. The shift of a code is the shift of its ring's frequency, so the window is not
-simulated. The thermometer bench (benches/thermometer.py) runs the P ring at 0.75 V and five
-temperatures. With THERMOMETER_TABLE set it sweeps the supplies and temperatures that it is
+simulated. The thermometer bench (benches/thermometer.py) runs the P ring on vdd_ring at 0.85 V,
+through its level shifter, selector and first counter stage on the corner's vdd, at five
+temperatures, and reads each code in the mode's 64-cycle window from the ring's frequency. One
+more run of benches/model_ring.sp at the corner's own supply and temperature gives the die's
+codes in the normal window, which benches/therm_tb.sv places in Icarus to give the die's line. With THERMOMETER_TABLE set it sweeps the supplies and temperatures that it is
 given, and THERMOMETER_RING = n runs the N ring through the selector in place of the P ring
 (doc/thermometer.md).

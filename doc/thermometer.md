@@ -160,8 +160,12 @@ design. The P code is read alone, and vdd_ring is held to the accuracy given abo
 
 ## What was not run
 
-Dies between corners (the blend of s and r_27 is taken from the placement, not simulated),
-mismatch, rppd at bcs and wcs, steps of vdd_ring, the whole counter and the controller's
-outputs at 0.85 V, the level shifter from vdd_ring to vdd, and the watchdog at 307.5 MHz were
-not run. The thermometer bench and its rows (signoff/codmon.toml) still run the P ring at
-0.75 V in the 640 ns window with the tt slope.
+The sweep ran the whole chain at the ring's supply. The thermometer bench (signoff/codmon.toml)
+runs the P ring on vdd_ring at 0.85 V with its level shifter, selector and first counter stage
+on the corner's vdd, places each corner's die from its own codes in the normal window and reads
+it with the blended line: the error after the trim is 3.52 C (tt), 2.07 C (ss), 1.24 C (ff),
+3.76 C (sf) and 3.24 C (fs) at an ideal supply (`signoff sim signoff/codmon.toml thermometer
+--corner C`, 2026-12-25). Dies between corners (the blend of s and r_27 is taken from the
+placement, not simulated), mismatch, rppd at bcs and wcs, steps of vdd_ring, the whole counter
+and the controller's outputs at 0.85 V, and a count of the window on transistors were not run.
+The watchdog is shown in the mode down to 0.11 GHz in Icarus (doc/logic.md).
