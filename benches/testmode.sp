@@ -78,6 +78,9 @@ XWtm tm 0 cparasitic c=8f
 .save v(xana.xc.gclk) v(xana.rclk) v(test_out) v(sel) v(test_mode)
 * reltol 3e-3 moves the code and the ring it counted together, and cuts the run by a third
 .option reltol=3e-3
+* The level shifters' stack nodes float while both of their PMOS are off, which stops the
+* operating point at tt; 1 Tohm from every node to ground moves no figure measurably.
+.option rshunt=1e12
 * Set xtrtol back to 7, because ngspice lowers trtol to 1 with XSPICE devices present and the
 * step then stays near 30 ps instead of the 50 ps maximum.
 .option klu xtrtol=7

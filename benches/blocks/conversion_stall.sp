@@ -116,6 +116,9 @@ XWdone done 0 cparasitic c=20f
 + v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(code_sel) v(valid)
 .option method=gear reltol=3e-3
+* The level shifters' stack nodes float while both of their PMOS are off, which stops the
+* operating point at tt; 1 Tohm from every node to ground moves no figure measurably.
+.option rshunt=1e12
 .tran 50p 3700n
 
 * first measurement, read 50 ns after done

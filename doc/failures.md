@@ -373,3 +373,13 @@ Symptom: the first placement check ran 0.33 s of CPU a condition, about 75 minut
 13770 conditions. Cause: each ring's half period called the table's functions for five
 corners' coefficients on every edge. Fix: the model works its half periods out only when the
 supply, the temperature or the die moves; the whole check takes 3.4 minutes.
+
+## Operating point of the whole circuit at tt with the level shifters
+
+Symptom: with the level shifters in codmon_ana, the conversion and test-mode benches failed at
+tt only ("Transient op failed, timestep too small") after gmin and source stepping, while ss,
+ff, sf and fs ran. Cause: in each shifter the node between the two stacked PMOS floats while
+both are off, and with the whole circuit's other devices the operating point did not converge.
+The same deck with the shifters replaced by wires converged, and nodesets on the shifters'
+nodes did not help. Fix: `.option rshunt=1e12` in the whole-circuit decks, 1 Tohm from every
+node to ground, which converges at once (checked on the conversion deck at tt, 2026-12-25).
