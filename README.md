@@ -62,31 +62,33 @@ the CI job (doc/ci.md). The other make targets and the scripts are listed in doc
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 6fb3a23
-(2026-12-25, 8 cores, 30.7 minutes, 221 CPU-minutes): `make check` ran the 197 tests, the layout
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit ddb1bf0
+(2026-12-25, 8 cores, 29.7 minutes, 203 CPU-minutes): `make check` ran the 252 tests, the layout
 rule script, `signoff run` on signoff/ro_pair.toml (**SIGNOFF PASS**) and on signoff/codmon.toml
-(**SIGNOFF OPEN**, not signed off). Every row of the specification was met. The two project rows
-of the thermometer mode failed and are on signoff/pending, as are the architecture's budgets not
-yet met. The ring pair ran from its extracted layout in every bench, and the selector, counter,
-clock gate and test-pin driver from their schematics. signoff's status column says "on the
-schematic" for every row of codmon.toml although the rings ran extracted. An earlier clean-clone
-run, of ef6198a (the same circuits), gave the same figures and failed only on the planted
-narrow-footer fault, which the wider N pull-downs no longer made miss its row (doc/failures.md).
+(**SIGNOFF PASS**). Every row of the specification and every project row was met, and the four
+planted faults were caught. signoff/pending still lists the parts not built (the counter core's
+layout and the macro, the thermometer's counted window and its model lines) and the
+architecture's budgets not yet met. The ring pair ran from its extracted layout in every bench,
+and the level shifters, selector, counter, clock gate and test-pin driver from their schematics.
+signoff's status column says "on the schematic" for every row of codmon.toml although the rings
+ran extracted.
 
 | figure | limit | result |
 |---|---|---|
-| selectivity_n, selectivity_p (from codes) | at least 3 | 4.58, 3.50 |
-| resolution_n, resolution_p | at least 4 sigma | 6.93, 11.68 |
-| smallest separation, N and P | at least 3 % | 3.96 %, 4.91 % |
-| N code sigma/mean under mismatch (stretch) | at most 1.5 % | 0.64 % |
-| conversion error, code range | at most 1 %; 200 to 3500 | 0.195 %; 341 to 518 |
-| active power (transistors), power-down current | 600 uW, 5 uA | 356.9 uW, 1.45 uA |
-| test mode, start-up | 0.5 %, 100 ns | 0.016 %, 4.75 ns |
-| model against transistors (tt, ss, ff) | at most 2 % | 0.601 % |
+| selectivity_n, selectivity_p (from codes) | at least 3 | 4.91, 3.50 |
+| resolution_n, resolution_p | at least 4 sigma | 6.74, 10.49 |
+| smallest separation, N and P | at least 3 % | 3.96 %, 4.76 % |
+| N code sigma/mean under mismatch (stretch) | at most 1.5 % | 0.65 % |
+| conversion error, code range | at most 1 %; 200 to 3500 | 0.195 %; 341 to 516 |
+| active power (transistors), power-down current | 600 uW, 5 uA | 386.4 uW, 1.51 uA |
+| test mode, start-up | 0.5 %, 100 ns | 0.010 %, 4.76 ns |
+| model against transistors (tt, ss, ff; sf and fs in project rows) | at most 2 % | 0.292 % (ss); 0.213 %, 0.235 % |
+| placement: slow end faster than the die; worst speed and skew error (project rows) | 0; 14.5 %; 3.8 % | 0 of 55080; 13.80 %; 3.42 % |
+| thermometer on vdd_ring at 0.85 V: error after the trim; code range (project rows) | 5 C; at least 82.5 | 3.76 C (sf); 118.1 (ff) |
 | logic bench failures, unknown bits after reset | 0, 0 | 0, 0 |
-| flow: violations, setup slack, hold slack | 0, at least 0, at least 0 | 0, 1.781 ns, 0.072 ns |
+| flow: violations, setup slack, hold slack | 0, at least 0, at least 0 | 0, 1.781 ns, 0.041 ns |
 | ring frequency at tt, N and P (project rows) | 0.7 to 0.9 GHz | 0.728, 0.701 GHz |
-| selectivity from ring frequencies, N and P (project goals) | at least 3 | 4.51, 3.53 |
+| selectivity from ring frequencies, N and P (project goals) | at least 3 | 4.52, 3.53 |
 | rppd at bcs and wcs, code shift at tt (rppd_spread) | | 6.6 to 8.0 % |
 
 doc/datasheet.md has every row with its figure, margin and source, the corner maps, the model's

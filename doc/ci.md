@@ -111,38 +111,40 @@ The whole-circuit benches were not run at sf and fs with the levers.
 
 ## Times of the clean-clone run
 
-The clean-clone run of 6fb3a23 (2026-12-25, the extracted pair with 38 um P strips, the code
-and model benches at the 20 ps step) took 30.7 minutes on 8 cores and 221 CPU-minutes in all
-(`time` of `bash .ci/run`: 219.9 user, 1.1 system), with nothing else on the machine. signoff
-ran twelve simulations at once, so each ran slower than alone. Wall seconds of each run, from
-the first to the last file that it wrote (the controller's symbolic link not counted):
+The clean-clone run of ddb1bf0 (2026-12-25, the extracted pair with its level shifters, the
+code bench with the counter's first stage as its clock input) took 29.7 minutes on 8 cores and
+203.1 CPU-minutes in all (`/usr/bin/time -v bash .ci/run`: 202.0 user, 1.1 system), with
+nothing else on the machine; both configurations ended SIGNOFF PASS. signoff ran twelve
+simulations at once, so each ran slower than alone. Wall seconds of each run, from the first
+to the last file that it wrote (the controller's symbolic link not counted):
 
 | bench | runs | least (s) | median (s) | most (s) | sum (min) |
 |---|---|---|---|---|---|
-| code | 45 | 153 | 189 | 232 | 140.1 |
-| conversion | 5 | 785 | 913 | 967 | 74.2 |
-| testmode | 5 | 769 | 816 | 845 | 67.8 |
-| model | 3 | 297 | 301 | 314 | 15.2 |
-| flow | 1 | 187 | 187 | 187 | 3.1 |
-| thermometer | 5 | 7 | 52 | 60 | 3.1 |
-| powerdown | 1 | 160 | 160 | 160 | 2.7 |
-| startup | 5 | 23 | 25 | 28 | 2.1 |
-| rppd | 1 | 36 | 36 | 36 | 0.6 |
+| code | 45 | 110 | 134 | 167 | 100.4 |
+| conversion | 5 | 731 | 869 | 911 | 70.9 |
+| testmode | 5 | 699 | 798 | 858 | 66.0 |
+| model | 5 | 249 | 306 | 575 | 28.4 |
+| flow | 1 | 333 | 333 | 333 | 5.6 |
+| thermometer | 5 | 47 | 55 | 58 | 4.4 |
+| place | 1 | 235 | 235 | 235 | 3.9 |
+| powerdown | 1 | 163 | 163 | 163 | 2.7 |
+| startup | 5 | 21 | 23 | 25 | 1.9 |
+| rppd | 1 | 31 | 31 | 31 | 0.5 |
 | logic | 1 | 5 | 5 | 5 | 0.1 |
 
-ro_pair.toml took about a minute, and the three faults of codmon.toml 181 s (the first-stage
-fault reruns the model bench at tt, ss and ff). The earlier clean-clone runs, at the 15 ps step
-on the 40 um P strips, took 43.0 minutes and 298 CPU-minutes (cebef80, machine otherwise idle)
-and 48.8 minutes and 319 CPU-minutes (f6df933).
+ro_pair.toml took about a minute and the four faults of codmon.toml 197 s. The wall sums come
+to 285 minutes against 203 CPU-minutes, because twelve runs shared eight cores. An earlier
+clean-clone run of e6f5f03, before the code bench's first stage became its clock input and with
+other simulations on the machine, took 63.8 minutes and 293 CPU-minutes; the run of 6fb3a23
+took 30.7 minutes and 221 CPU-minutes.
 
 ## Estimate
 
-Alone on this machine: code 135 s at tt (the 20 ps deck, 2026-12-25), model 285 s at ff (at the
-15 ps step; its ring runs now take the 20 ps step as well), conversion 9.1 to 10.6 min and
-testmode 7.0 to 10.0 min (the runs of 7d80875; those decks have not changed), startup 17 s,
-powerdown 85 s, the flow 110 s of CPU, thermometer 7 to 60 s a corner. The 221 CPU-minutes of
-the clean-clone run are over the 150 core-minutes budgeted for the whole of CI: the code bench
-takes about 100 of them (45 runs, 30 of them mismatch samples), conversion and test mode about
-95, the model bench and its fault about 27. A 2-core machine running three jobs would need
-about 221 / 2 = 111 minutes for the simulations alone, under CI's 120 but with little in hand.
-The budget stays on signoff/pending (ci_budget).
+The 203 CPU-minutes of the run of ddb1bf0 are inside the 210 that CI is held to, and over the
+150 core-minutes that the architecture budgets. By the wall sums, the code bench takes about
+70 of them (45 runs, 30 of them mismatch samples), conversion and test mode about 95, the model
+bench with its fault about 22, and the placement check with its fault about 6. On 2 cores,
+with the 12 % less CPU that the earlier 2-core run showed (200.4 against 224.5 CPU-minutes),
+the run would take about 203 x 0.89 / 2 = 90 minutes of simulation, and the build, the tests
+and the serial tail of the last whole-circuit run add a few minutes, inside CI's 120. The
+budget of 150 stays on signoff/pending (ci_budget).

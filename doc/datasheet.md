@@ -70,41 +70,41 @@ The codes are raw, with no trim.
 ## Source of the figures
 
 Every figure on this page comes from one run of `bash .ci/run` on a clean clone of commit
-6fb3a23 (2026-12-25, 8 cores, 30.7 minutes), unless a row names another run. In that run
-signoff/ro_pair.toml ended SIGNOFF PASS and signoff/codmon.toml SIGNOFF OPEN: every row of the
-specification was met, and the two project rows of the thermometer mode failed and are listed
-on signoff/pending. The ring pair is simulated from its extracted layout in every bench (P
+ddb1bf0 (2026-12-25, 8 cores, 29.7 minutes), unless a row names another run. In that run
+signoff/ro_pair.toml and signoff/codmon.toml both ended SIGNOFF PASS: every row of the
+specification and every project row was met. The corner-map plots are from the run of 6fb3a23,
+before the level shifters, whose codes differ from the table's by at most one count. The ring pair is simulated from its extracted layout in every bench (P
 strips 38 um, N pull-downs 0.4 um wide); the selector, clock gate, counter and test-pin driver
 from their schematics, with the controller's RTL co-simulated in Icarus. signoff labels the
 codmon.toml figures "on the schematic" although the pair is extracted.
 
 ## Corner map
 
-N and P codes at 1.2 V (code bench: the extracted pair, each ring through its own selector,
-clock gate and first flip-flop):
+N and P codes at 1.2 V (code bench: the extracted pair, each ring through its own level
+shifter, selector and clock gate, with the first counter stage as its clock input):
 
 | corner | N, -40 C | N, 27 C | N, 125 C | P, -40 C | P, 27 C | P, 125 C |
 |---|---|---|---|---|---|---|
-| tt | 454 | 465 | 470 | 442 | 448 | 458 |
-| ss | 416 | 427 | 435 | 397 | 403 | 417 |
-| ff | 489 | 499 | 499 | 483 | 488 | 497 |
-| sf | 436 | 444 | 448 | 464 | 470 | 482 |
-| fs | 475 | 487 | 491 | 420 | 425 | 434 |
+| tt | 454 | 465 | 470 | 441 | 448 | 458 |
+| ss | 415 | 427 | 435 | 397 | 403 | 417 |
+| ff | 489 | 498 | 499 | 483 | 488 | 498 |
+| sf | 436 | 444 | 448 | 464 | 470 | 483 |
+| fs | 475 | 487 | 491 | 420 | 425 | 435 |
 
 ![Corner map at -40 C](datasheet_map_m40.png) ![Corner map at 27 C](datasheet_map_27.png)
 ![Corner map at 125 C](datasheet_map_125.png)
 
-The grey cloud at 27 C is the 30 fixed-seed mismatch samples at tt: the N code is 464.6 with a
-sigma of 2.97 (0.64 %), and the P code 447.8 with a sigma of 1.90 (0.42 %). The plots are made
+The grey cloud at 27 C is the 30 fixed-seed mismatch samples at tt: the N code is 464.5 with a
+sigma of 3.04 (0.65 %), and the P code 447.9 with a sigma of 2.11 (0.47 %). The plots are made
 by `python3 scripts/datasheet_plots.py RUN doc` from the run's build/signoff/codmon folder.
 
 | goal | limit | figure |
 |---|---|---|
-| selectivity_n, selectivity_p (from codes) | at least 3 | 4.58, 3.50 |
+| selectivity_n, selectivity_p (from codes) | at least 3 | 4.91, 3.50 |
 | selectivity from ring frequencies, N and P | at least 3 | 4.51, 3.53 |
-| resolution_n, resolution_p | at least 4 sigma | 6.93, 11.68 |
+| resolution_n, resolution_p | at least 4 sigma | 6.74, 10.49 |
 | separation N at -40, 27, 125 C | at least 3 % | 3.96, 4.52, 4.47 % |
-| separation P at -40, 27, 125 C | at least 3 % | 4.98, 4.91, 5.24 % |
+| separation P at -40, 27, 125 C | at least 3 % | 4.76, 4.91, 5.02 % |
 
 rppd at its best and worst sheet resistance moves the codes by 6.6 to 8.0 % at tt (rppd bench,
 from ring frequencies; reported, not gated). That is more than the smallest separation, so a
@@ -118,12 +118,12 @@ from its extracted layout, with the rest of the macro on its schematics.
 | row | limit | worst figure | margin | where | from |
 |---|---|---|---|---|---|
 | function_tt, \|f_osc - f_code\|/f_osc | at most 1 % | 0.103 % | 0.897 % | tt | extracted, whole circuit |
-| conv_code | 200 to 3500 | 341 to 518 | 141 | ss, ff | extracted, whole circuit |
+| conv_code | 200 to 3500 | 341 to 516 | 141 | ss, ff | extracted, whole circuit |
 | conv_error | at most 1 % | 0.195 % | 0.805 % | ss | extracted, whole circuit |
-| active_power | at most 600 uW | 356.9 uW | 243.1 uW | tt | extracted, whole circuit (controller not included) |
-| powerdown_current | at most 5 uA | 1.45 uA | 3.55 uA | ff | extracted, whole circuit |
-| test_mode | at most 0.5 % | 0.016 % | 0.484 % | fs | extracted, whole circuit |
-| startup | at most 100 ns | 4.75 ns | 95.2 ns | ss | extracted pair with its loads |
+| active_power | at most 600 uW | 386.4 uW | 213.6 uW | tt | extracted, whole circuit (controller not included) |
+| powerdown_current | at most 5 uA | 1.51 uA | 3.49 uA | ff | extracted, whole circuit |
+| test_mode | at most 0.5 % | 0.010 % | 0.490 % | fs | extracted, whole circuit |
+| startup | at most 100 ns | 4.76 ns | 95.2 ns | ss | extracted pair with its loads |
 | model_agreement | at most 2 % | 0.292 % | 1.71 % | ss | model table against the extracted pair: codes at the corner's own supply and temperature, frequencies at 1.14 V, 85 C and 1.26 V, -7 C |
 | model_agreement_sf, model_agreement_fs | at most 2 % | 0.213 %, 0.235 % | 1.79 %, 1.77 % | sf, fs | the same |
 | place_fast | 0 placements | 0 | | | placement check in Icarus, 55080 placements |
@@ -133,8 +133,8 @@ from its extracted layout, with the rest of the macro on its schematics.
 | logic_reset | 0 unknown bits | 0 | | | RTL in Icarus |
 | flow_violations | 0 | 0 | | | routed netlist (ORFS) |
 | flow_setup_slack | at least 0 ns | 1.781 ns | 1.781 ns | slow corner | routed netlist, 5 % derate |
-| flow_hold_slack | at least 0 ns | 0.072 ns | 0.072 ns | fast corner | routed netlist, 5 % derate |
-| code_n_cv (stretch) | at most 1.5 % | 0.64 % | 0.86 % | tt | extracted |
+| flow_hold_slack | at least 0 ns | 0.041 ns | 0.041 ns | fast corner | routed netlist, 5 % derate |
+| code_n_cv (stretch) | at most 1.5 % | 0.65 % | 0.85 % | tt | extracted |
 | count_err, conv_valid, conv_sel | 0, 1, 0 | 0, 1, 0 | | every corner | extracted, whole circuit |
 | test_edges, test_ring_edges | 64 | 64 | | every corner | extracted, whole circuit |
 | level_vol_n, level_voh_p | at most 0.2 V | 0.093 V, 0.104 V | 0.107 V, 0.096 V | ss | extracted pair |
@@ -158,14 +158,14 @@ Over the whole range each code moves by 0.34 % (ff at 1.32 V and 125 C) to 1.50 
 
 | figure | value | from |
 |---|---|---|
-| active power of the macro's transistors, tt, while counting | 356.9 uW (N), 341.9 uW (P) | conversion bench, extracted |
+| active power of the macro's transistors, tt, while counting | 386.4 uW (N), 371.5 uW (P) | conversion bench, extracted, with the level shifters |
 | selector, clock gate and counter, tt, counting 0.736 GHz (the N ring's rate) | 97.0 uW | benches/blocks/cnt12.sp at tt (`scripts/run_block.sh benches/blocks/cnt12.sp tt 1.2 27`, 2026-12-25), schematic |
 | controller power, typical, while counting | 104.7 uW | the flow's report (flow bench), activity of the window (doc/flow.md) |
 | controller power, typical, idle | 37.6 uW | the same, clk_ref running, rings off |
 | controller power, typical, OpenSTA default activity | 157.4 uW | the same |
-| macro while counting, both together | about 462 uW | 356.9 + 104.7 uW |
-| power-down current, ff, 125 C | 1.45 uA | powerdown bench, extracted |
-| start-up, enable to oscillation | 2.58 to 4.75 ns | startup bench, extracted |
+| macro while counting, both together | about 491 uW | 386.4 + 104.7 uW |
+| power-down current, ff, 125 C | 1.51 uA | powerdown bench, extracted |
+| start-up, enable to oscillation | 2.58 to 4.76 ns | startup bench, extracted |
 
 The controller's power is dominated by its flops' clock pins. Only the 10 input synchroniser
 flops and the clk_ref clock tree run on every clk_ref edge; the sequencer, the cycle counter,
