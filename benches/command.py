@@ -92,3 +92,20 @@ def ngspice(folder, text, name):
     if rc != 0 or FAILED.search(text):
         raise MeasureError(f"ngspice failed in {folder} (exit {rc}); see its run.log")
     return text
+
+
+def icarus(folder, top, sources, defs=(), flags=(), log=None):
+    """Compile top from sources (paths under the project) with Icarus and run it in folder;
+    (exit code, standard output), the output also written to log in folder when given."""
+    os.makedirs(folder, exist_ok=True)
+    vvp = os.path.join(folder, f"{top}.vvp")
+    build = subprocess.run(["iverilog", "-g2012", *flags, "-s", top, "-o", vvp, *defs]
+                           + [os.path.join(ROOT, str(s)) for s in sources],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=folder)
+    if log:
+        with open(os.path.join(folder, log), "w") as f:
+            f.write(run.stdout + run.stderr)
+    return run.returncode, run.stdout

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -96,24 +95,16 @@ def reference_codes(path, vdd):
 def model_run(folder, corner, vdd=V0, temp=T0, seed=0, table=TABLE, rppd="typ"):
     """{'code_n', 'code_p', 'f_n', 'f_p'}: the codes that the controller reads from the model
     in Icarus, and the model's ring frequencies, at corner, vdd and temp."""
-    os.makedirs(folder, exist_ok=True)
-    vvp = os.path.join(folder, "model_tb.vvp")
-    defs = [f'-Pmodel_tb.CORNER="{corner}"', f'-Pmodel_tb.RPPD="{rppd}"', f"-Pmodel_tb.VDD={float(vdd)!r}",
-            f"-Pmodel_tb.TEMP={float(temp)!r}", f"-Pmodel_tb.SEED={seed}"]
-    sources = [os.path.join(command.ROOT, str(table))] + [os.path.join(command.ROOT, s)
-                                                     for s in MODEL_SOURCES]
-    build = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", vvp] + defs + sources,
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, "model.log"), "w") as f:
-        f.write(run.stdout + run.stderr)
+    defs = [f'-Pmodel_tb.CORNER="{corner}"', f'-Pmodel_tb.RPPD="{rppd}"',
+            f"-Pmodel_tb.VDD={float(vdd)!r}", f"-Pmodel_tb.TEMP={float(temp)!r}",
+            f"-Pmodel_tb.SEED={seed}"]
+    rc, stdout = command.icarus(folder, "model_tb", [table] + MODEL_SOURCES, defs,
+                                log="model.log")
     out = {}
     for name in ("code_n", "code_p", "f_n", "f_p"):
-        hits = re.findall(rf"^{name} = (\S+)$", run.stdout, re.M)
-        if run.returncode != 0 or len(hits) != 1:
-            raise MeasureError(f"model run failed (exit {run.returncode}, {len(hits)} '{name}' "
+        hits = re.findall(rf"^{name} = (\S+)$", stdout, re.M)
+        if rc != 0 or len(hits) != 1:
+            raise MeasureError(f"model run failed (exit {rc}, {len(hits)} '{name}' "
                                f"lines); see {folder}/model.log")
         out[name] = float(hits[0])
     return out

@@ -1,8 +1,6 @@
 """Placement check: dies over the map placed from the model's codes, in Icarus."""
 
-import os
 import re
-import subprocess
 import sys
 
 from measure import MeasureError, report
@@ -32,22 +30,13 @@ def figures(text):
     return out
 
 
-def main(root=command.ROOT):
+def main():
     folder = command.top_folder()
-    vvp = os.path.join(folder, "place_tb.vvp")
-    print("place: compiling place_tb", file=sys.stderr, flush=True)
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "place_tb", "-o", vvp]
-                           + [os.path.join(root, s) for s in SOURCES],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
-    print("place: running the dies", file=sys.stderr, flush=True)
-    run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, "place.log"), "w") as f:
-        f.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise MeasureError(f"place_tb failed (exit {run.returncode}); see {folder}/place.log")
-    values = figures(run.stdout)
+    print("place: compiling and running the dies", file=sys.stderr, flush=True)
+    rc, stdout = command.icarus(folder, "place_tb", SOURCES, flags=["-Wall"], log="place.log")
+    if rc != 0:
+        raise MeasureError(f"place_tb failed (exit {rc}); see {folder}/place.log")
+    values = figures(stdout)
     return [f"{name} = {values[name]:g}" for name in FIGURES]
 
 

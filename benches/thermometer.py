@@ -3,7 +3,6 @@
 import csv
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -197,24 +196,16 @@ def die_line(top, header, netlist):
     text = command.deck(header, netlist, "benches/model_ring.sp", "thermometer, die placement")
     f_n, f_p = model.ring_frequencies(command.ngspice(os.path.join(top, "placement"), text,
                                                       "thermometer"))
-    folder = os.path.join(top, "icarus")
-    os.makedirs(folder, exist_ok=True)
-    vvp = os.path.join(folder, "therm_tb.vvp")
     defs = [f"-Ptherm_tb.CODE_N={int(f_n * NORMAL_WINDOW) - 1}",
             f"-Ptherm_tb.CODE_P={int(f_p * NORMAL_WINDOW) - 1}",
             f"-Ptherm_tb.VDD={vdd!r}", f"-Ptherm_tb.TEMP={temp!r}"]
-    sources = [os.path.join(command.ROOT, x) for x in PLACE_SOURCES]
-    build = subprocess.run(["iverilog", "-g2012", "-s", "therm_tb", "-o", vvp] + defs + sources,
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=folder)
+    rc, stdout = command.icarus(os.path.join(top, "icarus"), "therm_tb", PLACE_SOURCES, defs,
+                                log="therm_tb.log")
     out = []
     for name in ("slope", "r27"):
-        hits = re.findall(rf"^{name} = (\S+)$", run.stdout, re.M)
-        if run.returncode != 0 or len(hits) != 1:
-            raise MeasureError(f"die placement failed (exit {run.returncode}, {len(hits)} "
-                               f"'{name}' lines)")
+        hits = re.findall(rf"^{name} = (\S+)$", stdout, re.M)
+        if rc != 0 or len(hits) != 1:
+            raise MeasureError(f"die placement failed (exit {rc}, {len(hits)} '{name}' lines)")
         out.append(float(hits[0]))
     if not out[0] > 0:
         raise MeasureError(f"the die's slope is {out[0]}, not positive")
