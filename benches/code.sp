@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 
 * enables, every input through 100 ohm with 200 ps edges
-ven en_s 0 pwl(0 0 10n 0 10.2n {vdd} 710n {vdd} 710.2n 0)
+ven en_s 0 pwl(0 0 1n 0 1.2n {vdd})
 ren_n en_s en_n 100
 ren_p en_s en_p 100
 
@@ -14,8 +14,8 @@ ren_p en_s en_p 100
 rsel_n 0 sel_n 100
 rsel_p vdd sel_p 100
 
-* gate 640 ns
-vgate gate_s 0 pwl(0 0 50n 0 50.2n {vdd} 690n {vdd} 690.2n 0)
+* gate 640 ns, opened 19 ns (over a dozen periods) after the enable
+vgate gate_s 0 pwl(0 0 20n 0 20.2n {vdd} 660n {vdd} 660.2n 0)
 rgate gate_s gate 100
 
 Xdut en_n en_p ring_n ring_p vdd 0 ro_pair
@@ -36,7 +36,8 @@ Cff_p gclk_p 0 4.8f
 
 * 20 ps step: within one count of a 5 ps gear run at every corner
 .option method=trap klu reltol=5e-3 vntol=1e-4 abstol=1e-10
-.tran 20p 720n
+* end 6 ns after the gate closes: the last pulse through the clock gate is under 2 ns
+.tran 20p 666n
 .control
 set numdgt=12
 run

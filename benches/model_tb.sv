@@ -17,7 +17,7 @@ module model_tb;
 
   codmon_ctrl ctrl (.*);
 
-  codmon_model #(.CORNER(CORNER), .RPPD(RPPD), .SEED(SEED)) dut (.*);
+  codmon_model #(.CORNER(CORNER), .RPPD(RPPD), .SEED(SEED)) dut (.*, .vdd_ring(vdd));
 
   always #10 clk_ref = ~clk_ref;
 

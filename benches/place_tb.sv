@@ -15,7 +15,7 @@ module place_tb;
   real         vdd = 1.2, temp = 27.0;
 
   codmon_ctrl ctrl (.*);
-  codmon_model dut (.*);
+  codmon_model dut (.*, .vdd_ring(vdd));
 
   always #10 clk_ref = ~clk_ref;
 

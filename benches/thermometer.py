@@ -9,7 +9,8 @@ import numpy as np
 
 import command
 import model
-from measure import MeasureError, edges, frequency, load, report, supply
+from measure import (MeasureError, code_at, edges, frequency, load, pulses, report,
+                     supply)
 
 # Ring supply of the mode, chosen over the five corners (make thermometer-sweep,
 # doc/thermometer.md); the counter core stays on the corner's vdd
@@ -22,7 +23,14 @@ T_TRIM = 27
 # The mode's window: 64 cycles of clk_ref; the normal window, 32 cycles, places the die
 WINDOW = 1280e-9
 NORMAL_WINDOW = 640e-9
-PLACE_SOURCES = ["model/codmon_table.sv", "model/codmon_place.sv", "benches/therm_tb.sv"]
+# The counted window (benches/therm_count.sp): gclk edges counted from this long before the gate
+# opens, and the counter read this long after it closes
+T_LEAD = 10e-9
+T_READ = 8e-9
+# Supply step either side of the mode's supply for the code per mV at the trim temperature
+DV_RING = 0.010
+PLACE_SOURCES = ["model/codmon_table.sv", "model/codmon_place.sv", "model/codmon_model.sv",
+                 "rtl/codmon_ctrl.sv", "benches/therm_tb.sv"]
 
 # Leave out the first three rising edges at the tap, so that only settled periods count. At a
 # 20 ps step the figures stay within 0.05 C of a 5 ps run at tt.
@@ -118,6 +126,33 @@ def code(f):
     return f * WINDOW - 1
 
 
+def count_figures(w, vdd, vdd_ring):
+    """(code, count_err, f) of a counted window: the counter's code read after the gate closes,
+    |code + 1 - falling edges at gclk| (DR5), and the ring's frequency over the gate."""
+    t = w["time"]
+    lo, hi = 0.3 * vdd, 0.7 * vdd
+    gates = pulses(t, w["v(gate)"], lo, hi)
+    if len(gates) != 1:
+        raise MeasureError(f"{len(gates)} gate pulses, need 1")
+    rise, fall = gates[0]
+    if abs(fall - rise - WINDOW) > 1e-9:
+        raise MeasureError(f"gate open {1e9 * (fall - rise):.3f} ns, not the mode's "
+                           f"{1e9 * WINDOW:.0f} ns")
+    read = fall + T_READ
+    code = code_at(t, [w[f"v(q{k})"] for k in range(12)], read, vdd)
+    falls = len(edges(t, w["gclk"], "fall", lo, hi, rise - T_LEAD, read))
+    f = frequency(t, w["ring"], 0.3 * vdd_ring, 0.7 * vdd_ring, rise, fall)
+    return code, abs(code + 1 - falls), f
+
+
+def code_per_mv(low, high, dv=DV_RING):
+    """Code per mV of vdd_ring from the codes dv below and dv above the mode's supply; the code
+    must rise with the supply."""
+    if not (np.isfinite(low) and np.isfinite(high)) or not high > low:
+        raise MeasureError(f"code {high} at the higher supply is not above {low} at the lower")
+    return (high - low) / (2e3 * dv)
+
+
 def line(temps, codes):
     """Least-squares line of code against temperature: (slope in codes per C, code at 0 C)."""
     temps, codes = check(temps, codes)
@@ -187,29 +222,61 @@ def figures(temps, codes, slope_die=SLOPE_TT, r27_die=0.0):
 
 
 def die_line(top, header, netlist):
-    """(slope, r27) of the die's line from the placement: both rings' codes in the normal
-    window at the corner's own supply and temperature, placed in Icarus (benches/therm_tb.sv)."""
+    """(slope, r27, model codes) of the die: its line from the placement (both rings' codes
+    in the normal window at the corner's own supply and temperature, placed in Icarus), and
+    {temperature: code} of the model and controller at this corner in the mode
+    (benches/therm_tb.sv)."""
     vdd = supply()
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not np.isfinite(temp):
         raise MeasureError("SIGNOFF_TEMP is not a temperature")
+    corner = os.environ.get("SIGNOFF_PROCESS", "")
+    if corner not in ("tt", "ss", "ff", "sf", "fs"):
+        raise MeasureError(f"SIGNOFF_PROCESS is '{corner}', not a MOS corner of the model")
     text = command.deck(header, netlist, "benches/model_ring.sp", "thermometer, die placement")
     f_n, f_p = model.ring_frequencies(command.ngspice(os.path.join(top, "placement"), text,
                                                       "thermometer"))
-    defs = [f"-Ptherm_tb.CODE_N={int(f_n * NORMAL_WINDOW) - 1}",
+    defs = [f'-Ptherm_tb.CORNER="{corner}"',
+            f"-Ptherm_tb.CODE_N={int(f_n * NORMAL_WINDOW) - 1}",
             f"-Ptherm_tb.CODE_P={int(f_p * NORMAL_WINDOW) - 1}",
             f"-Ptherm_tb.VDD={vdd!r}", f"-Ptherm_tb.TEMP={temp!r}"]
     rc, stdout = command.icarus(os.path.join(top, "icarus"), "therm_tb", PLACE_SOURCES, defs,
                                 log="therm_tb.log")
+    if rc != 0:
+        raise MeasureError(f"therm_tb failed (exit {rc}); see its therm_tb.log")
+    return die_figures(stdout)
+
+
+def die_figures(stdout):
+    """(slope, r27, {temperature: model code}) from therm_tb's output."""
     out = []
     for name in ("slope", "r27"):
         hits = re.findall(rf"^{name} = (\S+)$", stdout, re.M)
-        if rc != 0 or len(hits) != 1:
-            raise MeasureError(f"die placement failed (exit {rc}, {len(hits)} '{name}' lines)")
-        out.append(float(hits[0]))
+        if len(hits) != 1:
+            raise MeasureError(f"{len(hits)} '{name}' lines from the die placement, need 1")
+        try:
+            out.append(float(hits[0]))
+        except ValueError:
+            raise MeasureError(f"{name} is '{hits[0]}', not a number") from None
     if not out[0] > 0:
         raise MeasureError(f"the die's slope is {out[0]}, not positive")
-    return tuple(out)
+    codes = {}
+    for t, c in re.findall(r"^model_code (-?\d+) (\d+)$", stdout, re.M):
+        if int(t) in codes:
+            raise MeasureError(f"two model codes at {t} C")
+        codes[int(t)] = int(c)
+    return out[0], out[1], codes
+
+
+def model_error_pct(codes, model_codes, temps=TEMPS):
+    """Worst |model code - code| over code at the bench's temperatures, in percent."""
+    if sorted(model_codes) != sorted(temps):
+        raise MeasureError(f"model codes at {sorted(model_codes)} C, need {sorted(temps)} C")
+    codes = np.asarray(codes, dtype=float)
+    if codes.shape != (len(temps),) or not np.all(codes > 0):
+        raise MeasureError("the codes are not one positive code a temperature")
+    model_codes = np.array([model_codes[t] for t in temps], dtype=float)
+    return float(np.max(np.abs(model_codes - codes) / codes) * 100)
 
 
 def sweep(header, netlist, top, table):
@@ -268,24 +335,37 @@ def main():
     if table:
         return sweep(header, netlist, top, table)
 
-    # Run the mode's five temperatures at its own supply
+    # Run the mode's five temperatures at its own supply, and the trim temperature 10 mV either
+    # side of it
     codes, chain = [], []
     for temp in TEMPS:
-        folder = os.path.join(top, f"thermometer_{temp}C")
-        f_ring, err = point(header, netlist, folder, VDD_RING, temp)
+        f_ring, err = point(header, netlist, os.path.join(top, f"thermometer_{temp}C"),
+                            VDD_RING, temp)
         codes.append(code(f_ring))
         chain.append(err)
+    step = []
+    for dv in (-DV_RING, DV_RING):
+        f_ring, err = point(header, netlist,
+                            os.path.join(top, f"thermometer_{T_TRIM}C_{dv:+.3f}V"),
+                            VDD_RING + dv, T_TRIM)
+        step.append(code(f_ring))
+        chain.append(err)
+    per_mv = code_per_mv(*step)
     lines = [f"code_at_{'m' if t < 0 else ''}{abs(t)} = {c:.2f}" for t, c in zip(TEMPS, codes)]
 
     # Corner's own line, written before the table is read so that make model-table can use it
-    slope, _ = line(TEMPS, codes)
+    slope, offset = line(TEMPS, codes)
     with open(os.path.join(top, "line.txt"), "w") as f:
-        f.write(f"slope = {slope:.6f}\nr27 = {residual_27(TEMPS, codes):.6f}\n")
+        f.write(f"slope = {slope:.6f}\nr27 = {residual_27(TEMPS, codes):.6f}\n"
+                f"line27 = {offset + slope * T_TRIM:.6f}\nper_mv = {per_mv:.6f}\n"
+                f"vdd_ring = {VDD_RING}\nwindow_ns = {1e9 * WINDOW:.1f}\n")
 
-    # The die's line from its placement
-    slope_die, r27_die = die_line(top, header, netlist)
+    # The die's line from its placement, and the model's codes in the mode
+    slope_die, r27_die, model_codes = die_line(top, header, netlist)
     return (lines + figures(TEMPS, codes, slope_die, r27_die)
-            + [f"chain_err_pct = {max(chain):.4f}"])
+            + [f"per_mv = {per_mv:.4f}", f"c_per_mv = {per_mv / slope_die:.4f}",
+               f"model_err_pct = {model_error_pct(codes, model_codes):.4f}",
+               f"chain_err_pct = {max(chain):.4f}"])
 
 
 if __name__ == "__main__":

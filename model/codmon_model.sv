@@ -11,11 +11,6 @@ module codmon_model
     // the ring, and a negative value keeps the corner's
     parameter real    F_N      = -1.0,
     parameter real    F_P      = -1.0,
-    // Thermometer mode: the P ring alone at V_THERM, a line in temperature (the thermometer
-    // sweep at tt: 347.5 MHz at 27 C, 0.577 code per C in the 640 ns window)
-    parameter real    V_THERM     = 0.75,
-    parameter real    F_P_THERM   = 3.475e8,
-    parameter real    K_T_P_THERM = 2.595e-3,
     // Seed of this instance's mismatch draw; 0 gives the nominal die
     parameter integer SEED     = 0,
     // Enable to first edge, and clock to output of one counter stage (ns)
@@ -23,7 +18,8 @@ module codmon_model
     parameter real    T_STAGE  = 0.040,
     parameter real    T_TEST   = 0.5
 ) (
-    input  real         vdd,       // V
+    input  real         vdd,       // V, counter core
+    input  real         vdd_ring,  // V, ring pair: vdd, or THERM_VDD in thermometer mode
     input  real         temp,      // C
     input  logic        en_n,
     input  logic        en_p,
@@ -41,7 +37,7 @@ module codmon_model
   real    z_n, z_p;
   integer seed_state;
 
-  // Half periods of the rings, and the supply and temperature they were worked out at
+  // Half periods of the rings, and the ring supply and temperature they were worked out at
   real    half[0:1];
   real    last_vdd, last_temp;
   logic   stale = 1'b1;
@@ -77,37 +73,61 @@ module codmon_model
     stale = 1'b1;
   endtask
 
-  // f = F (1 + K_V dV + K_T dT + K_VV dV^2 + K_TT dT^2 + K_VT dV dT)
+  // Supplies at which the rings have curves: the fit's range with a margin, and the
+  // thermometer mode's supply (P ring only)
+  localparam real V_FIT_MIN = 1.0, V_FIT_MAX = 1.4, V_THERM_BAND = 0.010;
+
+  // f = F (1 + K_V dV + K_T dT + K_VV dV^2 + K_TT dT^2 + K_VT dV dT), dV on the ring supply
   function automatic real shape(input integer c, input integer r);
     real dv, dt;
-    dv = vdd - V0;
+    dv = vdd_ring - V0;
     dt = temp - T0;
     return 1.0 + coef(c, r, K_V) * dv + coef(c, r, K_T) * dt + coef(c, r, K_VV) * dv * dv
            + coef(c, r, K_TT) * dt * dt + coef(c, r, K_VT) * dv * dt;
   endfunction
 
-  // Ring r's frequency in Hz now: the die's curve, rppd's shift and the mismatch draw
+  // Thermometer mode, corner c: code = L27 + S (T - 27 C) + K_MV (vdd_ring - THERM_VDD) in mV,
+  // and f = (code + 1) / THERM_WINDOW
+  function automatic real therm_hz(input integer c);
+    real code;
+    code = therm_coef(c, THERM_L27) + therm_coef(c, THERM_SLOPE) * (temp - T0)
+           + therm_coef(c, THERM_PER_MV) * 1.0e3 * (vdd_ring - THERM_VDD);
+    return (code + 1.0) / (THERM_WINDOW * 1.0e-9);
+  endfunction
+
+  // Ring r's frequency in Hz now: the die's curve, rppd's shift and the mismatch draw; 0 where
+  // the ring has no curve at this vdd_ring
+  logic [1:0] warned = 2'b00;
   function automatic real ring_hz(input integer r);
     real f, sigma, fixed;
+    logic therm_supply, fit_supply;
+    therm_supply = vdd_ring > THERM_VDD - V_THERM_BAND && vdd_ring < THERM_VDD + V_THERM_BAND;
+    fit_supply = vdd_ring >= V_FIT_MIN && vdd_ring <= V_FIT_MAX;
+    if (!fit_supply && !(therm_supply && r == P)) begin
+      if (!warned[r])
+        $display("codmon_model: %s ring has no curve at vdd_ring = %.3f V; it stops",
+                 (r == N) ? "N" : "P", vdd_ring);
+      warned[r] = 1'b1;
+      return 0.0;
+    end
     f = 0.0;
     sigma = 0.0;
     for (int c = 0; c < CORNERS; c++) begin
-      f += weight[c] * coef(c, r, F) * shape(c, r);
+      f += weight[c] * (fit_supply ? coef(c, r, F) * shape(c, r) : therm_hz(c));
       sigma += weight[c] * coef(c, r, SIGMA);
     end
     fixed = (r == N) ? F_N : F_P;
-    if (fixed >= 0.0) f = fixed * shape(corner_index(CORNER), r);
-    if (r == P && vdd > V_THERM - 0.005 && vdd < V_THERM + 0.005)
-      f = F_P_THERM * (1.0 + K_T_P_THERM * (temp - T0));
+    if (fixed >= 0.0 && fit_supply) f = fixed * shape(corner_index(CORNER), r);
+    // rppd and mismatch move the mode's ring by their share at 1.2 V
     return f * (1.0 + rppd_shift(r, sheet)) * (1.0 + sigma * ((r == N) ? z_n : z_p));
   endfunction
 
   // Half periods in ns, worked out again when the supply, temperature or die moves; 0 for a
   // dead ring
   function automatic real half_ns(input integer r);
-    if (stale || vdd != last_vdd || temp != last_temp) begin
+    if (stale || vdd_ring != last_vdd || temp != last_temp) begin
       for (int k = 0; k < 2; k++) half[k] = (ring_hz(k) > 0.0) ? 0.5e9 / ring_hz(k) : 0.0;
-      last_vdd = vdd;
+      last_vdd = vdd_ring;
       last_temp = temp;
       stale = 1'b0;
     end

@@ -11,7 +11,9 @@ package codmon_table;
   localparam integer N = 0, P = 1;
   localparam integer F = 0, K_V = 1, K_T = 2, K_VV = 3, K_TT = 4, K_VT = 5, SIGMA = 6;
   localparam integer TYP = 0, BCS = 1, WCS = 2;
-  localparam integer THERM_SLOPE = 0, THERM_R27 = 1;
+  localparam integer THERM_SLOPE = 0, THERM_R27 = 1, THERM_L27 = 2, THERM_PER_MV = 3;
+  localparam real    THERM_VDD = 0.85;
+  localparam real    THERM_WINDOW = 1280.0;
 
   function automatic integer corner_index(input string name);
     if (name == "tt") return TT;
@@ -135,20 +137,31 @@ package codmon_table;
     return 0.0;
   endfunction
 
-  // Thermometer mode, P ring on vdd_ring at 0.85 V, 64-cycle window: each corner's
-  // line, its slope (codes per C) and its residual at 27 C (codes)
+  // Thermometer mode, P ring on vdd_ring at THERM_VDD, window THERM_WINDOW (ns):
+  // each corner's best line in temperature, its slope (codes per C), its residual
+  // at 27 C (codes), the line's code at 27 C, and the code per mV of vdd_ring at 27 C
   function automatic real therm_coef(input integer c, input integer k);
-    case (c * 2 + k)
-      0: return 7.647600e-01;  // tt
-      1: return -2.313013e+00;  // tt
-      2: return 8.815940e-01;  // ss
-      3: return -1.511942e+00;  // ss
-      4: return 7.198090e-01;  // ff
-      5: return -7.414720e-01;  // ff
-      6: return 7.828520e-01;  // sf
-      7: return -2.605473e+00;  // sf
-      8: return 7.536890e-01;  // fs
-      9: return -2.074110e+00;  // fs
+    case (c * 4 + k)
+      0: return 7.647600e-01;  // tt slope
+      1: return -2.313013e+00;  // tt r27
+      2: return 5.870228e+02;  // tt line27
+      3: return 1.188706e+00;  // tt per_mv
+      4: return 8.815940e-01;  // ss slope
+      5: return -1.511942e+00;  // ss r27
+      6: return 4.510346e+02;  // ss line27
+      7: return 1.581706e+00;  // ss per_mv
+      8: return 7.198090e-01;  // ff slope
+      9: return -7.414720e-01;  // ff r27
+      10: return 7.062022e+02;  // ff line27
+      11: return 1.057750e+00;  // ff per_mv
+      12: return 7.828520e-01;  // sf slope
+      13: return -2.605473e+00;  // sf r27
+      14: return 6.297416e+02;  // sf line27
+      15: return 1.183585e+00;  // sf per_mv
+      16: return 7.536890e-01;  // fs slope
+      17: return -2.074110e+00;  // fs r27
+      18: return 5.427334e+02;  // fs line27
+      19: return 1.215503e+00;  // fs per_mv
       default: return 0.0;
     endcase
   endfunction

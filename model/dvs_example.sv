@@ -21,9 +21,9 @@ module dvs_example;
 
   codmon_ctrl ctrl (.clk_ref, .rst_n, .start, .sel, .test_mode(1'b0), .therm(1'b0), .q, .en_n,
                     .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm, .code, .code_sel, .valid, .done);
-  codmon_model #(.CORNER("sf"), .SEED(7)) monitor (.vdd(soc_vdd), .temp(die_temp), .en_n,
-                                                   .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm, .q,
-                                                   .test_out);
+  codmon_model #(.CORNER("sf"), .SEED(7)) monitor (.vdd(soc_vdd), .vdd_ring(soc_vdd),
+                                                   .temp(die_temp), .en_n, .en_p, .sel_o,
+                                                   .cnt_gate, .cnt_rst, .tm, .q, .test_out);
 
   // Read one ring's code; -1 when it is not valid or out of range
   task automatic read_code(input logic ring, output integer value);

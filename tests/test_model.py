@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import command  # noqa: E402
 import model  # noqa: E402
+import thermometer as th  # noqa: E402
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_table  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -154,8 +155,10 @@ def make_table(tmp_path, k_v=0.8, shifts=None):
                 "p": [0.5e9 * (0.9 if c == "ss" else 1.0), k_v, 0, 0, 0, 0, 0.0]}
             for c in model_table.CORNERS}
     shifts = shifts or {r: {"typ": 0.0, "bcs": 0.07, "wcs": -0.06} for r in "np"}
+    # mode lines: tt 600 codes at 27 C, the others 50 codes apart; 0.8 code/C, 1.2 code/mV
+    therm = {c: [0.8, -2.0, 600.0 + 50 * k, 1.2] for k, c in enumerate(model_table.CORNERS)}
     path = tmp_path / "table.sv"
-    path.write_text(model_table.table_text(sets, shifts, "a test"))
+    path.write_text(model_table.table_text(sets, shifts, "a test", therm, (0.85, 1280.0)))
     return str(path)
 
 
@@ -231,13 +234,22 @@ def test_stage_frequencies_read_apart_from_the_rings():
         model.ring_frequencies("f_n = 7.3e+08\nf_p = 7.0e+08\n", ("f_q0_n", "f_q0_p"))
 
 
-def test_model_thermometer_line(tmp_path):
-    # at 0.75 V the P ring follows the thermometer line: 347.5 MHz at 27 C, +0.2595 %/C
-    for temp in (27.0, 125.0):
-        code_p = model.model_run(tmp_path / str(temp), "tt", vdd=0.75, temp=temp,
-                                 table=make_table(tmp_path))["code_p"]
-        expected = 347.5e6 * (1 + 2.595e-3 * (temp - 27)) * 640e-9 - 1
-        assert abs(code_p - expected) <= 1
+def therm_codes(tmp_path, corner, table):
+    """{temperature: code} of the controller and model in thermometer mode (therm_tb)."""
+    sources = [table] + th.PLACE_SOURCES[1:]
+    defs = [f'-Ptherm_tb.CORNER="{corner}"', "-Ptherm_tb.CODE_N=465", "-Ptherm_tb.CODE_P=448"]
+    rc, stdout = command.icarus(tmp_path / corner, "therm_tb", sources, defs)
+    assert rc == 0, stdout
+    return th.die_figures(stdout)[2]
+
+
+def test_model_thermometer_lines(tmp_path):
+    # code = line27 + 0.8 (T - 27 C) in the 64-cycle window, each corner on its own line
+    table = make_table(tmp_path)
+    for corner, line27 in (("tt", 600.0), ("ss", 650.0), ("fs", 800.0)):
+        codes = therm_codes(tmp_path, corner, table)
+        for temp, code in codes.items():
+            assert abs(code - (line27 + 0.8 * (temp - 27))) <= 1, (corner, temp, code)
 
 
 # ---------------------------------------------------------------- table generator
@@ -288,15 +300,24 @@ def test_rppd_shifts_read_signed():
 
 
 def test_table_carries_the_thermometer_lines(tmp_path):
-    lines = {c: model_table.figures(f"slope = {0.7 + 0.01 * k}\nr27 = -{k}.5\n")
+    lines = {c: model_table.figures(f"slope = {0.7 + 0.01 * k}\nr27 = -{k}.5\n"
+                                    f"line27 = {600 + k}\nper_mv = 1.{k}\n"
+                                    "vdd_ring = 0.85\nwindow_ns = 1280.0\n")
              for k, c in enumerate(model_table.CORNERS)}
     therm = model_table.therm_lines(lines)
-    assert therm["ss"] == pytest.approx([0.71, -1.5])
+    assert therm["ss"] == pytest.approx([0.71, -1.5, 601, 1.1])
+    assert model_table.therm_mode(lines) == (0.85, 1280.0)
     text = model_table.table_text({c: {"n": [1e9, 0, 0, 0, 0, 0, 0], "p": [1e9, 0, 0, 0, 0, 0, 0]}
                                    for c in model_table.CORNERS},
                                   {r: {"typ": 0.0, "bcs": 0.0, "wcs": 0.0} for r in "np"},
-                                  "a test", therm)
-    assert "2: return 7.100000e-01;  // ss" in text and "3: return -1.500000e+00;  // ss" in text
+                                  "a test", therm, (0.85, 1280.0))
+    assert "4: return 7.100000e-01;  // ss slope" in text
+    assert "5: return -1.500000e+00;  // ss r27" in text
+    assert "6: return 6.010000e+02;  // ss line27" in text
+    assert "localparam real    THERM_VDD = 0.85;" in text
+    lines["sf"]["vdd_ring"] = ["0.9"]
+    with pytest.raises(model_table.TableError, match="one supply and window"):
+        model_table.therm_mode(lines)
     del lines["fs"]
     with pytest.raises(model_table.TableError, match="thermometer lines"):
         model_table.therm_lines(lines)

@@ -225,3 +225,113 @@ def test_sweep_records_a_failed_point(tmp_path, monkeypatch):
     assert th.main() == ["points = 4", "failed_points = 4"]
     rows = list(csv.DictReader(table.open()))
     assert len(rows) == 4 and all(r["failure"] == "ngspice failed" for r in rows)
+
+
+# ---------------------------------------------------------------- counted window
+
+def window(f=450e6, code=575, gate=(20e-9, 1300e-9), vdd=1.2, vdd_ring=0.85, step=20e-12,
+           gclk_rise=False):
+    """A counted run: the ring at f throughout, gclk passing it while the gate is open, the
+    counter's bits holding code."""
+    t = np.arange(0, 1310e-9, step)
+    phase = ((t - 1e-9) * f) % 1.0
+    ring = np.where((t > 1e-9) & (phase < 0.5), vdd_ring, 0.0)
+    inside = (t > gate[0]) & (t < gate[1])
+    gclk = np.where(inside & ((phase < 0.5) ^ gclk_rise), vdd, 0.0)
+    w = {"time": t, "ring": ring, "gclk": gclk,
+         "v(gate)": np.where(inside, vdd, 0.0)}
+    for k in range(12):
+        w[f"v(q{k})"] = np.full_like(t, vdd if (code >> k) & 1 else 0.0)
+    return w
+
+
+def test_counted_window_known_answer():
+    # 450 MHz over 1280 ns: 576 falling edges at gclk, so code 575
+    code, err, f = th.count_figures(window(), 1.2, 0.85)
+    assert (code, err) == (575, 0)
+    assert f == pytest.approx(450e6, rel=1e-3)
+    assert th.code(f) == pytest.approx(575, abs=1)
+
+
+def test_counted_window_lost_edge_either_way():
+    assert th.count_figures(window(code=574), 1.2, 0.85)[1] == 1
+    assert th.count_figures(window(code=577), 1.2, 0.85)[1] == 2
+    # 200 MHz at the counter: 256 falling edges against code + 1 = 576
+    assert th.count_figures(window(f=200e6), 1.2, 0.85)[1] == 320
+
+
+def test_counted_window_of_the_normal_length_fails():
+    with pytest.raises(MeasureError, match="not the mode's"):
+        th.count_figures(window(gate=(20e-9, 660e-9)), 1.2, 0.85)
+
+
+def test_counted_window_with_a_bit_between_levels_fails():
+    w = window()
+    w["v(q3)"] = np.full_like(w["time"], 0.6)
+    with pytest.raises(MeasureError, match="neither 0 nor 1"):
+        th.count_figures(w, 1.2, 0.85)
+
+
+def test_counted_window_without_a_gate_fails():
+    w = window()
+    w["v(gate)"] = np.zeros_like(w["time"])
+    with pytest.raises(MeasureError, match="0 gate pulses"):
+        th.count_figures(w, 1.2, 0.85)
+
+
+def test_counted_post_reads_the_window(tmp_path):
+    w = window()
+    names = ["ring", "gclk", "v(gate)"] + [f"v(q{k})" for k in range(12)]
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, np.column_stack([w["time"]] + [w[n] for n in names]),
+               header=" ".join(["time"] + names), comments="")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
+    out = subprocess.run([sys.executable, "benches/therm_count_post.py"], cwd=ROOT, env=env,
+                         capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    assert "count_code = 575" in out.stdout and "count_err = 0" in out.stdout
+    path.write_text("time ring\n0 0\n")
+    out = subprocess.run([sys.executable, "benches/therm_count_post.py"], cwd=ROOT, env=env,
+                         capture_output=True, text=True)
+    assert out.returncode != 0 and "count_err" not in out.stdout
+
+
+# ---------------------------------------------------------------- die line and model codes
+
+DIE = "slope = 0.781000\nr27 = -2.250000\nmodel_code -40 577\nmodel_code 0 605\n" \
+      "model_code 27 625\nmodel_code 85 671\nmodel_code 125 706\n"
+
+
+def test_die_figures_known_answer():
+    slope, r27, codes = th.die_figures(DIE)
+    assert (slope, r27) == (0.781, -2.25)
+    assert codes == {-40: 577, 0: 605, 27: 625, 85: 671, 125: 706}
+
+
+def test_die_figures_missing_or_repeated_fail():
+    with pytest.raises(MeasureError, match="slope"):
+        th.die_figures(DIE.replace("slope", "slop"))
+    with pytest.raises(MeasureError, match="two model codes"):
+        th.die_figures(DIE + "model_code 27 625\n")
+    with pytest.raises(MeasureError, match="not positive"):
+        th.die_figures(DIE.replace("0.781000", "-0.781000"))
+
+
+def test_model_error_known_answer_and_worst_either_end():
+    codes = [500.0, 520.0, 540.0, 580.0, 600.0]
+    model = dict(zip(TEMPS, [505, 520, 540, 580, 600]))
+    assert th.model_error_pct(codes, model) == pytest.approx(1.0)
+    model = dict(zip(TEMPS, [500, 520, 540, 580, 594]))
+    assert th.model_error_pct(codes, model) == pytest.approx(1.0)
+    del model[85]
+    with pytest.raises(MeasureError, match="model codes at"):
+        th.model_error_pct(codes, model)
+
+
+def test_code_per_mv_known_answer_and_order():
+    # 24 codes over 20 mV
+    assert th.code_per_mv(571.0, 595.0) == pytest.approx(1.2)
+    with pytest.raises(MeasureError, match="not above"):
+        th.code_per_mv(595.0, 571.0)
+    with pytest.raises(MeasureError, match="not above"):
+        th.code_per_mv(float("nan"), 595.0)

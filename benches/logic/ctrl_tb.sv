@@ -30,27 +30,27 @@ module ctrl_tb;
   logic        test_out_live, test_out_odd, test_out_limit, test_out_slow, test_out_fast;
 
   codmon_model live (
-      .vdd, .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
+      .vdd, .vdd_ring(vdd), .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
       .q(q_live), .test_out(test_out_live)
   );
 
   codmon_model #(.F_N(0.0), .F_P(7.0e9)) odd (
-      .vdd, .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
+      .vdd, .vdd_ring(vdd), .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
       .q(q_odd), .test_out(test_out_odd)
   );
 
   codmon_model #(.F_N(2.3e9), .F_P(2.8e8)) limit (
-      .vdd, .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
+      .vdd, .vdd_ring(vdd), .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
       .q(q_limit), .test_out(test_out_limit)
   );
 
   codmon_model #(.F_P(2.0e8)) slow (
-      .vdd, .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
+      .vdd, .vdd_ring(vdd), .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
       .q(q_slow), .test_out(test_out_slow)
   );
 
   codmon_model #(.F_P(7.0e8)) fast (
-      .vdd, .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
+      .vdd, .vdd_ring(vdd), .temp, .en_n, .en_p, .sel_o, .cnt_gate, .cnt_rst, .tm,
       .q(q_fast), .test_out(test_out_fast)
   );
 

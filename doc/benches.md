@@ -44,17 +44,17 @@ the clock gate's output, so the counter's first stage stands there as its clock 
 conversion bench, and the model bench's ring runs keep the first flip-flop, whose toggle rate
 the model bench compares with the model's. The supply is ideal, so the rings do not interact.
 
-The window follows the controller's SETUP, COUNT and STOP, with the rings' idle time cut short.
-The rings are on and preset for one reference cycle, because start-up is under 5 ns at every
-corner.
+The window follows the controller's SETUP and COUNT, with the rings' idle time cut short.
+The rings are on for about one reference cycle before the gate opens, because start-up is
+under 5 ns at every corner, and the run ends once the last pulse through the clock gate has
+fallen.
 
 | time | event |
 |---|---|
-| 10 ns | both rings on |
-| 50 ns | gate opens |
-| 690 ns | gate closes (640 ns, 32 cycles) |
-| 710 ns | rings off, one cycle after the gate closes |
-| 720 ns | end of the run |
+| 1 ns | both rings on |
+| 20 ns | gate opens |
+| 660 ns | gate closes (640 ns, 32 cycles) |
+| 666 ns | end of the run |
 
 The N path's gclk falls once as the ring starts, before the gate opens. Its idle tap rests high,
 so the clock gate's latch closes with whatever state the operating point gave it. The bench
@@ -322,6 +322,26 @@ simulated. The thermometer bench (benches/thermometer.py) runs the P ring on vdd
 through its level shifter, selector and first counter stage on the corner's vdd, at five
 temperatures, and reads each code in the mode's 64-cycle window from the ring's frequency. One
 more run of benches/model_ring.sp at the corner's own supply and temperature gives the die's
-codes in the normal window, which benches/therm_tb.sv places in Icarus to give the die's line. With THERMOMETER_TABLE set it sweeps the supplies and temperatures that it is
-given, and THERMOMETER_RING = n runs the N ring through the selector in place of the P ring
-(doc/thermometer.md).
+codes in the normal window, which benches/therm_tb.sv places in Icarus to give the die's line.
+Two more runs at 27 C, 10 mV either side of 0.85 V, give the code per mV. benches/therm_tb.sv
+then runs the controller in thermometer mode around the committed table's model at the corner,
+and the bench compares the model's codes with the transistors' at the five temperatures
+(thermometer_model_agreement). With THERMOMETER_TABLE set it sweeps the supplies and
+temperatures that it is given, and THERMOMETER_RING = n runs the N ring through the selector
+in place of the P ring (doc/thermometer.md).
+
+## therm_count
+
+The mode's window counted by the whole macro (benches/therm_count.sp,
+benches/therm_count_post.py): codmon_ana with vdd_ring at 0.85 V and vdd at the corner's
+supply, the P ring alone (en_p high, sel_o high), the counter preset until 5 ns and the gate
+open for 1280 ns from 20 ns, as the controller drives these pins in the mode. Each q pin carries
+a kit cell's input, 2.3 fF. The post script reads the counter 8 ns after the gate closes and
+prints count_err, |code + 1 - falling edges at gclk| (DR5), and count_tie, the distance of the
+code from f x 1280 ns - 1 with f the ring's frequency over the gate in the same run, which is
+how the thermometer bench reads its codes. The run takes a 50 ps maximum step, as the
+conversion bench does, so its ring runs about 0.2 % slower than in the thermometer bench's
+20 ps runs (code 583 against 584.7 at tt); count_tie compares the code with this run's own
+ring. It runs at tt only, where 27 C is the trim temperature: the run costs about 5 CPU
+minutes, and every other corner and temperature is read from frequency, with the level
+shifter, selector, clock gate and first stage checked edge by edge (chain_err_pct).

@@ -233,8 +233,16 @@ tt's first eight samples (0.88 for N, 2.10 for P), so every corner carries the 3
 rppd at bcs and wcs shifts the rings by +8.03 % and -6.81 % (N) and +7.70 % and -6.60 % (P) at
 tt (rppd bench).
 
-The model keeps the thermometer line of the previous release at vdd = V_THERM (0.75 V): there
-the P ring follows 347.5 MHz at 27 C and +0.2595 % per C, the tt line at every corner.
+The model's rings run on its input vdd_ring, tied to vdd in normal operation. With vdd_ring
+within 10 mV of the thermometer mode's supply (THERM_VDD, 0.85 V) the P ring follows each
+corner's line from the thermometer bench, blended with the die's weights:
+
+    code = L_27 + s (T - 27 C) + k_mV (vdd_ring - 0.85 V) / 1 mV,   f = (code + 1) / 1280 ns
+
+L_27 is the code of the corner's best line at 27 C, s its slope and k_mV its code per mV at
+27 C; rppd and mismatch move the ring by their share at 1.2 V. The line leaves out the bow of
+the code about it (up to 3.8 C, doc/thermometer.md). At any other vdd_ring below 1.0 V or
+above 1.4 V a ring has no curve in the model: it stops, and the model says so once.
 
 ## Die placement
 
