@@ -15,7 +15,8 @@ V0, T0 = 1.2, 27.0
 # DVS region)
 GRID = [(v, t) for v in (1.08, 1.2, 1.32) for t in (-40, 27, 125)]
 CHECKS = [(1.14, 85), (1.26, -7)]
-# Mismatch samples: 30 at tt, 8 elsewhere (scaled to tt's 30 in the model's table)
+# Mismatch samples: 30 at tt, 8 elsewhere (scaled to tt's 30 in the model's table). They feed
+# only the model table, so they run when MODEL_MISMATCH = 1 (make model-table); no row reads them.
 SAMPLES = {"tt": 30}
 SAMPLES_ELSEWHERE = 8
 COEFS = ["f", "k_v", "k_t", "k_vv", "k_tt", "k_vt"]
@@ -111,6 +112,10 @@ def model_run(folder, corner, vdd=V0, temp=T0, seed=0, table=TABLE, rppd="typ"):
 
 
 def main():
+    flag = os.environ.get("MODEL_MISMATCH", "0")
+    if flag not in ("0", "1"):
+        raise MeasureError(f"MODEL_MISMATCH is '{flag}', neither 0 nor 1")
+    mismatch = flag == "1"
     header, netlist = command.corner_files()
     top = command.top_folder()
     corner = os.environ.get("SIGNOFF_PROCESS", "")
@@ -138,9 +143,10 @@ def main():
         else:
             checks.append((v, t, f))
 
-    # Mismatch samples at 1.2 V, 27 C
+    # Mismatch samples at 1.2 V, 27 C, for the table
     samples = {"n": [], "p": []}
-    for seed in range(1, SAMPLES.get(corner, SAMPLES_ELSEWHERE) + 1):
+    count = SAMPLES.get(corner, SAMPLES_ELSEWHERE) if mismatch else 0
+    for seed in range(1, count + 1):
         text = command.deck(command.mismatch(command.at(header, V0, T0), seed), netlist,
                             "benches/model_ring.sp", f"model mismatch sample {seed}")
         f = ring_run(f"sample_{seed}", text)
@@ -152,7 +158,8 @@ def main():
     for ring in "np":
         coef = fit(points[ring])
         lines += [f"{name}_{ring} = {value:.9e}" for name, value in zip(COEFS, coef)]
-        lines.append(f"sigma_{ring}_pct = {100 * sigma_rel(samples[ring]):.5f}")
+        if samples[ring]:
+            lines.append(f"sigma_{ring}_pct = {100 * sigma_rel(samples[ring]):.5f}")
         if len(samples[ring]) > SAMPLES_ELSEWHERE:
             lines.append(f"sigma8_{ring}_pct = "
                          f"{100 * sigma_rel(samples[ring][:SAMPLES_ELSEWHERE]):.5f}")

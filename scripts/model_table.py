@@ -4,6 +4,7 @@ import argparse
 import glob
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -156,11 +157,13 @@ def table_text(sets, shifts, source, therm=None, mode=(0.0, 0.0)):
 
 
 def sim(bench, corner, out):
-    """One signoff sim run of a bench at a corner; the bench's own output folder."""
+    """One signoff sim run of a bench at a corner, the model bench with its mismatch samples;
+    the bench's own output folder, its log beside it."""
     print(f"model_table: {bench} at {corner}", file=sys.stderr, flush=True)
     run = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out],
-                         cwd=ROOT, capture_output=True, text=True)
-    with open(os.path.join(out, "sim.log"), "w") as f:
+                         cwd=ROOT, capture_output=True, text=True,
+                         env=dict(os.environ, MODEL_MISMATCH="1"))
+    with open(f"{out}.log", "w") as f:
         f.write(run.stdout + run.stderr)
     return out
 
@@ -185,7 +188,7 @@ def main():
     outs = [os.path.join(args.build, f"{bench}_{corner}") for bench, corner in runs]
     if not args.reuse:
         for out in outs:
-            os.makedirs(out, exist_ok=True)
+            shutil.rmtree(out, ignore_errors=True)
         with ThreadPoolExecutor(len(runs)) as pool:
             list(pool.map(lambda r: sim(r[0][0], r[0][1], r[1]), zip(runs, outs)))
     try:

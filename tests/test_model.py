@@ -1,5 +1,6 @@
 """Tests of the model bench's fit and error arithmetic, its header edits, and the model in Icarus."""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -321,3 +322,21 @@ def test_table_carries_the_thermometer_lines(tmp_path):
     del lines["fs"]
     with pytest.raises(model_table.TableError, match="thermometer lines"):
         model_table.therm_lines(lines)
+
+
+def test_garbled_mismatch_switch_fails(monkeypatch):
+    monkeypatch.setenv("MODEL_MISMATCH", "yes")
+    with pytest.raises(MeasureError, match="MODEL_MISMATCH"):
+        model.main()
+
+
+def test_table_generator_runs_the_model_bench_with_its_samples(tmp_path, monkeypatch):
+    seen = {}
+
+    def run(cmd, **kw):
+        seen.update(cmd=cmd, env=kw.get("env", {}))
+        return subprocess.CompletedProcess(cmd, 0, "", "")
+    monkeypatch.setattr(model_table.subprocess, "run", run)
+    model_table.sim("model", "tt", str(tmp_path / "model_tt"))
+    assert seen["env"].get("MODEL_MISMATCH") == "1"
+    assert seen["cmd"][:4] == ["signoff", "sim", model_table.CONFIG, "model"]

@@ -307,9 +307,10 @@ few ns of rst_n falling.
 The rppd, thermometer and model benches are Python commands that build their own decks from
 signoff's corner files (benches/command.py). The model bench (benches/model.py) runs
 benches/model_ring.sp, 30 ns of both rings with their loads, on a 3 x 3 grid of supply and
-temperature, at two check points off the grid and for the mismatch samples (30 at tt, eight
-elsewhere). It fits each ring and writes the fit to fit.txt in its folder before it compares
-anything, so that `make model-table` can read it. It then runs the controller around the
+temperature and at two check points off the grid, and, with MODEL_MISMATCH = 1 (set by `make
+model-table`), for the mismatch samples (30 at tt, eight elsewhere), which feed only the
+table's SIGMA; no row reads them, so CI runs none. It fits each ring and writes the fit to
+fit.txt in its folder before it compares anything, so that `make model-table` can read it. It then runs the controller around the
 committed table's model in Icarus (benches/model_tb.sv) at the corner's own supply and
 temperature and at the check points, and compares the codes with the code deck on transistors
 and the frequencies with the check points' ring runs. Its use is in doc/datasheet.md. The

@@ -43,6 +43,8 @@ only the options and the step changed.
 | code | both windows at once, each ring through its own copy of the selector, clock gate and first flip-flop (720 ns instead of 1420 ns) | 246 s, codes 471/432, f 735.627/675.507 MHz | 185 s, the same codes and frequencies (tt, both decks side by side on the loaded machine, on the cells of 7d80875's run); alone the new deck took 186 s at tt, against 167 to 186 s for the old one, so it saves no time on a quiet machine |
 | rppd | ring frequencies from 30 ns runs instead of three code runs | three code runs (about 9 core-minutes) | three 30 ns runs (under a minute) |
 | code, model | 20 ps maximum step with looser Newton tolerances (reltol 5e-3, vntol 1e-4, abstol 1e-10), on the extracted pair; the model's ring runs take the same step | 184 s at tt (15 ps) | 135 s at tt; the tolerances alone (15 ps) gave 168 s with every frequency within 1e-5 of the 15 ps run |
+| model | mismatch samples only with MODEL_MISMATCH = 1 (`make model-table`), since they feed only the table's SIGMA and no row reads them | 62 runs of 30 ns, about 9 CPU-minutes in a CI run, and 8 more in the first-stage fault | none; `signoff sim signoff/codmon.toml model --corner sf` took 151 s (2026-12-25), model_agreement 0.045 % |
+| code, model | rings on at 1 ns, gate from 20 to 660 ns, end at 666 ns (instead of 10, 50 to 690 and 720 ns), so the run holds the window and little else | 95.4 s, codes 465/448, f 727.5995/700.7568 MHz | 86.2 s, codes 464/447, f 727.60/700.76 MHz (tt, 27 C, both decks side by side, 2026-12-25): the frequencies are the same and each code moves by at most one count with the window's phase; the 30 mismatch samples at tt span 459 to 470 for N in both decks |
 
 The code bench's reference is the same bench at a 5 ps step with gear integration: code_n 505,
 code_p 450, f_n 788.65 MHz, f_p 705.17 MHz at tt, 27 C, 1.2 V, and code_n 538, code_p 489,

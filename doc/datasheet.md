@@ -227,7 +227,8 @@ The temperature terms (K_T, K_TT, K_VT) are in the table file. The frequency com
 the grid were 0.001 to 0.10 % at 1.14 V, 85 C. The fit's worst residual on its own grid is
 0.23 %.
 
-The mismatch sigma comes from 30 fixed-seed samples at tt and eight at each other corner. Each
+The mismatch sigma comes from 30 fixed-seed samples at tt and eight at each other corner, run
+by `make model-table` (CI's model bench runs none, because no row reads them). Each
 other corner's eight-sample sigma is scaled by the ratio of tt's 30-sample sigma to the sigma of
 tt's first eight samples (0.88 for N, 2.10 for P), so every corner carries the 30-sample spread.
 rppd at bcs and wcs shifts the rings by +8.03 % and -6.81 % (N) and +7.70 % and -6.60 % (P) at
