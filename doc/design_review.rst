@@ -285,9 +285,14 @@ budget; low is a hazard outside any row.
      - high
      - vdd_ring at 0.85 V, where the P ring's tap switches at every corner, and the die's
        slope from its placement (R14). The supply the mode needs is stated (0.34 mV with a
-       line). The code is still read from the ring's frequency, not counted in the window.
-     - project rows thermometer_lin_err and thermometer_code_range (every corner);
-       signoff/pending thermometer_counted_window
+       line). The whole macro counts the 1280 ns window at tt, 27 C, the trim point; every
+       other corner and temperature is read from the ring's frequency, with each edge of the
+       chain checked. The model carries each corner's line at 0.85 V and its code per mV on
+       its own vdd_ring input.
+     - project rows thermometer_lin_err, thermometer_code_range and
+       thermometer_model_agreement (every corner), thermometer_count_err and
+       thermometer_count_tie (bench therm_count, tt); tests/test_model.py
+       (test_model_thermometer_lines)
    * - R13
      - Thermometer codes fell under the firmware's floor and the watchdog's range.
      - medium
@@ -315,10 +320,12 @@ budget; low is a hazard outside any row.
      - The planned model, placement and thermometer runs would take CI from 224.5 to about
        335 core-minutes.
      - high
-     - 30 mismatch samples at tt only and eight elsewhere scaled to them; the first-stage
-       fault aimed at model_agreement_sf, one corner; the placement check in one Icarus run
-       with the model's half periods worked out only when the supply, temperature or die
-       moves.
+     - 30 mismatch samples at tt only and eight elsewhere scaled to them, run only by `make
+       model-table` because no row reads them; the first-stage fault aimed at
+       model_agreement_sf, one corner; the placement check in one Icarus run with the model's
+       half periods worked out only when the supply, temperature or die moves; the
+       thermometer counted in its window at the trim point only; the code bench's run cut to
+       its window. The clean-clone run of e0191b1 took 195 CPU-minutes.
      - per-bench times of the clean-clone CI run (doc/ci.md); signoff/pending ci_budget
    * - R20
      - Joined rails would contradict the thermometer's own supply.

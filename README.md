@@ -62,29 +62,29 @@ the CI job (doc/ci.md). The other make targets and the scripts are listed in doc
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit ddb1bf0
-(2026-12-25, 8 cores, 29.7 minutes, 203 CPU-minutes): `make check` ran the 252 tests, the layout
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit e0191b1
+(2026-12-25, 8 cores, 31.8 minutes, 195 CPU-minutes): `make check` ran the 264 tests, the layout
 rule script, `signoff run` on signoff/ro_pair.toml (**SIGNOFF PASS**) and on signoff/codmon.toml
 (**SIGNOFF PASS**). Every row of the specification and every project row was met, and the four
 planted faults were caught. signoff/pending still lists the parts not built (the counter core's
-layout and the macro, the thermometer's counted window and its model lines) and the
-architecture's budgets not yet met. The ring pair ran from its extracted layout in every bench,
+layout and the macro) and the architecture's budgets not yet met. The ring pair ran from its extracted layout in every bench,
 and the level shifters, selector, counter, clock gate and test-pin driver from their schematics.
 signoff's status column says "on the schematic" for every row of codmon.toml although the rings
 ran extracted.
 
 | figure | limit | result |
 |---|---|---|
-| selectivity_n, selectivity_p (from codes) | at least 3 | 4.91, 3.50 |
-| resolution_n, resolution_p | at least 4 sigma | 6.74, 10.49 |
-| smallest separation, N and P | at least 3 % | 3.96 %, 4.76 % |
-| N code sigma/mean under mismatch (stretch) | at most 1.5 % | 0.65 % |
+| selectivity_n, selectivity_p (from codes) | at least 3 | 4.91, 3.71 |
+| resolution_n, resolution_p | at least 4 sigma | 6.98, 11.14 |
+| smallest separation, N and P | at least 3 % | 4.19 %, 4.75 % |
+| N code sigma/mean under mismatch (stretch) | at most 1.5 % | 0.62 % |
 | conversion error, code range | at most 1 %; 200 to 3500 | 0.195 %; 341 to 516 |
 | active power (transistors), power-down current | 600 uW, 5 uA | 386.4 uW, 1.51 uA |
 | test mode, start-up | 0.5 %, 100 ns | 0.010 %, 4.76 ns |
-| model against transistors (tt, ss, ff; sf and fs in project rows) | at most 2 % | 0.292 % (ss); 0.213 %, 0.235 % |
+| model against transistors (tt, ss, ff; sf and fs in project rows) | at most 2 % | 0.280 % (ss); 0.045 %, 0.235 % |
 | placement: slow end faster than the die; worst speed and skew error (project rows) | 0; 14.5 %; 3.8 % | 0 of 55080; 13.80 %; 3.42 % |
 | thermometer on vdd_ring at 0.85 V: error after the trim; code range (project rows) | 5 C; at least 82.5 | 3.76 C (sf); 118.1 (ff) |
+| thermometer: model against transistors; counted window at tt, 27 C: count_err, code against f x 1280 ns - 1 (project rows) | 2 %; 0; 1 count | 0.63 % (tt); 0; 0.35 |
 | logic bench failures, unknown bits after reset | 0, 0 | 0, 0 |
 | flow: violations, setup slack, hold slack | 0, at least 0, at least 0 | 0, 1.781 ns, 0.041 ns |
 | ring frequency at tt, N and P (project rows) | 0.7 to 0.9 GHz | 0.728, 0.701 GHz |

@@ -113,40 +113,43 @@ The whole-circuit benches were not run at sf and fs with the levers.
 
 ## Times of the clean-clone run
 
-The clean-clone run of ddb1bf0 (2026-12-25, the extracted pair with its level shifters, the
-code bench with the counter's first stage as its clock input) took 29.7 minutes on 8 cores and
-203.1 CPU-minutes in all (`/usr/bin/time -v bash .ci/run`: 202.0 user, 1.1 system), with
-nothing else on the machine; both configurations ended SIGNOFF PASS. signoff ran twelve
-simulations at once, so each ran slower than alone. Wall seconds of each run, from the first
-to the last file that it wrote (the controller's symbolic link not counted):
+The clean-clone run of e0191b1 (2026-12-25, the extracted pair with its level shifters, the
+thermometer's counted window at tt, the model bench without mismatch samples) took 31.8 minutes
+on 8 cores and 195.1 CPU-minutes in all (`/usr/bin/time -v bash .ci/run`: 194.1 user, 1.0
+system), with nothing else on the machine; both configurations ended SIGNOFF PASS. signoff ran
+twelve simulations at once, so each ran slower than alone. Wall seconds of each run, from the
+first to the last file that it wrote (the controller's symbolic link not counted):
 
 | bench | runs | least (s) | median (s) | most (s) | sum (min) |
 |---|---|---|---|---|---|
-| code | 45 | 110 | 134 | 167 | 100.4 |
-| conversion | 5 | 731 | 869 | 911 | 70.9 |
-| testmode | 5 | 699 | 798 | 858 | 66.0 |
-| model | 5 | 249 | 306 | 575 | 28.4 |
-| flow | 1 | 333 | 333 | 333 | 5.6 |
-| thermometer | 5 | 47 | 55 | 58 | 4.4 |
-| place | 1 | 235 | 235 | 235 | 3.9 |
-| powerdown | 1 | 163 | 163 | 163 | 2.7 |
-| startup | 5 | 21 | 23 | 25 | 1.9 |
+| code | 45 | 111 | 128 | 180 | 98.4 |
+| conversion | 5 | 706 | 834 | 906 | 68.8 |
+| testmode | 5 | 633 | 759 | 776 | 61.5 |
+| model | 5 | 197 | 225 | 239 | 18.4 |
+| flow | 1 | 388 | 388 | 388 | 6.5 |
+| thermometer | 5 | 65 | 69 | 80 | 5.9 |
+| therm_count | 1 | 356 | 356 | 356 | 5.9 |
+| place | 1 | 247 | 247 | 247 | 4.1 |
+| powerdown | 1 | 164 | 164 | 164 | 2.7 |
+| startup | 5 | 18 | 24 | 26 | 1.9 |
 | rppd | 1 | 31 | 31 | 31 | 0.5 |
-| logic | 1 | 5 | 5 | 5 | 0.1 |
+| logic | 1 | 6 | 6 | 6 | 0.1 |
 
-ro_pair.toml took about a minute and the four faults of codmon.toml 197 s. The wall sums come
-to 285 minutes against 203 CPU-minutes, because twelve runs shared eight cores. An earlier
-clean-clone run of e6f5f03, before the code bench's first stage became its clock input and with
-other simulations on the machine, took 63.8 minutes and 293 CPU-minutes; the run of 6fb3a23
-took 30.7 minutes and 221 CPU-minutes.
+ro_pair.toml took about a minute and the four faults of codmon.toml 181 s. The wall sums come
+to 275 minutes against 195 CPU-minutes, because twelve runs shared eight cores. The run of
+a122220 just before it, with the model bench's 62 mismatch samples still in, took 34.0 minutes
+and 213.8 CPU-minutes; the run of ddb1bf0, before the counted window and the code bench's
+shorter run, took 29.7 minutes and 203.1 CPU-minutes. Alone on the machine a 30 ns ring run
+took 5.8 s and then 7.0 s, and eight copies at once 9.0 s each, so CPU figures of whole runs
+differ by a few percent from run to run.
 
 ## Estimate
 
-The 203 CPU-minutes of the run of ddb1bf0 are inside the 210 that CI is held to, and over the
+The 195 CPU-minutes of the run of e0191b1 are inside the 210 that CI is held to, and over the
 150 core-minutes that the architecture budgets. By the wall sums, the code bench takes about
-70 of them (45 runs, 30 of them mismatch samples), conversion and test mode about 95, the model
-bench with its fault about 22, and the placement check with its fault about 6. On 2 cores,
+70 of them (45 runs, 30 of them mismatch samples), conversion and test mode about 92, the model
+bench with its fault about 14, and the placement check with its fault about 6. On 2 cores,
 with the 12 % less CPU that the earlier 2-core run showed (200.4 against 224.5 CPU-minutes),
-the run would take about 203 x 0.89 / 2 = 90 minutes of simulation, and the build, the tests
+the run would take about 195 x 0.89 / 2 = 87 minutes of simulation, and the build, the tests
 and the serial tail of the last whole-circuit run add a few minutes, inside CI's 120. The
 budget of 150 stays on signoff/pending (ci_budget).

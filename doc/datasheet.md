@@ -70,10 +70,10 @@ The codes are raw, with no trim.
 ## Source of the figures
 
 Every figure on this page comes from one run of `bash .ci/run` on a clean clone of commit
-ddb1bf0 (2026-12-25, 8 cores, 29.7 minutes), unless a row names another run. In that run
+e0191b1 (2026-12-25, 8 cores, 31.8 minutes), unless a row names another run. In that run
 signoff/ro_pair.toml and signoff/codmon.toml both ended SIGNOFF PASS: every row of the
-specification and every project row was met. The corner-map plots are from the run of 6fb3a23,
-before the level shifters, whose codes differ from the table's by at most one count. The ring pair is simulated from its extracted layout in every bench (P
+specification and every project row was met. The plots of the corner map and of code against
+supply are from the same run. The ring pair is simulated from its extracted layout in every bench (P
 strips 38 um, N pull-downs 0.4 um wide); the selector, clock gate, counter and test-pin driver
 from their schematics, with the controller's RTL co-simulated in Icarus. signoff labels the
 codmon.toml figures "on the schematic" although the pair is extracted.
@@ -85,26 +85,31 @@ shifter, selector and clock gate, with the first counter stage as its clock inpu
 
 | corner | N, -40 C | N, 27 C | N, 125 C | P, -40 C | P, 27 C | P, 125 C |
 |---|---|---|---|---|---|---|
-| tt | 454 | 465 | 470 | 441 | 448 | 458 |
-| ss | 415 | 427 | 435 | 397 | 403 | 417 |
-| ff | 489 | 498 | 499 | 483 | 488 | 498 |
-| sf | 436 | 444 | 448 | 464 | 470 | 483 |
-| fs | 475 | 487 | 491 | 420 | 425 | 435 |
+| tt | 454 | 464 | 469 | 442 | 447 | 458 |
+| ss | 416 | 427 | 435 | 397 | 404 | 416 |
+| ff | 490 | 498 | 498 | 483 | 488 | 498 |
+| sf | 435 | 444 | 448 | 463 | 471 | 482 |
+| fs | 475 | 487 | 492 | 420 | 425 | 435 |
 
 ![Corner map at -40 C](datasheet_map_m40.png) ![Corner map at 27 C](datasheet_map_27.png)
 ![Corner map at 125 C](datasheet_map_125.png)
 
-The grey cloud at 27 C is the 30 fixed-seed mismatch samples at tt: the N code is 464.5 with a
-sigma of 3.04 (0.65 %), and the P code 447.9 with a sigma of 2.11 (0.47 %). The plots are made
+The grey cloud at 27 C is the 30 fixed-seed mismatch samples at tt: the N code is 464.0 with a
+sigma of 2.86 (0.62 %), and the P code 447.3 with a sigma of 2.01 (0.45 %). The plots are made
 by `python3 scripts/datasheet_plots.py RUN doc` from the run's build/signoff/codmon folder.
 
 | goal | limit | figure |
 |---|---|---|
-| selectivity_n, selectivity_p (from codes) | at least 3 | 4.91, 3.50 |
+| selectivity_n, selectivity_p (from codes) | at least 3 | 4.91, 3.71 |
 | selectivity from ring frequencies, N and P | at least 3 | 4.51, 3.53 |
-| resolution_n, resolution_p | at least 4 sigma | 6.74, 10.49 |
-| separation N at -40, 27, 125 C | at least 3 % | 3.96, 4.52, 4.47 % |
-| separation P at -40, 27, 125 C | at least 3 % | 4.76, 4.91, 5.02 % |
+| resolution_n, resolution_p | at least 4 sigma | 6.98, 11.14 |
+| separation N at -40, 27, 125 C | at least 3 % | 4.19, 4.31, 4.48 % |
+| separation P at -40, 27, 125 C | at least 3 % | 4.75, 4.92, 5.02 % |
+
+The codes move by one count with the window's phase against the ring (the code bench's window
+opens 19 ns after the rings start), so the figures from codes move with them: selectivity_p
+read 3.50 and the smallest N separation 3.96 % in the run of ddb1bf0, on the same ring
+frequencies.
 
 rppd at its best and worst sheet resistance moves the codes by 6.6 to 8.0 % at tt (rppd bench,
 from ring frequencies; reported, not gated). That is more than the smallest separation, so a
@@ -117,15 +122,15 @@ from its extracted layout, with the rest of the macro on its schematics.
 
 | row | limit | worst figure | margin | where | from |
 |---|---|---|---|---|---|
-| function_tt, \|f_osc - f_code\|/f_osc | at most 1 % | 0.103 % | 0.897 % | tt | extracted, whole circuit |
+| function_tt, \|f_osc - f_code\|/f_osc | at most 1 % | 0.115 % | 0.885 % | tt | extracted, whole circuit |
 | conv_code | 200 to 3500 | 341 to 516 | 141 | ss, ff | extracted, whole circuit |
 | conv_error | at most 1 % | 0.195 % | 0.805 % | ss | extracted, whole circuit |
 | active_power | at most 600 uW | 386.4 uW | 213.6 uW | tt | extracted, whole circuit (controller not included) |
 | powerdown_current | at most 5 uA | 1.51 uA | 3.49 uA | ff | extracted, whole circuit |
 | test_mode | at most 0.5 % | 0.010 % | 0.490 % | fs | extracted, whole circuit |
 | startup | at most 100 ns | 4.76 ns | 95.2 ns | ss | extracted pair with its loads |
-| model_agreement | at most 2 % | 0.292 % | 1.71 % | ss | model table against the extracted pair: codes at the corner's own supply and temperature, frequencies at 1.14 V, 85 C and 1.26 V, -7 C |
-| model_agreement_sf, model_agreement_fs | at most 2 % | 0.213 %, 0.235 % | 1.79 %, 1.77 % | sf, fs | the same |
+| model_agreement | at most 2 % | 0.280 % | 1.72 % | ss | model table against the extracted pair: codes at the corner's own supply and temperature, frequencies at 1.14 V, 85 C and 1.26 V, -7 C |
+| model_agreement_sf, model_agreement_fs | at most 2 % | 0.045 %, 0.235 % | 1.96 %, 1.77 % | sf, fs | the same |
 | place_fast | 0 placements | 0 | | | placement check in Icarus, 55080 placements |
 | place_speed_err | at most 14.5 % | 13.803 % | 0.70 % | ff die, 1.32 V, 125 C, rppd bcs | the same |
 | place_skew_err | at most 3.8 % | 3.423 % | 0.38 % | | the same |
@@ -134,13 +139,16 @@ from its extracted layout, with the rest of the macro on its schematics.
 | flow_violations | 0 | 0 | | | routed netlist (ORFS) |
 | flow_setup_slack | at least 0 ns | 1.781 ns | 1.781 ns | slow corner | routed netlist, 5 % derate |
 | flow_hold_slack | at least 0 ns | 0.041 ns | 0.041 ns | fast corner | routed netlist, 5 % derate |
-| code_n_cv (stretch) | at most 1.5 % | 0.65 % | 0.85 % | tt | extracted |
+| code_n_cv (stretch) | at most 1.5 % | 0.62 % | 0.88 % | tt | extracted |
 | count_err, conv_valid, conv_sel | 0, 1, 0 | 0, 1, 0 | | every corner | extracted, whole circuit |
 | test_edges, test_ring_edges | 64 | 64 | | every corner | extracted, whole circuit |
 | level_vol_n, level_voh_p | at most 0.2 V | 0.093 V, 0.104 V | 0.107 V, 0.096 V | ss | extracted pair |
 | f_n_tt_27, f_p_tt_27 (ring frequency budget) | 0.7 to 0.9 GHz | 0.728, 0.701 GHz | 0.028, 0.001 GHz | tt, 27 C, 1.2 V | extracted pair |
 | thermometer_lin_err | at most 5 C | 3.76 C | 1.24 C | sf | extracted pair on vdd_ring at 0.85 V, ideal supply |
 | thermometer_code_range | at least 82.5 | 118.1 | 35.6 | ff | the same, 64-cycle window |
+| thermometer_model_agreement | at most 2 % | 0.626 % | 1.37 % | tt | model table's mode lines through the controller in Icarus against the same runs |
+| thermometer_count_err | 0 | 0 | | tt, 27 C | whole macro on vdd_ring at 0.85 V, counted in the 1280 ns window |
+| thermometer_count_tie | at most 1 count | 0.351 | 0.649 | tt, 27 C | the same: code 583 against f x 1280 ns - 1 = 583.35 |
 
 The drawn pair alone (signoff/ro_pair.toml): zero DRC errors, LVS match, 141.2 fF of wiring,
 start-up 2.58 to 4.75 ns over tt, ss and ff.
@@ -212,15 +220,17 @@ model in Icarus against the code bench's, at the corner's own supply and tempera
 model's frequencies against ring runs at two points off the grid, 1.14 V, 85 C (in the DVS
 range) and 1.26 V, -7 C. At those two points it also compares the model's first counter stage,
 which toggles at half the ring's frequency, with the ring runs' first flip-flop. model.err_pct is
-the worst of the ten comparisons. From the runs that
-wrote the table (`make model-table`, 2026-12-25):
+the worst of the ten comparisons. The fit's columns are from the runs that wrote the table
+(`make model-table`, 2026-12-25); the codes and the worst error are from the clean-clone run of
+e0191b1, whose code bench opens its window 19 ns after the rings start, so that a code may
+differ by one count from the runs that wrote the table:
 
 | corner | F_N (MHz) | K_V_N (1/V) | K_VV_N (1/V2) | sigma_N | F_P (MHz) | K_V_P (1/V) | K_VV_P (1/V2) | sigma_P | fit residual N, P | codes, model | codes, transistors | worst error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 727.51 | 0.717 | -0.658 | 0.61 % | 700.59 | 0.736 | -0.599 | 0.47 % | 0.21, 0.13 % | 465, 448 | 465, 448 | 0.079 % |
-| ss (1.08 V, -40 C) | 668.75 | 0.922 | -0.853 | 0.66 % | 631.45 | 0.935 | -0.689 | 0.41 % | 0.17, 0.15 % | 356, 343 | 356, 342 | 0.292 % |
+| tt (1.2 V, 27 C) | 727.51 | 0.717 | -0.658 | 0.61 % | 700.59 | 0.736 | -0.599 | 0.47 % | 0.21, 0.13 % | 465, 448 | 464, 447 | 0.224 % |
+| ss (1.08 V, -40 C) | 668.75 | 0.922 | -0.853 | 0.66 % | 631.45 | 0.935 | -0.689 | 0.41 % | 0.17, 0.15 % | 356, 343 | 357, 343 | 0.280 % |
 | ff (1.32 V, 125 C) | 779.91 | 0.573 | -0.475 | 0.62 % | 764.51 | 0.589 | -0.459 | 0.53 % | 0.09, 0.10 % | 524, 523 | 524, 524 | 0.191 % |
-| sf (1.2 V, 27 C) | 695.58 | 0.732 | -0.669 | 0.61 % | 736.58 | 0.713 | -0.575 | 0.48 % | 0.19, 0.12 % | 444, 471 | 444, 470 | 0.213 % |
+| sf (1.2 V, 27 C) | 695.58 | 0.732 | -0.669 | 0.61 % | 736.58 | 0.713 | -0.575 | 0.48 % | 0.19, 0.12 % | 444, 471 | 444, 471 | 0.045 % |
 | fs (1.2 V, 27 C) | 761.83 | 0.705 | -0.655 | 0.62 % | 666.14 | 0.769 | -0.634 | 0.44 % | 0.23, 0.14 % | 487, 426 | 487, 425 | 0.235 % |
 
 The temperature terms (K_T, K_TT, K_VT) are in the table file. The frequency comparisons off
@@ -321,26 +331,32 @@ normal window, the supply and the temperature in) and the reading with therm_tem
 corners' lines are in the model table (`make model-table`). The thermometer bench places each
 corner's die from its own codes in the normal window and reads it with that line, on the
 extracted pair with vdd_ring at 0.85 V and the level shifter, selector and first counter stage
-on the corner's vdd (`signoff sim signoff/codmon.toml thermometer --corner C`, 2026-12-25):
+on the corner's vdd. It also runs 27 C at 0.84 and 0.86 V for the code per mV, and compares the
+model's codes in the mode, through the controller in Icarus, with the transistors'
+(thermometer_model_agreement). From the clean-clone run of e0191b1:
 
-| corner | error after the trim (C) | deviation from own line (C) | code range | the die's s (code/C) | r_27 (code) |
-|---|---|---|---|---|---|
-| tt | 3.52 | 3.38 | 125.4 | 0.7663 | -2.31 |
-| ss | 2.07 | 2.02 | 144.9 | 0.8822 | -1.51 |
-| ff | 1.24 | 1.23 | 118.1 | 0.7199 | -0.75 |
-| sf | 3.76 | 3.69 | 128.4 | 0.7836 | -2.60 |
-| fs | 3.24 | 3.12 | 123.6 | 0.7551 | -2.07 |
+| corner | error after the trim (C) | deviation from own line (C) | code range | the die's s (code/C) | r_27 (code) | code/mV at 27 C | C/mV | model against transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.52 | 3.38 | 125.4 | 0.7663 | -2.31 | 1.189 | 1.55 | 0.63 % |
+| ss | 2.07 | 2.02 | 144.9 | 0.8822 | -1.51 | 1.582 | 1.79 | 0.44 % |
+| ff | 1.24 | 1.23 | 118.1 | 0.7199 | -0.75 | 1.058 | 1.47 | 0.13 % |
+| sf | 3.76 | 3.69 | 128.4 | 0.7836 | -2.60 | 1.184 | 1.51 | 0.46 % |
+| fs | 3.24 | 3.12 | 123.6 | 0.7551 | -2.07 | 1.216 | 1.61 | 0.52 % |
 
-These runs have an ideal vdd_ring. Every millivolt on vdd_ring moves the reading by 1.48 to
-1.80 C, so the mode needs vdd_ring held to about 0.8 mV at sf to stay within 5 C with the
+These runs have an ideal vdd_ring. Every millivolt on vdd_ring moves the reading by 1.47 to
+1.79 C, so the mode needs vdd_ring held to about 0.8 mV at sf to stay within 5 C with the
 bench's figures, and to 0.34 mV once half a count of rounding is added. With a quadratic per
 corner the sweep allows 2.27 mV. The codes run from 393 to 775 and the P ring from 307.5 MHz,
 inside the range over which the watchdog is shown in the mode (0.11 to 2.3 GHz, doc/logic.md).
 A supply-compensated reading (the P code against the N code at the same supply) was tried and
 does not work, because the N ring follows temperature nearly as steeply at these supplies
-(doc/thermometer.md). The thermometer code is read from the ring's frequency at every
-temperature; a count in the window at 27 C is not yet simulated, and the model's P ring in the
-mode still follows the earlier line at 0.75 V on vdd (signoff/pending).
+(doc/thermometer.md).
+
+The thermometer code is read from the ring's frequency at every corner and temperature. The
+whole macro counts the mode's 1280 ns window once, at tt and 27 C, the trim point
+(therm_count): code 583, every falling edge at gclk in it (thermometer_count_err 0), and 0.35
+of a count from f x 1280 ns - 1 of the same run's ring (thermometer_count_tie). That run takes
+a 50 ps step, so its ring runs 0.23 % slower than in the thermometer bench's 20 ps runs (584.7).
 
 ## Layout
 

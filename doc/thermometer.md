@@ -158,14 +158,34 @@ supply from 0.85 to 1.00 V, with 10 mV of supply error or with none, in either w
 (build/thermometer/sweep_64.md and sweep_128.md). The compensated reading is therefore not the
 design. The P code is read alone, and vdd_ring is held to the accuracy given above.
 
+## Counted window and the model
+
+The thermometer code is read from the ring's frequency, f x 1280 ns - 1. The whole macro
+(codmon_ana: ring pair, level shifters, selector, clock gate, twelve-bit counter and test-pin
+driver) counts the mode's 1280 ns window once, at tt and 27 C, the trim point
+(benches/therm_count.sp). In the clean-clone run of e0191b1 (2026-12-25) it counted code 583,
+with every falling edge at gclk in the code (thermometer_count_err 0) and 0.35 of a count from
+f x 1280 ns - 1 of the same run's ring (thermometer_count_tie, at most 1). The run takes a 50 ps
+step and costs about 5 CPU minutes, so it is not repeated at the other corners; there the
+thermometer bench checks that the level shifter, selector, clock gate and first counter stage
+keep every edge of the ring (chain_err_pct at most 0.009 % in that run).
+
+The model (model/codmon_model.sv) has an input vdd_ring. Within 10 mV of 0.85 V its P ring
+follows each corner's best line from the thermometer bench, with the code per mV of vdd_ring
+at 27 C, blended with the die's weights (doc/datasheet.md, Model). The thermometer bench runs
+the controller in thermometer mode around the committed table's model at its corner, at the
+bench's five temperatures, and compares the codes with the transistors': 0.13 % (ff) to 0.63 %
+(tt) in the run of e0191b1, against the 2 % of thermometer_model_agreement. What is left is the
+bow of the code about its line, up to 3.8 C, which the model leaves out.
+
 ## What was not run
 
 The sweep ran the whole chain at the ring's supply. The thermometer bench (signoff/codmon.toml)
 runs the P ring on vdd_ring at 0.85 V with its level shifter, selector and first counter stage
 on the corner's vdd, places each corner's die from its own codes in the normal window and reads
 it with the blended line: the error after the trim is 3.52 C (tt), 2.07 C (ss), 1.24 C (ff),
-3.76 C (sf) and 3.24 C (fs) at an ideal supply (`signoff sim signoff/codmon.toml thermometer
---corner C`, 2026-12-25). Dies between corners (the blend of s and r_27 is taken from the
-placement, not simulated), mismatch, rppd at bcs and wcs, steps of vdd_ring, the whole counter
-and the controller's outputs at 0.85 V, and a count of the window on transistors were not run.
-The watchdog is shown in the mode down to 0.11 GHz in Icarus (doc/logic.md).
+3.76 C (sf) and 3.24 C (fs) at an ideal supply (clean-clone run of e0191b1, 2026-12-25). Dies
+between corners (the blend of s and r_27 is taken from the placement, not simulated), mismatch,
+rppd at bcs and wcs, steps of vdd_ring, and a counted window at any corner but tt were not
+run. The watchdog is shown in the mode down to 0.11 GHz in
+Icarus (doc/logic.md).
