@@ -75,7 +75,7 @@ XWgate gate 0 cparasitic c=8f
 XWrst cnt_rst 0 cparasitic c=8f
 XWtm tm 0 cparasitic c=8f
 
-.save v(xana.xc.gclk) v(xana.rclk) v(gate) v(done) v(code0) v(code1) v(code2) v(code3)
+.save v(xana.xc.gclk) v(xana.xc.rclk) v(gate) v(done) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code_sel)
 + v(valid) v(en_n) v(en_p) i(vana)
 * reltol 3e-3 moves the code and the ring it counted together, and cuts the run by a third
@@ -91,7 +91,7 @@ XWtm tm 0 cparasitic c=8f
 set numdgt=12
 run
 let gclk = v(xana.xc.gclk)
-let ring = v(xana.rclk)
+let ring = v(xana.xc.rclk)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

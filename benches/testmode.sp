@@ -75,7 +75,7 @@ XWgate gate 0 cparasitic c=8f
 XWrst cnt_rst 0 cparasitic c=8f
 XWtm tm 0 cparasitic c=8f
 
-.save v(xana.xc.gclk) v(xana.rclk) v(test_out) v(sel) v(test_mode)
+.save v(xana.xc.gclk) v(xana.xc.rclk) v(test_out) v(sel) v(test_mode)
 * reltol 3e-3 moves the code and the ring it counted together, and cuts the run by a third
 .option reltol=3e-3
 * The level shifters' stack nodes float while both of their PMOS are off, which stops the
@@ -89,7 +89,7 @@ XWtm tm 0 cparasitic c=8f
 set numdgt=12
 run
 let gclk = v(xana.xc.gclk)
-let ring = v(xana.rclk)
+let ring = v(xana.xc.rclk)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

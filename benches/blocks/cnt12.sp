@@ -1,7 +1,25 @@
 * cnt12 bench: selector and counter at 0.736 GHz and 2.6 GHz
 .include $ROOT/cells/ro_sel.sp
-.include $ROOT/cells/cnt12.sp
+.include $ROOT/cells/icg.sp
+.include $ROOT/cells/tff.sp
 .include $ROOT/cells/tm_drv.sp
+
+* clock gate and ripple chain of the counter core, on a supply of their own
+.subckt cnt12 clk gate rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 vdd vss
+Xg clk gate gclk vdd vss icg
+Xt0 gclk rst q0 qb0 vdd vss tff
+Xt1 q0 rst q1 qb1 vdd vss tff
+Xt2 q1 rst q2 qb2 vdd vss tff
+Xt3 q2 rst q3 qb3 vdd vss tff
+Xt4 q3 rst q4 qb4 vdd vss tff
+Xt5 q4 rst q5 qb5 vdd vss tff
+Xt6 q5 rst q6 qb6 vdd vss tff
+Xt7 q6 rst q7 qb7 vdd vss tff
+Xt8 q7 rst q8 qb8 vdd vss tff
+Xt9 q8 rst q9 qb9 vdd vss tff
+Xt10 q9 rst q10 qb10 vdd vss tff
+Xt11 q10 rst q11 qb11 vdd vss tff
+.ends cnt12
 * periods, counts and window times of both copies
 .param Ts=1.36n Ns=100 Tf=384.615p Nf=400 td=1n
 .param tos={td+20*Ts+0.75*Ts} tcs={tos+Ns*Ts} tes={tcs+10*Ts}

@@ -112,7 +112,7 @@ XWsel2 code_sel 0 cparasitic c=20f
 XWval valid 0 cparasitic c=20f
 XWdone done 0 cparasitic c=20f
 
-.save v(xana.xc.gclk) v(xana.rclk) v(gate) v(en_n) v(rst_n) v(done) v(code0) v(code1) v(code2)
+.save v(xana.xc.gclk) v(xana.xc.rclk) v(gate) v(en_n) v(rst_n) v(done) v(code0) v(code1) v(code2)
 + v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(code_sel) v(valid)
 .option method=gear reltol=3e-3
@@ -133,7 +133,7 @@ XWdone done 0 cparasitic c=20f
 * reset with clk_ref stopped
 .meas tran t_rst when v(rst_n)={0.5*vdd} fall=1
 .meas tran t_en_off when v(en_n)={0.5*vdd} fall=last
-.meas tran t_ring_last when v(xana.rclk)={0.5*vdd} cross=last
+.meas tran t_ring_last when v(xana.xc.rclk)={0.5*vdd} cross=last
 .meas tran rst_to_en_off_ns param='(t_en_off-t_rst)*1e9'
 .meas tran rst_to_ring_stop_ns param='(t_ring_last-t_rst)*1e9'
 .end

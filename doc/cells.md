@@ -16,9 +16,9 @@ Every device is an sg13_lv device at the minimum length of 0.13 um.
 | ro_sel | ring selector and restoring buffer | in_n in_p sel out vdd vss |
 | icg | clock gate | clk gate gclk vdd vss |
 | tff | toggle flip-flop with asynchronous preset | clk rst q qb vdd vss |
-| cnt12 | 12-bit ripple counter behind the clock gate | clk gate rst q0 .. q11 vdd vss |
 | tm_drv | test-pin gate and pad driver | tm q5 tout vdd vss |
-| codmon_ana | transistor top: ring pair, level shifters, selector, counter, test-pin driver | en_n en_p sel_o cnt_gate cnt_rst tm q0 .. q11 test_out vdd_ring vdd vss |
+| tdc | counter core: level shifters, selector, clock gate, 12-bit ripple counter, test-pin driver | ring_n ring_p sel gate rst tm q0 .. q11 test_out vdd_ring vdd vss |
+| codmon_ana | analog macro: ring pair and counter core | en_n en_p sel_o cnt_gate cnt_rst tm q0 .. q11 test_out vdd_ring vdd vss |
 
 ## Ratioed inverters
 
@@ -231,10 +231,10 @@ outside the loop. In each clocked inverter the clock devices sit next to the out
 sized for a 2.6 GHz toggle at 35 to 65 % duty at ss, 1.08 V, -40 C. The preset inverter is
 small, because the preset is released 20 ns before the first edge.
 
-cnt12 counts falling edges. icg forms the window; tff0 is clocked by gclk and tff k+1 by q k (a
-falling q k is the carry). rst presets every bit to 1 (4095), so the first falling edge of gclk
-gives 0 and code = edges - 1. The wire loads are estimates for a row of abutted cells plus the
-route of each bit to the reader; q5 carries 1 fF more for its route to tm_drv.
+The counter counts falling edges. icg forms the window; tff0 is clocked by gclk and tff k+1 by
+q k (a falling q k is the carry). rst presets every bit to 1 (4095), so the first falling edge of
+gclk gives 0 and code = edges - 1. The counter has no estimated wire loads: it is drawn, and every
+bench that holds it runs the extracted layout.
 
 ## Test-pin driver
 
@@ -243,9 +243,11 @@ edges of at most 1 ns at ss, 1.08 V, -40 C. q5 is also a counter bit, so it sees
 NAND input (about 1 fF). The NAND is followed by three inverters that taper by about 3 to 3.5 a
 stage up to the pad load.
 
-## Transistor top
+## Counter core and analog macro
 
-codmon_ana holds the ring pair, the selector, the 12-bit counter with its clock gate, and the
-test-pin driver. The controller (rtl/codmon_ctrl.sv, doc/logic.md) drives en_n, en_p, sel_o,
-cnt_gate, cnt_rst and tm, and reads q0 to q11. The selected ring's clock from the selector to
-the counter is about 20 um of Metal2, estimated at 3 fF.
+tdc is the counter core: both level shifters, the selector, the clock gate, the twelve toggle
+flip-flops and the test-pin driver, all on vdd except the shifters' input inverters, which are on
+vdd_ring. codmon_ana is the analog macro, ro_pair and tdc joined by the two tap wires. The
+controller (rtl/codmon_ctrl.sv, doc/logic.md) drives en_n, en_p, sel_o, cnt_gate, cnt_rst and tm,
+and reads q0 to q11. Both blocks are drawn (doc/ro_pair_layout.md, doc/macro_layout.md), and the wiring between them comes from
+the macro's extraction.
