@@ -287,6 +287,25 @@ join the row-end rails and the dummy strips' heads to the Metal3 straps. Cause: 
 Metal2 landing pad carries nothing else, so its area is under the rule. Fix: 0.45 um Metal2
 pads at those stacks.
 
+## Front and test-pin driver layout
+
+**NMOS gates too close to the substrate ties.** Seen: pSD.j (0.30 um) at every NMOS gate above
+a ptap1 in the vss rail (kit deck on a scratch top holding the front cell). Cause: with N
+active from 1.10 um the gate lay 0.28 um from the tie's pSD, which ends 0.03 um past its active.
+Fix: N active from 1.15 um (N_Y).
+
+**The driver's substrate ties met the flip-flops' across the shared rail.** Seen: pSD.b
+(0.31 um) at y = 0 under tff5 once the driver was placed against the main row (scratch merge of
+the front, tm_drv and the tff branch's cells). Cause: both rows put their ptap1 against y = 0,
+0.2 um apart, so their pSD regions were 0.17 um apart. Fix: the driver's ties span -1.16 to
+-0.38 um, 0.33 um of pSD clear of the main row's, and its N row starts 1.52 um below y = 0 to
+keep pSD.j.
+
+**Notches between Via1 pads on one Metal2 track.** Seen: M2.b where two Via1 pads of selb stood
+0.49 um apart on a 0.2 um track, and between the Via1 and Via2 pads of a short inb riser.
+Cause: a 0.2 um wire between two 0.31 um pads leaves a 0.18 um notch. Fix: Metal2 tracks and
+short risers as wide as the pads (0.31 um).
+
 ## Thermometer mode
 
 **P ring's tap silent at low supply on slow dies.** Seen: at 0.75 V the thermometer bench finds
