@@ -744,21 +744,6 @@ def tm_drv_cell():
 
 
 # --- top ---
-# Placeholders for the front and the test-pin driver, until their sections are merged
-FRONT_PINS = {}
-TM_PINS = {}
-
-
-def front_cell():
-    cell = layout.create_cell("front")
-    rails(cell, 10.0)
-    return cell, 10.0
-
-
-def tm_drv_cell():
-    return layout.create_cell("tm_drv"), 10.0, 6.0, 5.0
-
-
 def tdc_cell():
     top = layout.create_cell("tdc")
     front, front_w = front_cell()
@@ -777,7 +762,7 @@ def tdc_cell():
 
     # Test-pin driver under tff5, its q5 input on the q5 drop
     x_driver = front_w + 5 * W_TFF + X_Q - x_tm_q
-    place(top, driver, x_driver, bottom)
+    place(top, driver, x_driver, 0.0)
 
     # Labels
     label(top, "gclk", METAL3_TEXT, front_w + 0.2, Y_CHAIN)
@@ -786,7 +771,7 @@ def tdc_cell():
     for name, (x, y, layer) in FRONT_PINS.items():
         label(top, name, layer, x, y)
     for name, (x, y, layer) in TM_PINS.items():
-        label(top, name, layer, x_driver + x, bottom + y)
+        label(top, name, layer, x_driver + x, y)
     return top
 
 
