@@ -44,10 +44,10 @@ XCq11 q11 0 cparasitic c=2.3f
 .control
 * find rclk's phase, then open the gate a tenth of a period after one of its rises, where only
 * the clock gate's latch keeps the cut pulse out of the count
-tran 10p 4n
+tran 10p 6n
 let vmid = v(vdd)[0] * 0.5
-meas tran trise when v(xdut.rclk)=$&vmid rise=2
-let topen = trise + 5.1 * 520e-12 - 20e-12
+meas tran trise when v(xdut.rclk)=$&vmid rise=3
+let topen = trise + 4.1 * 520e-12 - 20e-12
 alterparam topen=$&topen
 reset
 tran 10p 29n

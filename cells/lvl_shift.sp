@@ -11,6 +11,9 @@ XP2s a in pa vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ gate on vdd_ring: near thres
 
 * out side, pulled down by inb
 XN3 out inb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ pulls ro_sel's input to vss within half a 0.7 GHz period at 0.75 V
-XP3 pb a vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 $ stacked pair as strong as XN3 at vdd
+* two stacks on one strip, sharing out: the rise keeps tap pulses whole at 1.9 GHz, ss, -40 C
+XP3 pb a vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 XP3s out inb pb vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 $ as XP2s
+XP3b pc a vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+XP3sb out inb pc vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 .ends lvl_shift

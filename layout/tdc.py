@@ -14,7 +14,7 @@ GDS = "build/layout/tdc.gds"
 PNG = "doc/tdc.png"
 
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-VIA3, METAL4, NWELL = (49, 0), (50, 0), (31, 0)
+VIA3, METAL4, NWELL, PSD = (49, 0), (50, 0), (31, 0), (14, 0)
 METAL1_TEXT, METAL2_TEXT, METAL3_TEXT = (8, 25), (10, 25), (30, 25)
 
 # Main row: vss rail at the bottom, vdd rail at the top, NWell over the upper part
@@ -107,17 +107,17 @@ Q_DROP_W = 0.3
 
 # Each column: N device (width, left strip, gate, right strip), then P device
 TFF_COLUMNS = [
-    ((0.64, "vss", "clk", "clkn"), (1.00, "vdd", "clk", "clkn")),    # N1 P1
+    ((1.00, "vss", "clk", "clkn"), (1.60, "vdd", "clk", "clkn")),    # N1 P1
     ((0.30, "vss", "rst", "rstb"), (0.30, "vdd", "rst", "rstb")),    # N2 P2
     ((0.30, "vss", "rstb", "n6"), (0.30, "vdd", "rstb", "p6")),      # N6 P7
     ((0.30, "n6", "mA", "n7"), (0.30, "p6", "mA", "vdd")),           # N7 P6
     ((0.30, "n7", "clkn", "mB"), (0.30, "p6", "clk", "mB")),         # N8 P8
-    ((0.64, "mB", "clk", "n3"), (1.00, "mB", "clkn", "p3")),         # N4 P4
-    ((0.64, "n3", "qi", "vss"), (1.00, "p3", "qi", "vdd")),          # N3 P3
+    ((1.00, "mB", "clk", "n3"), (1.60, "mB", "clkn", "p3")),         # N4 P4
+    ((1.00, "n3", "qi", "vss"), (1.60, "p3", "qi", "vdd")),          # N3 P3
     ((0.30, "vss", "mB", "mA"), (0.42, "vdd", "mB", "mA")),          # N5 P5
-    ((0.64, "vss", "mB", "n9"), (1.00, "vdd", "mB", "p9")),          # N9 P9
-    ((0.64, "n9", "clkn", "sB"), (1.00, "p9", "clk", "sB")),         # N10 P10
-    ((0.64, "vss", "sB", "qi"), (1.00, "vdd", "sB", "qi")),          # N11 P11
+    ((1.00, "vss", "mB", "n9"), (1.60, "vdd", "mB", "p9")),          # N9 P9
+    ((1.00, "n9", "clkn", "sB"), (1.60, "p9", "clk", "sB")),         # N10 P10
+    ((1.00, "vss", "sB", "qi"), (1.60, "vdd", "sB", "qi")),          # N11 P11
     ((0.30, "vss", "rst", "n12"), (0.30, "vdd", "rst", "p12")),      # N13 P12
     ((0.30, "n12", "qi", "vss"), (0.30, "p12", "qi", "p13")),        # N12 P13
     ((0.30, "n12", "clk", "sB"), (0.30, "p13", "clkn", "sB")),       # N14 P14
@@ -366,12 +366,25 @@ def level_shifter(cell, x, out_y):
     box(cell, GATPOLY, in_pad[0], in_pad[1] - 0.15, a + 0.98, in_pad[1] + 0.15)
     poly_pad(cell, *in_pad)
 
-    # Join XN3 and XP3s on one gate (out side)
+    # Join XN3 and XP3s on one gate (out side); XP3b-XP3sb mirror the stack on the same strip
     n_top = nfet(cell, b + 0.51, 1.6)
     p_bottom = stack(cell, b, "p", 2.0)
+    stack(cell, b + 1.02, "p", 2.0)
     joint_gate(cell, b, 1, n_top, p_bottom)
     to_vss(cell, strip(b, 1))
     to_vdd(cell, strip(b, 0))
+    to_vdd(cell, strip(b, 4))
+
+    # Join the two inb gates over the strip's top, and the two a gates on Metal2 below it
+    for k in (1, 2):
+        box(cell, GATPOLY, b + 0.34 + 0.51 * k, P_TOP, b + 0.47 + 0.51 * k, P_TOP + 0.4)
+    box(cell, GATPOLY, b + 0.85, P_TOP + 0.25, b + 1.49, P_TOP + 0.4)
+    gate_pad(cell, b, 3, 8.2, b + 2.0, p_bottom)
+    via1(cell, b + 0.2, 8.2)
+    via1(cell, b + 2.0, 8.2)
+    horizontal(cell, b + 0.2, b + 2.0, 8.2, METAL2, 0.31)
+    # Fill the pSD notch to the next column's PMOS (pSD.b)
+    box(cell, PSD, b + 2.2, 9.8, b + 3.0, P_TOP + 0.3)
     box(cell, METAL1, b + 1.09, n_top - 0.1, b + 1.25, p_bottom + 0.1)
     gate_pad(cell, b, 0, 8.2, b + 0.2, p_bottom)
     inb_y = n_top + 0.6
@@ -394,8 +407,8 @@ def front_cell():
     # Space the columns left to right
     x_ln, x_lp = 0.9, 2.4
     tap_x = x_lp + 1.17
-    x_an, x_ap = 4.8, 8.0
-    x_sel = x_ap + 3.2
+    x_an, x_ap = 4.8, 9.2
+    x_sel = x_ap + 4.4
     x_tgn = x_sel + 1.5
     x_tgp = x_tgn + 1.51
     x_buf1 = x_tgp + 1.55
