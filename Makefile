@@ -18,10 +18,17 @@ all: $(VVP) layout
 setup:
 	python3 -m pip install -q --disable-pip-version-check pytest numpy klayout
 
-layout: $(GDS)
+layout: $(GDS) build/layout/tdc.gds build/layout/codmon_ana.gds build/layout/codmon_ana.lef
 
 $(GDS): layout/ro_pair.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/ro_pair.py
+
+build/layout/tdc.gds: layout/tdc.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/tdc.py
+
+# macro and its LEF, from both blocks
+build/layout/codmon_ana.gds build/layout/codmon_ana.lef &: layout/codmon_ana.py $(GDS) build/layout/tdc.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/codmon_ana.py
 
 build/rtl/codmon_ctrl.vvp: rtl/codmon_ctrl.sv
 	mkdir -p $(@D)
