@@ -1,5 +1,6 @@
 """Analog macro layout"""
 import os
+import sys
 
 import klayout.db as db
 import klayout.lay as lay
@@ -115,6 +116,9 @@ def pin(name, layer, x1, y1, x2, y2, draw=True):
 
 
 ring_ports, core_ports = labels(ring), labels(core)
+missing = [name for name in ("ring_n", "ring_p", "vdd_ring", "vdd", "vss", *CORE_PINS) if name not in core_ports]
+if missing:
+    sys.exit(f"codmon_ana: {CORE_GDS} has no label {', '.join(missing)}")
 ring_n = reach(core, core_ports["ring_n"], "left")
 ring_p = reach(core, core_ports["ring_p"], "left")
 vdd_ring = reach(core, core_ports["vdd_ring"], "left")
