@@ -6,7 +6,7 @@ CONFIG := signoff/codmon.toml
 # while the whole-circuit runs share the rest.
 JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 VVP := build/rtl/codmon_ctrl.vvp build/rtl/ctrl_ring.vvp build/rtl/model_tb.vvp build/rtl/place_tb.vvp
-GDS := build/layout/ro_pair.gds
+GDS := build/layout/ro_pair.gds build/layout/tdc.gds build/layout/codmon_ana.gds
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -18,16 +18,16 @@ all: $(VVP) layout
 setup:
 	python3 -m pip install -q --disable-pip-version-check pytest numpy klayout
 
-layout: $(GDS) build/layout/tdc.gds build/layout/codmon_ana.gds build/layout/codmon_ana.lef
+layout: $(GDS) build/layout/codmon_ana.lef
 
-$(GDS): layout/ro_pair.py
+build/layout/ro_pair.gds: layout/ro_pair.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/ro_pair.py
 
 build/layout/tdc.gds: layout/tdc.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/tdc.py
 
 # macro and its LEF, from both blocks
-build/layout/codmon_ana.gds build/layout/codmon_ana.lef &: layout/codmon_ana.py $(GDS) build/layout/tdc.gds
+build/layout/codmon_ana.gds build/layout/codmon_ana.lef &: layout/codmon_ana.py build/layout/ro_pair.gds build/layout/tdc.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/codmon_ana.py
 
 build/rtl/codmon_ctrl.vvp: rtl/codmon_ctrl.sv
@@ -80,8 +80,10 @@ watchdog-sweep:
 	  for f in $(WATCHDOG_THERM_GAPS); do sweep $$f 1 1; done; } | tee build/watchdog_sweep.txt
 
 check: setup all test
-	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
+	for gds in $(GDS); do $(PYTHON_EXE) scripts/layout_rules.py $$gds; done
 	signoff run -j 2 signoff/ro_pair.toml
+	signoff run -j 3 signoff/tdc.toml
+	signoff run -j 3 signoff/codmon_ana.toml
 	signoff run -j $(JOBS) $(CONFIG)
 
 blocks: all

@@ -39,8 +39,8 @@ XCq11 q11 0 cparasitic c=2.3f
 .save v(vdd) v(xdut.rclk) v(xdut.gclk) v(gate) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(q9) v(q10) v(q11)
 .option method=trap klu
-* the level shifters' stack nodes float at the operating point
-.option rshunt=1e12
+* 1 nA/V on every node: the operating point's floating stack nodes converge at ss
+.option rshunt=1e9
 .control
 * find rclk's phase, then open the gate a tenth of a period after one of its rises, where only
 * the clock gate's latch keeps the cut pulse out of the count
