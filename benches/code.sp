@@ -24,14 +24,24 @@ Xdut en_n en_p ring_n ring_p vdd 0 ro_pair
 Xls_n ring_n tap_n vdd vdd 0 lvl_shift
 Xsel_n tap_n 0 sel_n rclk_n vdd 0 ro_sel
 Xicg_n rclk_n gate gclk_n vdd 0 icg
-* first counter stage as its clock input, 4.5 to 5.1 fF over an edge at tt
-Cff_n gclk_n 0 4.8f
+* first counter stage as its clock input, 6.9 to 9.5 fF over an edge at tt
+Cff_n gclk_n 0 8.2f
 
 * P path, idle N input high
 Xls_p ring_p tap_p vdd vdd 0 lvl_shift
 Xsel_p vdd tap_p sel_p rclk_p vdd 0 ro_sel
 Xicg_p rclk_p gate gclk_p vdd 0 icg
-Cff_p gclk_p 0 4.8f
+Cff_p gclk_p 0 8.2f
+
+* drawn wires of the macro's extraction: tap wire beyond ro_pair, shifter, selector and gate outputs
+Cwt_n ring_n 0 5.4f
+Cwt_p ring_p 0 6.2f
+Cwl_n tap_n 0 5.7f
+Cwl_p tap_p 0 5.9f
+Cwr_n rclk_n 0 7.7f
+Cwr_p rclk_p 0 7.7f
+Cwg_n gclk_n 0 9.1f
+Cwg_p gclk_p 0 9.1f
 .save v(gclk_n) v(gclk_p) v(ring_n) v(ring_p) v(gate)
 
 * 20 ps step: within one count of a 5 ps gear run at every corner

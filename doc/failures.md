@@ -402,3 +402,22 @@ both are off, and with the whole circuit's other devices the operating point did
 The same deck with the shifters replaced by wires converged, and nodesets on the shifters'
 nodes did not help. Fix: `.option rshunt=1e12` in the whole-circuit decks, 1 Tohm from every
 node to ground, which converges at once (checked on the conversion deck at tt, 2026-12-25).
+
+## Counter core too slow once drawn
+
+Symptom: on the first extraction of the counter core (tdc), the count row at ss, 1.08 V, -40 C
+read no code at all: the selector's output rclk stayed low at 1.92 GHz, while tt and ff counted
+every pulse and the same deck on the schematics counted every pulse at all three corners.
+Cause: the drawn wires and the devices' junctions (the schematic gives no source and drain
+areas) about double each node's load. The level shifter's output rises through two stacked
+PMOS and falls through one NMOS, so its high pulses came out narrower than the input's and the
+selector's buffer never switched (tap_n 1.02 V, the pass gate's output 0.86 V at most). With the
+shifter mended, the first flip-flop toggled on 9 of 40 pulses, because its clock inverter
+drives 8.6 fF of clkn wire and its loop inverter 6.0 fF on qi. Trials on the extracted netlist
+with widths scaled: the shifter's PMOS stack 1.5 times (rclk 0.63 V at most), twice (full swing);
+the flip-flop's clock inverter alone 1.6 times (20 errors), with the master and slave stacks 1.5
+times (13 errors), with the loop inverter too (none), all four groups 1.3 times (14 errors).
+Fix: the shifter's pull-up is two stacks of 2.0 um on one strip sharing out, and the flip-flop's
+clock inverter, master and slave stacks and loop inverter are 1.0 um (N) and 1.6 um (P); the
+count row is met at tt, ss and ff on the redrawn core. The count bench's operating point also
+needs 1 nA/V on every node (rshunt 1e9) at ss once gclk carries the planted slip's spur.
