@@ -327,12 +327,50 @@ budget; low is a hazard outside any row.
        thermometer counted in its window at the trim point only; the code bench's run cut to
        its window. The clean-clone run of e0191b1 took 195 CPU-minutes.
      - per-bench times of the clean-clone CI run (doc/ci.md); signoff/pending ci_budget
+   * - R16
+     - The planned leaf listing stops three benches or keeps pieces schematic unseen.
+     - high
+     - codmon.toml lists codmon_ana and ro_pair with their layouts and keeps lvl_shift, ro_sel,
+       icg, tff and tm_drv for the benches that run them alone (code, start-up, model, rppd,
+       thermometer). The code bench carries the macro's extracted tap, shifter, selector and
+       clock-gate wires and the resized first flip-flop's clock input (doc/macro_layout.md);
+       the README names the benches on schematic pieces.
+     - each bench's cells in signoff's report of the clean-clone CI run; the model row and
+       its fault run with tff listed
+   * - R17
+     - The wiring between the two blocks would be simulated at tt only, by a row that adds
+       nothing to LVS.
+     - high
+     - The whole-circuit benches (conversion, test mode, power-down, therm_count) run the
+       macro's flat extraction with both blocks and the tap wires, rail joins and q routes;
+       signoff/codmon_ana.toml's row is start-up at tt, ss and ff, seen at rclk through the
+       drawn tap wires.
+     - signoff/codmon_ana.toml (row startup, 5.12 ns worst, ss); conversion, testmode,
+       powerdown on build/layout/codmon_ana.gds at every corner
+   * - R18
+     - The counter core's row could fail only on an open.
+     - high
+     - The count bench drives 1.92 GHz from a kit inverter, finds rclk's phase and opens the
+       gate a tenth of a period into its high phase; the post script fails a run whose gate
+       opens with rclk low. A copy with the clock gate's latch bypassed reads count_err 1 at
+       tt and ff on the schematics. The drawn core first missed pulses at ss; the level
+       shifter's pull-up and the first flip-flop were resized (doc/failures.md).
+     - signoff/tdc.toml row count (0 at tt, ss, ff); doc/macro_layout.md (latch bypass);
+       tests/test_tdc_count.py
+   * - R19
+     - The layout's runs had no budget.
+     - medium
+     - The count bench in a 40-pulse window (32 s a run), the macro's row start-up (about 25 s
+       a run), the planted slip aimed at the count row, where only ss fails; tdc.toml with its
+       fault and codmon_ana.toml take about 5 CPU-minutes together.
+     - per-bench times of the clean-clone CI run (doc/ci.md); signoff/pending ci_budget
    * - R20
      - Joined rails would contradict the thermometer's own supply.
      - high
      - ro_pair has its own supply pin vdd_ring, tied to vdd in every bench but the
        thermometer's; a level shifter (cells/lvl_shift.sp) from vdd_ring to vdd sits on each
        tap before the selector; the enables cross down without one.
-     - signoff/ro_pair.toml (LVS with the pin vdd_ring); every row of codmon.toml on the
-       shifted taps; thermometer bench with vdd_ring at 0.85 V and vdd at the corner's supply;
-       benches/blocks/lvl_shift.sp (doc/cells.md)
+     - signoff/ro_pair.toml and signoff/codmon_ana.toml (LVS and LEF with the pins vdd_ring
+       and vdd apart); every row of codmon.toml on the shifted taps; thermometer bench and
+       therm_count (the macro's extraction) with vdd_ring at 0.85 V and vdd at the corner's
+       supply; benches/blocks/lvl_shift.sp (doc/cells.md)

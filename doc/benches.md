@@ -39,8 +39,11 @@ The code bench (benches/code.sp, benches/code_post.py) gives the corner map's co
 rings at once, with the controller's timing made by bench sources. Each ring drives its own copy
 of the selector and clock gate. The copy's other input is held where the idle ring's tap rests
 (N high, P low), so each ring sees the load that it has in a measurement. The code is counted at
-the clock gate's output, so the counter's first stage stands there as its clock input, 4.8 fF
-(4.5 to 5.1 fF of charge over an edge at tt). The real counter is judged by count_err in the
+the clock gate's output, so the counter's first stage stands there as its clock input, 8.2 fF
+(6.9 to 9.5 fF of charge over an edge at tt). The selector and clock gate run from their
+schematics, so the wires between them carry the macro's extracted values (doc/macro_layout.md):
+the tap wire beyond the ring pair (5.4 fF N, 6.2 fF P), the shifter's output (5.7, 5.9 fF),
+rclk (7.7 fF) and gclk (9.1 fF). The real counter is judged by count_err in the
 conversion bench, and the model bench's ring runs keep the first flip-flop, whose toggle rate
 the model bench compares with the model's. The supply is ideal, so the rings do not interact.
 
@@ -136,6 +139,34 @@ most 0.2 V for an inner N stage and a high level of at least vdd - 0.2 V for an 
 The reshaper inputs are measured too, because their margin to the reshaper's threshold is where
 a lock-up would start.
 
+## startup in the macro (codmon_ana.toml)
+
+benches/ana_startup.sp runs the extracted macro alone with vdd_ring and vdd both on the corner's
+supply: the N ring from 2 to 17 ns with sel_o low, then the P ring from 20 to 35 ns with sel_o
+high, the counter preset and the gate closed. t_start_ns is the larger of the two times from the
+enable's 50 % crossing to the third rise at rclk, the counter's clock input, so the drawn tap
+wires, shifters and selector are in the path.
+
+## count (tdc.toml)
+
+benches/tdc_count.sp drives the extracted counter core alone. A kit inv_2 (the size of a ring's
+tap buffer) drives ring_n with a 520 ps square wave (1.92 GHz, twice the fastest ring of any
+corner); ring_p rests low and sel low. The preset is released at 1.1 ns. A first run of 6 ns
+finds rclk's third rise, and the deck sets the gate's opening a tenth of a period into one of
+its later high phases (alterparam), then runs 29 ns with the gate open for 40 periods. The post
+script (benches/tdc_count_post.py) counts rclk's rises between the gate's 50 % crossings and
+reads the code 2 ns after the gate closes.
+
+| figure | definition |
+|---|---|
+| count_err | \|code + 1 - rclk rises inside the gate\| |
+| pulses | rclk rises inside the gate (40) |
+| gate_phase | the gate's opening after rclk's last rise, in periods |
+
+A run whose gate opens with rclk low, or that holds other than one gate pulse, fails. Every node
+has 1 nA/V to ground (rshunt), because the operating point's floating stack nodes otherwise
+stop it at ss.
+
 ## powerdown
 
 The power-down bench (benches/powerdown.sp) runs the whole transistor top (codmon_ana) through
@@ -161,8 +192,9 @@ TEMP [RES]`, or all at tt with `make blocks` (doc/tools.md).
 
 ### cnt12
 
-benches/blocks/cnt12.sp runs a ring-tap stand-in, ro_sel and cnt12 (with tm_drv on q5) in two
-copies side by side, each on its own supplies (all at vdd).
+benches/blocks/cnt12.sp runs a ring-tap stand-in, ro_sel and the clock gate with the twelve
+flip-flops (a local subcircuit cnt12 of the bench, on its own supply), with tm_drv on q5, in two
+copies side by side, each on its own supplies (all at vdd). It runs the schematics.
 
 | copy | ring | periods in the gate | expected code |
 |---|---|---|---|

@@ -112,7 +112,7 @@ unchanged.
 | XN2 | 1.0 um | opens XP3 early, so at vdd the rise stays near the fall |
 | XP2, XP2s | 0.3 um | a drives only the gate of XP3 |
 | XN3 | 1.6 um | pulls ro_sel's input and wire to vss within half a 0.7 GHz period at 0.75 V, ss, -40 C |
-| XP3, XP3s | 2.0 um | the stack's rise matches XN3's fall at vdd |
+| XP3, XP3s and XP3b, XP3sb | 2.0 um, two stacks sharing out | the drawn tap node's rise keeps its high pulses whole at 1.92 GHz, ss, -40 C (one stack of 2.0 um narrowed them until the selector missed them) |
 
 While the input is steady one device of each stack is off, so only leakage flows. The rest
 current from both supplies together is at most 55 nA (ff, 125 C) and under 3 nA at -40 C.
@@ -227,8 +227,12 @@ clocked nand(mA, rstb) onto mB, and CI4 (on at clk = 1) a clocked nor(qi, rst) o
 = 1 they force mB = 1 (at clk = 0 the slave then takes sB = 0) and sB = 0 (at clk = 1), so qi =
 q = 1 at either clock level and the preset never fights a driven node. One local clkn is used,
 because clocked inverters are free of 0-0 and 1-1 clock overlap races. q and qb are buffered
-outside the loop. In each clocked inverter the clock devices sit next to the output. The cell is
-sized for a 2.6 GHz toggle at 35 to 65 % duty at ss, 1.08 V, -40 C. The preset inverter is
+outside the loop. In each clocked inverter the clock devices sit next to the output. On the
+schematic alone the cell toggled at 2.6 GHz at 35 to 65 % duty at ss, 1.08 V, -40 C with 0.64 um
+(N) and 1.0 um (P) in the loop. Drawn, its clkn and qi wires (8.6 and 6.0 fF) and the junctions
+slowed it below the count row's 1.92 GHz at ss, so the clock inverter, both clocked input stacks
+and the loop inverter are 1.0 um (N) and 1.6 um (P), the widest the cell's column pitch takes
+(doc/failures.md). The preset inverter is
 small, because the preset is released 20 ns before the first edge.
 
 The counter counts falling edges. icg forms the window; tff0 is clocked by gclk and tff k+1 by

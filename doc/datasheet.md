@@ -8,9 +8,10 @@ reference. Power-management firmware places the die on the corner map below from
 pair and sets the supply under dynamic voltage scaling. A tester reads the selected ring
 divided by 64 on a test pin.
 
-The macro contains the drawn ring pair (ro_pair), a transmission-gate selector, a clock gate,
-a 12-bit ripple counter, the test-pin driver and the controller (rtl/codmon_ctrl.sv, on
-sg13g2_stdcell). Only one ring runs at a time.
+The monitor is the drawn analog macro codmon_ana (the ring pair ro_pair and the counter core
+tdc: level shifters, a transmission-gate selector, a clock gate, a 12-bit ripple counter and the
+test-pin driver) and the controller (rtl/codmon_ctrl.sv, on sg13g2_stdcell). Only one ring runs
+at a time.
 
 ## Pins
 
@@ -360,10 +361,32 @@ a 50 ps step, so its ring runs 0.23 % slower than in the thermometer bench's 20 
 
 ## Layout
 
-![ro_pair layout](ro_pair.png)
+![codmon_ana layout](codmon_ana.png)
 
-The ring pair is 50.0 um by 51.6 um (doc/ro_pair_layout.md). The routed controller is in
-doc/flow.md.
+The analog macro codmon_ana is 399.06 um by 51.6 um (20 600 um2): the ring pair (50.0 um by
+51.6 um, left) and the counter core (345.86 um by 18.4 um, right, at mid height), joined by two
+tap wires of 24.8 um each (doc/macro_layout.md, doc/ro_pair_layout.md). `make layout` writes
+build/layout/codmon_ana.gds and its LEF abstract build/layout/codmon_ana.lef (MACRO codmon_ana,
+CLASS BLOCK). The LEF obstructs all drawn metal, and every routing layer from Metal1 to TopMetal2
+over the ring pair. The routed controller is in doc/flow.md.
+
+| pin | layer | position (um, from the macro's lower left) | width (um) |
+|---|---|---|---|
+| en_n, en_p | Metal2 | left edge, y 4.30 and 47.30 | 0.31 |
+| sel_o, cnt_gate, cnt_rst | Metal2 | bottom edge, x 67.00, 75.36, 83.86 | 0.2 |
+| q0 to q11 | Metal2 | bottom edge, x 110.07 + 26.2 k (k = 0 to 11) | 0.3 |
+| tm | Metal2 | bottom edge, x 239.47 | 0.2 |
+| test_out | Metal2 | bottom edge, x 244.62 to 246.07 | 1.45 |
+| vdd_ring | Metal3 | top edge, x 0 to 50.0 (the ring pair's top rail) | 0.8 high |
+| vss | Metal3 | bottom edge, x 0 to 52.7; right edge, y 23.965 to 24.765 | 0.8 high |
+| vdd | Metal3 | right edge, y 35.165 to 35.965 | 0.8 high |
+
+The bottom pins are Metal2 stubs 17.565 um long. Join vss at both of its pins, and keep
+vdd_ring on its own net to the thermometer mode's supply switch.
+
+![tdc layout](tdc.png)
+
+![ro_pair layout](ro_pair.png)
 
 ## Using the model in a DVS simulation
 

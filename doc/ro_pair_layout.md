@@ -1,6 +1,6 @@
 # Ring pair layout (ro_pair)
 
-The ring pair is the only drawn block of the monitor. layout/ro_pair.py places the kit's PCells
+The ring pair is the monitor's matched core. layout/ro_pair.py places the kit's PCells
 (sg13_lv_nmos, sg13_lv_pmos, rppd, ptap1, ntap1) and draws every wire between them by
 coordinates. `make layout` runs it and writes build/layout/ro_pair.gds and the picture below.
 The cell is 50.0 um wide and 51.6 um high; signoff's area figure (2627 um2) includes the wells'

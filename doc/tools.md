@@ -11,11 +11,11 @@ thermometer-sweep`) also need matplotlib (`python3 -m pip install matplotlib`).
 |---|---|
 | setup | installs pytest, numpy and klayout with pip |
 | all (default) | builds the controller for co-simulation (build/rtl/) and ro_pair's GDS |
-| layout | ro_pair's GDS (build/layout/ro_pair.gds) and its picture (doc/ro_pair.png) |
+| layout | the GDS of ro_pair, tdc and codmon_ana under build/layout/, the macro's LEF abstract (codmon_ana.lef) and their pictures (doc/ro_pair.png, doc/tdc.png, doc/codmon_ana.png) |
 | demo | the main job: the whole circuit on transistors at tt, both codes, both frequencies and f_code |
 | test | the pytest tests of the measurement code and scripts |
 | logic | the controller's self-checking bench and reset test in Icarus (failures, reset_unknowns) |
-| check | CI's test command: the tests, the layout rule script, then signoff run on ro_pair.toml and codmon.toml |
+| check | CI's test command: the tests, the layout rule script on every GDS, then signoff run on ro_pair.toml, tdc.toml, codmon_ana.toml and codmon.toml |
 | watchdog-sweep | the clock watchdog against ring frequency and the clk_ref gap in each window cycle, in normal and thermometer mode, in Icarus (results in build/watchdog_sweep.txt, recorded in doc/logic.md); WATCHDOG_RTL names another controller source |
 | blocks | each block bench at tt |
 | stall | the whole circuit on transistors with clk_ref stopped inside the N window, at tt (about an hour) |
@@ -39,7 +39,7 @@ thermometer-sweep run outside CI.
 | scripts/crossings.sh | `scripts/crossings.sh [JOBS [PATTERN]]` | the shortest benches at the crossings (`make crossings`) |
 | scripts/ring_analysis.py | `scripts/ring_analysis.py [--jobs N]` | the design analysis of both rings (`make analysis`), written to build/analysis/ |
 | scripts/node_caps.py | `scripts/node_caps.py NETLIST` | each ring node's extracted capacitance against the schematic's estimate |
-| scripts/layout_rules.py | `scripts/layout_rules.py GDS [--cell CELL]` | LU.b and the wide-metal spacing rules measured on the drawn pair (run by `make check`) |
+| scripts/layout_rules.py | `scripts/layout_rules.py GDS [--cell CELL]` | LU.b and the wide-metal spacing rules measured on a drawn cell (run by `make check` on every GDS) |
 | scripts/weak_stage.sh | `scripts/weak_stage.sh [PROCESS VDD TEMP RES]` | one ratioed stage 3 sigma weak at the slow, hot, low-supply crossing (default ss 1.08 125 bcs) |
 | scripts/corner_map.py | `scripts/corner_map.py VALUES_CSV` | the corner map table from a run's spec/values.csv |
 | scripts/thermometer_sweep.py | `make thermometer-sweep` | the thermometer sweep |
