@@ -62,25 +62,34 @@ the CI job (doc/ci.md). The other make targets and the scripts are listed in doc
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit e0191b1
-(2026-12-25, 8 cores, 31.8 minutes, 195 CPU-minutes): `make check` ran the 264 tests, the layout
-rule script, `signoff run` on signoff/ro_pair.toml (**SIGNOFF PASS**) and on signoff/codmon.toml
-(**SIGNOFF PASS**). Every row of the specification and every project row was met, and the four
-planted faults were caught. signoff/pending still lists the parts not built (the counter core's
-layout and the macro) and the architecture's budgets not yet met. The ring pair ran from its extracted layout in every bench,
-and the level shifters, selector, counter, clock gate and test-pin driver from their schematics.
-signoff's status column says "on the schematic" for every row of codmon.toml although the rings
-ran extracted.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 0612b42
+(2026-12-25, 8 cores, 30.5 minutes, 184.6 CPU-minutes): `make check` ran the 275 tests, the
+layout rule script on the three GDS files, and `signoff run` on signoff/ro_pair.toml,
+signoff/tdc.toml, signoff/codmon_ana.toml and signoff/codmon.toml, each ending **SIGNOFF PASS**.
+Every row of the specification and every project row was met, and the six planted faults (one
+for ro_pair, one for tdc, four for codmon) were caught. signoff/pending lists the
+architecture's budgets not yet met.
+
+The whole-circuit benches (conversion, testmode, powerdown, therm_count) run the macro's flat
+extraction: both drawn blocks and the tap wires, rail joins and q routes between them. The code,
+startup, model, rppd and thermometer benches measure one ring at a time with its own selector,
+clock gate and first flip-flop, pieces the drawn macro holds only once, so they run the extracted
+ring pair with those pieces from their schematics (cells lvl_shift, ro_sel, icg, tff in
+codmon.toml); the code bench carries the macro's extracted wires on them (doc/macro_layout.md).
+signoff's status column says "on the schematic" for the codmon.toml rows because the kit's cells
+in the benches are schematics.
 
 | figure | limit | result |
 |---|---|---|
 | selectivity_n, selectivity_p (from codes) | at least 3 | 4.91, 3.71 |
-| resolution_n, resolution_p | at least 4 sigma | 6.98, 11.14 |
+| resolution_n, resolution_p | at least 4 sigma | 7.32, 11.43 |
 | smallest separation, N and P | at least 3 % | 4.19 %, 4.75 % |
-| N code sigma/mean under mismatch (stretch) | at most 1.5 % | 0.62 % |
-| conversion error, code range | at most 1 %; 200 to 3500 | 0.195 %; 341 to 516 |
-| active power (transistors), power-down current | 600 uW, 5 uA | 386.4 uW, 1.51 uA |
-| test mode, start-up | 0.5 %, 100 ns | 0.010 %, 4.76 ns |
+| N code sigma/mean under mismatch (stretch) | at most 1.5 % | 0.59 % |
+| conversion error, code range | at most 1 %; 200 to 3500 | 0.196 %; 341 to 518 |
+| active power (transistors), power-down current | 600 uW, 5 uA | 486.5 uW, 1.75 uA |
+| test mode, start-up | 0.5 %, 100 ns | 0.013 %, 4.76 ns |
+| counter core alone, extracted: count_err at 1.92 GHz (tdc.toml, tt, ss, ff) | 0 | 0 |
+| macro, extracted: start-up seen at the counter's clock input (codmon_ana.toml, tt, ss, ff); DRC, LVS, LEF | 100 ns | 5.12 ns (ss); pass |
 | model against transistors (tt, ss, ff; sf and fs in project rows) | at most 2 % | 0.280 % (ss); 0.045 %, 0.235 % |
 | placement: slow end faster than the die; worst speed and skew error (project rows) | 0; 14.5 %; 3.8 % | 0 of 55080; 13.80 %; 3.42 % |
 | thermometer on vdd_ring at 0.85 V: error after the trim; code range (project rows) | 5 C; at least 82.5 | 3.76 C (sf); 118.1 (ff) |

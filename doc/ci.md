@@ -113,43 +113,48 @@ The whole-circuit benches were not run at sf and fs with the levers.
 
 ## Times of the clean-clone run
 
-The clean-clone run of e0191b1 (2026-12-25, the extracted pair with its level shifters, the
-thermometer's counted window at tt, the model bench without mismatch samples) took 31.8 minutes
-on 8 cores and 195.1 CPU-minutes in all (`/usr/bin/time -v bash .ci/run`: 194.1 user, 1.0
-system), with nothing else on the machine; both configurations ended SIGNOFF PASS. signoff ran
-twelve simulations at once, so each ran slower than alone. Wall seconds of each run, from the
-first to the last file that it wrote (the controller's symbolic link not counted):
+The clean-clone run of 0612b42 (2026-12-25, the drawn counter core and the macro, whose flat
+extraction the whole-circuit benches run) took 30.5 minutes on 8 cores and 184.6 CPU-minutes in
+all (`/usr/bin/time -v bash .ci/run`: 183.6 user, 1.1 system), with nothing else on the
+machine; all four configurations ended SIGNOFF PASS. signoff ran twelve simulations at once, so
+each ran slower than alone. Wall seconds of each run, from the first to the last file that it
+wrote (the controller's symbolic link not counted):
 
-| bench | runs | least (s) | median (s) | most (s) | sum (min) |
-|---|---|---|---|---|---|
-| code | 45 | 111 | 128 | 180 | 98.4 |
-| conversion | 5 | 706 | 834 | 906 | 68.8 |
-| testmode | 5 | 633 | 759 | 776 | 61.5 |
-| model | 5 | 197 | 225 | 239 | 18.4 |
-| flow | 1 | 388 | 388 | 388 | 6.5 |
-| thermometer | 5 | 65 | 69 | 80 | 5.9 |
-| therm_count | 1 | 356 | 356 | 356 | 5.9 |
-| place | 1 | 247 | 247 | 247 | 4.1 |
-| powerdown | 1 | 164 | 164 | 164 | 2.7 |
-| startup | 5 | 18 | 24 | 26 | 1.9 |
-| rppd | 1 | 31 | 31 | 31 | 0.5 |
-| logic | 1 | 6 | 6 | 6 | 0.1 |
+| configuration | bench | runs | least (s) | median (s) | most (s) | sum (min) |
+|---|---|---|---|---|---|---|
+| codmon | code | 45 | 104 | 118 | 145 | 89.0 |
+| codmon | conversion | 5 | 662 | 749 | 790 | 61.6 |
+| codmon | testmode | 5 | 601 | 699 | 729 | 57.2 |
+| codmon | model | 5 | 194 | 243 | 265 | 19.3 |
+| codmon | flow | 1 | 375 | 375 | 375 | 6.3 |
+| codmon | thermometer | 5 | 55 | 59 | 91 | 5.6 |
+| codmon | therm_count | 1 | 299 | 299 | 299 | 5.0 |
+| codmon | place | 1 | 225 | 225 | 225 | 3.7 |
+| codmon | powerdown | 1 | 117 | 117 | 117 | 1.9 |
+| codmon | startup | 5 | 21 | 23 | 26 | 1.9 |
+| codmon | rppd | 1 | 28 | 28 | 28 | 0.5 |
+| codmon | logic | 1 | 4 | 4 | 4 | 0.1 |
+| tdc | tdc (count) | 3 | 31 | 33 | 33 | 1.6 |
+| codmon_ana | startup | 3 | 17 | 19 | 20 | 0.9 |
+| ro_pair | startup | 3 | 15 | 16 | 19 | 0.8 |
 
-ro_pair.toml took about a minute and the four faults of codmon.toml 181 s. The wall sums come
-to 275 minutes against 195 CPU-minutes, because twelve runs shared eight cores. The run of
-a122220 just before it, with the model bench's 62 mismatch samples still in, took 34.0 minutes
-and 213.8 CPU-minutes; the run of ddb1bf0, before the counted window and the code bench's
-shorter run, took 29.7 minutes and 203.1 CPU-minutes. Alone on the machine a 30 ns ring run
-took 5.8 s and then 7.0 s, and eight copies at once 9.0 s each, so CPU figures of whole runs
-differ by a few percent from run to run.
+The four faults of codmon.toml took 178 s, the planted layout slip of tdc.toml 34 s (extraction
+and the count row at three corners) and ro_pair's 2 s. Alone, `signoff run -j 3` took 82 s wall
+and 223 CPU-seconds on tdc.toml with its fault and 29 s wall and 77 CPU-seconds on
+codmon_ana.toml (2026-12-25), about 5 CPU-minutes together, inside the 10 that the new
+configurations and the slip were given. The run of e0191b1 before them, with the counter core
+from its schematics, took 31.8 minutes and 195.1 CPU-minutes; one conversion run at tt alone
+took 510 CPU-seconds there and 527 on the macro's extraction, and one code run about 74 against
+86 seconds. Alone on the machine a 30 ns ring run took 5.8 s and then 7.0 s, and eight copies at
+once 9.0 s each, so CPU figures of whole runs differ by a few percent from run to run.
 
 ## Estimate
 
-The 195 CPU-minutes of the run of e0191b1 are inside the 210 that CI is held to, and over the
+The 184.6 CPU-minutes of the run of 0612b42 are inside the 210 that CI is held to, and over the
 150 core-minutes that the architecture budgets. By the wall sums, the code bench takes about
-70 of them (45 runs, 30 of them mismatch samples), conversion and test mode about 92, the model
-bench with its fault about 14, and the placement check with its fault about 6. On 2 cores,
-with the 12 % less CPU that the earlier 2-core run showed (200.4 against 224.5 CPU-minutes),
-the run would take about 195 x 0.89 / 2 = 87 minutes of simulation, and the build, the tests
-and the serial tail of the last whole-circuit run add a few minutes, inside CI's 120. The
-budget of 150 stays on signoff/pending (ci_budget).
+64 of them (45 runs, 30 of them mismatch samples), conversion and test mode about 86, the model
+bench with its fault about 15, and the layout configurations about 5. On 2 cores, with the 12 %
+less CPU that the earlier 2-core run showed (200.4 against 224.5 CPU-minutes), the run would take
+about 184.6 x 0.89 / 2 = 82 minutes of simulation, and the build, the tests and the serial tail
+of the last whole-circuit run add a few minutes, inside CI's 120. The budget of 150 stays on
+signoff/pending (ci_budget).

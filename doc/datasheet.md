@@ -71,13 +71,16 @@ The codes are raw, with no trim.
 ## Source of the figures
 
 Every figure on this page comes from one run of `bash .ci/run` on a clean clone of commit
-e0191b1 (2026-12-25, 8 cores, 31.8 minutes), unless a row names another run. In that run
-signoff/ro_pair.toml and signoff/codmon.toml both ended SIGNOFF PASS: every row of the
-specification and every project row was met. The plots of the corner map and of code against
-supply are from the same run. The ring pair is simulated from its extracted layout in every bench (P
-strips 38 um, N pull-downs 0.4 um wide); the selector, clock gate, counter and test-pin driver
-from their schematics, with the controller's RTL co-simulated in Icarus. signoff labels the
-codmon.toml figures "on the schematic" although the pair is extracted.
+0612b42 (2026-12-25, 8 cores, 30.5 minutes), unless a row names another run. In that run
+signoff/ro_pair.toml, signoff/tdc.toml, signoff/codmon_ana.toml and signoff/codmon.toml all
+ended SIGNOFF PASS: every row of the specification and every project row was met. The plots of
+the corner map are from the same run. The whole-circuit benches (conversion, test mode,
+power-down, therm_count) run the macro's flat extraction, ring pair, counter core and the wires
+between them; the code, start-up, model, rppd and thermometer benches run the extracted ring pair
+with the selector, clock gate and first flip-flop from their schematics (the code bench with the
+macro's extracted wires as estimates), with the controller's RTL co-simulated in Icarus. signoff
+labels the codmon.toml figures "on the schematic" because the kit's cells in the benches are
+schematics.
 
 ## Corner map
 
@@ -96,14 +99,14 @@ shifter, selector and clock gate, with the first counter stage as its clock inpu
 ![Corner map at 125 C](datasheet_map_125.png)
 
 The grey cloud at 27 C is the 30 fixed-seed mismatch samples at tt: the N code is 464.0 with a
-sigma of 2.86 (0.62 %), and the P code 447.3 with a sigma of 2.01 (0.45 %). The plots are made
+sigma of 2.74 (0.59 %), and the P code 447.4 with a sigma of 1.96 (0.44 %). The plots are made
 by `python3 scripts/datasheet_plots.py RUN doc` from the run's build/signoff/codmon folder.
 
 | goal | limit | figure |
 |---|---|---|
 | selectivity_n, selectivity_p (from codes) | at least 3 | 4.91, 3.71 |
 | selectivity from ring frequencies, N and P | at least 3 | 4.51, 3.53 |
-| resolution_n, resolution_p | at least 4 sigma | 6.98, 11.14 |
+| resolution_n, resolution_p | at least 4 sigma | 7.32, 11.43 |
 | separation N at -40, 27, 125 C | at least 3 % | 4.19, 4.31, 4.48 % |
 | separation P at -40, 27, 125 C | at least 3 % | 4.75, 4.92, 5.02 % |
 
@@ -118,17 +121,18 @@ die's rppd corner can move its codes as far as a process corner does.
 
 ## Specification rows
 
-Margin is the distance from the worst figure to the limit. "Extracted" means the ring pair ran
-from its extracted layout, with the rest of the macro on its schematics.
+Margin is the distance from the worst figure to the limit. "Extracted, whole circuit" means the
+macro's flat extraction; "extracted" alone means the extracted ring pair with the selector,
+clock gate and first flip-flop from their schematics.
 
 | row | limit | worst figure | margin | where | from |
 |---|---|---|---|---|---|
-| function_tt, \|f_osc - f_code\|/f_osc | at most 1 % | 0.115 % | 0.885 % | tt | extracted, whole circuit |
-| conv_code | 200 to 3500 | 341 to 516 | 141 | ss, ff | extracted, whole circuit |
-| conv_error | at most 1 % | 0.195 % | 0.805 % | ss | extracted, whole circuit |
-| active_power | at most 600 uW | 386.4 uW | 213.6 uW | tt | extracted, whole circuit (controller not included) |
-| powerdown_current | at most 5 uA | 1.51 uA | 3.49 uA | ff | extracted, whole circuit |
-| test_mode | at most 0.5 % | 0.010 % | 0.490 % | fs | extracted, whole circuit |
+| function_tt, \|f_osc - f_code\|/f_osc | at most 1 % | 0.088 % | 0.912 % | tt | extracted, whole circuit |
+| conv_code | 200 to 3500 | 341 to 518 | 141 | ss, ff | extracted, whole circuit |
+| conv_error | at most 1 % | 0.196 % | 0.804 % | ss | extracted, whole circuit |
+| active_power | at most 600 uW | 486.5 uW | 113.5 uW | tt | extracted, whole circuit (controller not included) |
+| powerdown_current | at most 5 uA | 1.75 uA | 3.25 uA | ff | extracted, whole circuit |
+| test_mode | at most 0.5 % | 0.013 % | 0.487 % | fs | extracted, whole circuit |
 | startup | at most 100 ns | 4.76 ns | 95.2 ns | ss | extracted pair with its loads |
 | model_agreement | at most 2 % | 0.280 % | 1.72 % | ss | model table against the extracted pair: codes at the corner's own supply and temperature, frequencies at 1.14 V, 85 C and 1.26 V, -7 C |
 | model_agreement_sf, model_agreement_fs | at most 2 % | 0.045 %, 0.235 % | 1.96 %, 1.77 % | sf, fs | the same |
@@ -140,9 +144,11 @@ from its extracted layout, with the rest of the macro on its schematics.
 | flow_violations | 0 | 0 | | | routed netlist (ORFS) |
 | flow_setup_slack | at least 0 ns | 1.781 ns | 1.781 ns | slow corner | routed netlist, 5 % derate |
 | flow_hold_slack | at least 0 ns | 0.041 ns | 0.041 ns | fast corner | routed netlist, 5 % derate |
-| code_n_cv (stretch) | at most 1.5 % | 0.62 % | 0.88 % | tt | extracted |
+| code_n_cv (stretch) | at most 1.5 % | 0.59 % | 0.91 % | tt | extracted |
 | count_err, conv_valid, conv_sel | 0, 1, 0 | 0, 1, 0 | | every corner | extracted, whole circuit |
 | test_edges, test_ring_edges | 64 | 64 | | every corner | extracted, whole circuit |
+| tdc: count (signoff/tdc.toml) | 0 | 0 | | tt, ss, ff | extracted counter core alone, 1.92 GHz |
+| codmon_ana: startup (signoff/codmon_ana.toml) | at most 100 ns | 5.12 ns | 94.9 ns | ss | extracted macro, seen at rclk |
 | level_vol_n, level_voh_p | at most 0.2 V | 0.093 V, 0.104 V | 0.107 V, 0.096 V | ss | extracted pair |
 | f_n_tt_27, f_p_tt_27 (ring frequency budget) | 0.7 to 0.9 GHz | 0.728, 0.701 GHz | 0.028, 0.001 GHz | tt, 27 C, 1.2 V | extracted pair |
 | thermometer_lin_err | at most 5 C | 3.76 C | 1.24 C | sf | extracted pair on vdd_ring at 0.85 V, ideal supply |
@@ -167,21 +173,25 @@ Over the whole range each code moves by 0.34 % (ff at 1.32 V and 125 C) to 1.50 
 
 | figure | value | from |
 |---|---|---|
-| active power of the macro's transistors, tt, while counting | 386.4 uW (N), 371.5 uW (P) | conversion bench, extracted, with the level shifters |
+| active power of the macro's transistors, tt, while counting | 486.5 uW (N), 466.6 uW (P) | conversion bench, the macro's extraction |
 | selector, clock gate and counter, tt, counting 0.736 GHz (the N ring's rate) | 97.0 uW | benches/blocks/cnt12.sp at tt (`scripts/run_block.sh benches/blocks/cnt12.sp tt 1.2 27`, 2026-12-25), schematic |
 | controller power, typical, while counting | 104.7 uW | the flow's report (flow bench), activity of the window (doc/flow.md) |
 | controller power, typical, idle | 37.6 uW | the same, clk_ref running, rings off |
 | controller power, typical, OpenSTA default activity | 157.4 uW | the same |
-| macro while counting, both together | about 491 uW | 386.4 + 104.7 uW |
-| power-down current, ff, 125 C | 1.51 uA | powerdown bench, extracted |
+| macro while counting, both together | about 591 uW | 486.5 + 104.7 uW |
+| power-down current, ff, 125 C | 1.75 uA | powerdown bench, the macro's extraction |
 | start-up, enable to oscillation | 2.58 to 4.76 ns | startup bench, extracted |
+
+The macro's transistors drew 386.4 uW (N) in the run of e0191b1, with the counter core from its
+schematics; the drawn counter core's wiring and the wider level shifters and flip-flops, which
+switch at the ring's rate, bring that to 486.5 uW.
 
 The controller's power is dominated by its flops' clock pins. Only the 10 input synchroniser
 flops and the clk_ref clock tree run on every clk_ref edge; the sequencer, the cycle counter,
 the capture register and the reset synchroniser sit behind clock gates that open only on the
 edges that change them. While counting, the 11 watchdog flops on q3 and the 6 cycle counter
-flops run as well. Together with the transistor-level circuit the macro draws about 462 uW
-while counting, under the 600 uW of the active power row, which is judged on the transistors
+flops run as well. Together with the transistor-level circuit the macro draws about 591 uW
+while counting, just under the 600 uW of the active power row, which is judged on the transistors
 alone, as the specification asks. The few microwatts that the architecture set aside for the
 controller are not met, and that budget stays on signoff/pending.
 

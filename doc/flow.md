@@ -154,8 +154,8 @@ Thermometer mode costs 10.5 uW while counting and 5.5 uW idle over attempt 7. Th
 synchroniser's two flops run on every clk_ref edge, and the 3-bit heartbeat adds three watchdog
 flops on q3 and one cycle-counter flop.
 
-Added to the 356.9 uW of the transistor-level circuit at tt (active power row, clean-clone run
-of 6fb3a23), the macro draws about 462 uW while counting, under the 600 uW of the
+Added to the 486.5 uW of the drawn macro's transistors at tt (active power row, clean-clone
+run of 0612b42), the monitor draws about 591 uW while counting, 9 uW under the 600 uW of the
 specification's active power row, which is judged on the transistors alone. The architecture
 set aside a few microwatts for the controller, which the figures above do not meet; the budget
 stays listed in signoff/pending (controller_power).
