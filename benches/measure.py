@@ -101,6 +101,14 @@ def pulses(t, v, lo, hi):
     return list(zip(rise, fall))
 
 
+def single_pulse(t, v, lo, hi, name):
+    """(rise, fall) of the one high pulse of a signal; none, or more than one, raises."""
+    found = pulses(t, v, lo, hi)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} {name} pulses, need 1")
+    return found[0]
+
+
 def frequency(t, v, lo, hi, t0, t1):
     """Frequency over whole periods: n rising edges in [t0, t1] give (n - 1)/(t_n - t_1)."""
     r = edges(t, v, "rise", lo, hi, t0, t1)

@@ -1,6 +1,6 @@
 """Counter core's count: the code against the input pulses rising inside the gate"""
 
-from measure import MeasureError, bit_at, code_at, edges, pulses, report, supply, waves
+from measure import MeasureError, bit_at, code_at, edges, report, single_pulse, supply, waves
 
 # code read this long after the gate closes, once the ripple has settled
 T_READ = 2e-9
@@ -12,10 +12,7 @@ def count_figures(w, vdd):
     while rclk is high, so that only the clock gate's latch keeps the cut pulse out."""
     t = w["time"]
     lo, hi = 0.3 * vdd, 0.7 * vdd
-    gates = pulses(t, w["v(gate)"], lo, hi)
-    if len(gates) != 1:
-        raise MeasureError(f"{len(gates)} gate pulses, need 1")
-    rise, fall = gates[0]
+    rise, fall = single_pulse(t, w["v(gate)"], lo, hi, "gate")
     if bit_at(t, w["rclk"], rise, vdd, "rclk at the gate's rise") != 1:
         raise MeasureError(f"gate opens at {rise:.4e} s with rclk low, not in its high half")
     before = edges(t, w["rclk"], "rise", lo, hi, None, rise)

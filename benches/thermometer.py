@@ -9,7 +9,7 @@ import numpy as np
 
 import command
 import model
-from measure import (MeasureError, code_at, edges, frequency, load, pulses, report,
+from measure import (MeasureError, code_at, edges, frequency, load, report, single_pulse,
                      supply)
 
 # Ring supply of the mode, chosen over the five corners (make thermometer-sweep,
@@ -131,10 +131,7 @@ def count_figures(w, vdd, vdd_ring):
     |code + 1 - falling edges at gclk| (DR5), and the ring's frequency over the gate."""
     t = w["time"]
     lo, hi = 0.3 * vdd, 0.7 * vdd
-    gates = pulses(t, w["v(gate)"], lo, hi)
-    if len(gates) != 1:
-        raise MeasureError(f"{len(gates)} gate pulses, need 1")
-    rise, fall = gates[0]
+    rise, fall = single_pulse(t, w["v(gate)"], lo, hi, "gate")
     if abs(fall - rise - WINDOW) > 1e-9:
         raise MeasureError(f"gate open {1e9 * (fall - rise):.3f} ns, not the mode's "
                            f"{1e9 * WINDOW:.0f} ns")

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import (MeasureError, average_power, code_at, edges, frequency,  # noqa: E402
-                     level_at, load, pulses)
+                     level_at, load, pulses, single_pulse)
 
 VDD = 1.2
 LO, HI = 0.3 * VDD, 0.7 * VDD
@@ -253,6 +253,16 @@ def test_ring_pulsesin_order_and_leading_fall_dropped():
     assert p[1] == pytest.approx((5.5 * NS, 6.5 * NS))
     with pytest.raises(MeasureError, match="not fallen"):
         pulses(t, np.array([0, 1, 0, 0, 1, 1, 0, 1, 1]) * VDD, LO, HI)
+
+
+def test_single_pulse_found_and_extra_or_none_fail():
+    t = np.arange(9) * NS
+    one = np.array([0, 0, 1, 1, 1, 0, 0, 0, 0]) * VDD
+    assert single_pulse(t, one, LO, HI, "gate") == pytest.approx((1.5 * NS, 4.5 * NS))
+    with pytest.raises(MeasureError, match="2 gate pulses"):
+        single_pulse(t, np.array([0, 1, 0, 0, 1, 1, 0, 0, 0]) * VDD, LO, HI, "gate")
+    with pytest.raises(MeasureError, match="0 gate pulses"):
+        single_pulse(t, np.zeros(9), LO, HI, "gate")
 
 
 # ---------------------------------------------------------------- frequency
