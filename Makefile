@@ -20,14 +20,14 @@ setup:
 
 layout: $(GDS) build/layout/codmon_ana.lef
 
-build/layout/ro_pair.gds: layout/ro_pair.py
+build/layout/ro_pair.gds: layout/ro_pair.py layout/picture.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/ro_pair.py
 
-build/layout/tdc.gds: layout/tdc.py
+build/layout/tdc.gds: layout/tdc.py layout/picture.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/tdc.py
 
 # macro and its LEF, from both blocks
-build/layout/codmon_ana.gds build/layout/codmon_ana.lef &: layout/codmon_ana.py build/layout/ro_pair.gds build/layout/tdc.gds
+build/layout/codmon_ana.gds build/layout/codmon_ana.lef &: layout/codmon_ana.py layout/picture.py build/layout/ro_pair.gds build/layout/tdc.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/codmon_ana.py
 
 build/rtl/codmon_ctrl.vvp: rtl/codmon_ctrl.sv

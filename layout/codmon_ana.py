@@ -3,9 +3,8 @@ import os
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+import picture
 
 RING_GDS = "build/layout/ro_pair.gds"
 CORE_GDS = "build/layout/tdc.gds"
@@ -220,12 +219,4 @@ with open(LEF, "w") as out:
     out.write("\n".join(lines))
 print(f"codmon_ana: wrote {LEF}, {width:g} by {height:g} um, {len(pins)} pins")
 
-# Picture of the macro with the kit's layer colours, texts hidden
-view = lay.LayoutView()
-view.set_config("text-visible", "false")
-view.load_layout(GDS, False)
-view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 1200, int(1200 * height / width) + 40)
-print(f"codmon_ana: wrote {PNG}")
+picture.save(GDS, PNG, 1200, int(1200 * height / width) + 40, "codmon_ana")

@@ -3,7 +3,8 @@ import os
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
+
+import picture
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path.append(os.path.join(KIT, "python"))
@@ -382,12 +383,4 @@ os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 print(f"ro_pair: wrote {GDS}")
 
-# Picture of the cell with the kit's layer colours, texts hidden
-view = lay.LayoutView()
-view.set_config("text-visible", "false")
-view.load_layout(GDS, False)
-view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 520, 540)
-print(f"ro_pair: wrote {PNG}")
+picture.save(GDS, PNG, 520, 540, "ro_pair")
