@@ -24,7 +24,7 @@ Xana en_n en_p sel_o cnt_gate cnt_rst tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 t
 
 .save v(vdd) v(en_n) v(en_p) v(sel_o) v(xana.xc.rclk)
 * The level shifters' stack nodes float while both of their PMOS are off, which stops the
-* operating point; 1 Tohm from every node to ground moves no figure measurably.
+* operating point; 1 Tohm from every node to ground lets it converge.
 .option rshunt=1e12
 * 20 ps step: within 0.01 ns of a 10 ps run
 .tran 20p 36n

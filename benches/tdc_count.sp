@@ -2,6 +2,7 @@
 .include $ROOT/cells/tdc.sp
 .param period=520p npulse=40
 .param tsrc=2n topen=5n tclose={topen+npulse*period}
+.csparam period_s={period}
 vana vdd 0 {vdd}
 
 * N tap driven by a kit inverter, the ring's own tap buffer in size
@@ -47,7 +48,7 @@ XCq11 q11 0 cparasitic c=2.3f
 tran 10p 6n
 let vmid = v(vdd)[0] * 0.5
 meas tran trise when v(xdut.rclk)=$&vmid rise=3
-let topen = trise + 4.1 * 520e-12 - 20e-12
+let topen = trise + 4.1 * period_s - 20e-12
 alterparam topen=$&topen
 reset
 tran 10p 29n
