@@ -62,8 +62,8 @@ the CI job (doc/ci.md). The other make targets and the scripts are listed in doc
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 0612b42
-(2026-12-25, 8 cores, 30.5 minutes, 184.6 CPU-minutes): `make check` ran the 275 tests, the
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 3a9802c
+(2026-12-25, 8 cores, 30.4 minutes, 183.2 CPU-minutes): `make check` ran the 276 tests, the
 layout rule script on the three GDS files, and `signoff run` on signoff/ro_pair.toml,
 signoff/tdc.toml, signoff/codmon_ana.toml and signoff/codmon.toml, each ending **SIGNOFF PASS**.
 Every row of the specification and every project row was met, and the six planted faults (one

@@ -113,36 +113,39 @@ The whole-circuit benches were not run at sf and fs with the levers.
 
 ## Times of the clean-clone run
 
-The clean-clone run of 0612b42 (2026-12-25, the drawn counter core and the macro, whose flat
-extraction the whole-circuit benches run) took 30.5 minutes on 8 cores and 184.6 CPU-minutes in
-all (`/usr/bin/time -v bash .ci/run`: 183.6 user, 1.1 system), with nothing else on the
+The clean-clone run of 3a9802c (2026-12-25, the drawn counter core and the macro, whose flat
+extraction the whole-circuit benches run) took 30.4 minutes on 8 cores and 183.2 CPU-minutes in
+all (`/usr/bin/time -v bash .ci/run`: 182.2 user, 1.0 system), with nothing else on the
 machine; all four configurations ended SIGNOFF PASS. signoff ran twelve simulations at once, so
 each ran slower than alone. Wall seconds of each run, from the first to the last file that it
 wrote (the controller's symbolic link not counted):
 
 | configuration | bench | runs | least (s) | median (s) | most (s) | sum (min) |
 |---|---|---|---|---|---|---|
-| codmon | code | 45 | 104 | 118 | 145 | 89.0 |
-| codmon | conversion | 5 | 662 | 749 | 790 | 61.6 |
-| codmon | testmode | 5 | 601 | 699 | 729 | 57.2 |
-| codmon | model | 5 | 194 | 243 | 265 | 19.3 |
-| codmon | flow | 1 | 375 | 375 | 375 | 6.3 |
-| codmon | thermometer | 5 | 55 | 59 | 91 | 5.6 |
-| codmon | therm_count | 1 | 299 | 299 | 299 | 5.0 |
-| codmon | place | 1 | 225 | 225 | 225 | 3.7 |
-| codmon | powerdown | 1 | 117 | 117 | 117 | 1.9 |
-| codmon | startup | 5 | 21 | 23 | 26 | 1.9 |
-| codmon | rppd | 1 | 28 | 28 | 28 | 0.5 |
-| codmon | logic | 1 | 4 | 4 | 4 | 0.1 |
-| tdc | tdc (count) | 3 | 31 | 33 | 33 | 1.6 |
-| codmon_ana | startup | 3 | 17 | 19 | 20 | 0.9 |
-| ro_pair | startup | 3 | 15 | 16 | 19 | 0.8 |
+| codmon | code | 45 | 93 | 112 | 135 | 85.2 |
+| codmon | conversion | 5 | 662 | 764 | 826 | 63.0 |
+| codmon | testmode | 5 | 634 | 691 | 743 | 57.5 |
+| codmon | model | 5 | 198 | 233 | 254 | 18.8 |
+| codmon | flow | 1 | 384 | 384 | 384 | 6.4 |
+| codmon | thermometer | 5 | 57 | 67 | 78 | 5.5 |
+| codmon | therm_count | 1 | 294 | 294 | 294 | 4.9 |
+| codmon | place | 1 | 227 | 227 | 227 | 3.8 |
+| codmon | powerdown | 1 | 143 | 143 | 143 | 2.4 |
+| codmon | startup | 5 | 20 | 24 | 28 | 2.0 |
+| codmon | rppd | 1 | 22 | 22 | 22 | 0.4 |
+| codmon | logic | 1 | 6 | 6 | 6 | 0.1 |
+| tdc | tdc (count) | 3 | 32 | 33 | 36 | 1.7 |
+| codmon_ana | startup | 3 | 18 | 18 | 19 | 0.9 |
+| ro_pair | startup | 3 | 15 | 17 | 23 | 0.9 |
 
 The four faults of codmon.toml took 178 s, the planted layout slip of tdc.toml 34 s (extraction
 and the count row at three corners) and ro_pair's 2 s. Alone, `signoff run -j 3` took 82 s wall
 and 223 CPU-seconds on tdc.toml with its fault and 29 s wall and 77 CPU-seconds on
 codmon_ana.toml (2026-12-25), about 5 CPU-minutes together, inside the 10 that the new
-configurations and the slip were given. The run of e0191b1 before them, with the counter core
+configurations and the slip were given. The run of 0612b42, on the same circuits before the
+shared measurement and picture steps, took 30.5 minutes and 184.6 CPU-minutes with the same
+figures. The run
+of e0191b1 before them, with the counter core
 from its schematics, took 31.8 minutes and 195.1 CPU-minutes; one conversion run at tt alone
 took 510 CPU-seconds there and 527 on the macro's extraction, and one code run about 74 against
 86 seconds. Alone on the machine a 30 ns ring run took 5.8 s and then 7.0 s, and eight copies at
@@ -150,11 +153,11 @@ once 9.0 s each, so CPU figures of whole runs differ by a few percent from run t
 
 ## Estimate
 
-The 184.6 CPU-minutes of the run of 0612b42 are inside the 210 that CI is held to, and over the
+The 183.2 CPU-minutes of the run of 3a9802c are inside the 210 that CI is held to, and over the
 150 core-minutes that the architecture budgets. By the wall sums, the code bench takes about
 64 of them (45 runs, 30 of them mismatch samples), conversion and test mode about 86, the model
 bench with its fault about 15, and the layout configurations about 5. On 2 cores, with the 12 %
 less CPU that the earlier 2-core run showed (200.4 against 224.5 CPU-minutes), the run would take
-about 184.6 x 0.89 / 2 = 82 minutes of simulation, and the build, the tests and the serial tail
+about 183.2 x 0.89 / 2 = 82 minutes of simulation, and the build, the tests and the serial tail
 of the last whole-circuit run add a few minutes, inside CI's 120. The budget of 150 stays on
 signoff/pending (ci_budget).

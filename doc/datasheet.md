@@ -71,7 +71,7 @@ The codes are raw, with no trim.
 ## Source of the figures
 
 Every figure on this page comes from one run of `bash .ci/run` on a clean clone of commit
-0612b42 (2026-12-25, 8 cores, 30.5 minutes), unless a row names another run. In that run
+3a9802c (2026-12-25, 8 cores, 30.4 minutes), unless a row names another run. In that run
 signoff/ro_pair.toml, signoff/tdc.toml, signoff/codmon_ana.toml and signoff/codmon.toml all
 ended SIGNOFF PASS: every row of the specification and every project row was met. The plots of
 the corner map are from the same run. The whole-circuit benches (conversion, test mode,

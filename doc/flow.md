@@ -155,7 +155,7 @@ synchroniser's two flops run on every clk_ref edge, and the 3-bit heartbeat adds
 flops on q3 and one cycle-counter flop.
 
 Added to the 486.5 uW of the drawn macro's transistors at tt (active power row, clean-clone
-run of 0612b42), the monitor draws about 591 uW while counting, 9 uW under the 600 uW of the
+run of 3a9802c), the monitor draws about 591 uW while counting, 9 uW under the 600 uW of the
 specification's active power row, which is judged on the transistors alone. The architecture
 set aside a few microwatts for the controller, which the figures above do not meet; the budget
 stays listed in signoff/pending (controller_power).
